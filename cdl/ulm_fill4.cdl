@@ -1,0 +1,3 @@
+.SUBCKT ulm_fill4 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,2 @@
+kind = "fill"
+sites = 2

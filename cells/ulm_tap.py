@@ -1,0 +1,2 @@
+kind = "tap"
+sites = 1

@@ -1,0 +1,54 @@
+# Written by ulpmemtest synth from cdl/ulm_inv_x1.cdl and cells/ulm_inv_x1.py
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO ulm_inv_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ulm_inv_x1 0 0 ;
+  SIZE 1.44 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE ulm_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 2.415 0.64 2.625 ;
+        RECT 0.64 2.39 0.8 2.65 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1 0.75 1.16 4.45 ;
+        RECT 1.16 1.155 1.345 1.365 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.74 1.44 5.34 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.3 1.44 0.3 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.28 0.3 0.44 1.01 ;
+      RECT 0.28 3.83 0.44 4.74 ;
+  END
+END ulm_inv_x1
+END LIBRARY

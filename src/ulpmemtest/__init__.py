@@ -1,0 +1,1 @@
+"""TSPC precharge cell library and test structures for IHP SG13G2."""

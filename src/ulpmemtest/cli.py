@@ -1,0 +1,49 @@
+"""Command line of ulpmemtest."""
+
+import argparse
+import sys
+
+from .netlist import NetlistError
+from .recipe import RecipeError
+from .route import RouteError
+from .solvers import SolveError
+from .synth import SOLVERS, all_cells, synth_cell, write_stats
+
+FAILURES = (NetlistError, RecipeError, RouteError, SolveError, ValueError)
+
+
+def _synth(args):
+    cells = all_cells(args.root) if args.all else args.cells
+    if not cells:
+        print("ulpmemtest synth: name a cell or give --all", file=sys.stderr)
+        return 2
+    results = []
+    for name in cells:
+        try:
+            result = synth_cell(name, args.solver, args.root, args.out)
+        except FAILURES as error:
+            print(f"ulpmemtest synth: {name}: {error}", file=sys.stderr)
+            return 1
+        results.append(result)
+        print(f"{name:18} {args.solver:5} {result['sites']:2} sites", flush=True)
+    if args.stats:
+        write_stats(results, args.stats)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ulpmemtest")
+    commands = parser.add_subparsers(dest="command", required=True)
+    synth = commands.add_parser("synth", help="lay out cells from cdl/ and cells/")
+    synth.add_argument("cells", nargs="*")
+    synth.add_argument("--all", action="store_true")
+    synth.add_argument("--solver", choices=SOLVERS, default="cpsat")
+    synth.add_argument("--root", default=".")
+    synth.add_argument("--out", default="build")
+    synth.add_argument("--stats", help="write solver counts and times as JSON")
+    args = parser.parse_args(argv)
+    return _synth(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+"""Cell drawing through klayout.db on the kit's layers."""
+
+import klayout.db as db
+
+from . import template as T
+
+
+def _box(rect):
+    return db.Box(*[int(v) for v in rect])
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = T.DBU_UM
+    layers = {name: layout.layer(*pair) for name, pair in T.LAYERS.items()}
+    return layout, layers
+
+
+def draw_frame(cell, layers, width):
+    """Rails, tap strips, wells and implants shared by every cell."""
+    shapes = lambda name: cell.shapes(layers[name])
+    shapes("prBoundary").insert(_box((0, 0, width, T.CELL_HEIGHT)))
+    shapes("Metal1").insert(_box((0, T.VSS_RAIL[0], width, T.VSS_RAIL[1])))
+    shapes("Metal1").insert(_box((0, T.VDD_RAIL[0], width, T.VDD_RAIL[1])))
+    shapes("Activ").insert(_box((0, T.PTAP_ACTIV[0], width, T.PTAP_ACTIV[1])))
+    shapes("Activ").insert(_box((0, T.NTAP_ACTIV[0], width, T.NTAP_ACTIV[1])))
+    overhang = T.IMPLANT_OVERHANG
+    shapes("pSD").insert(_box((-overhang, T.PTAP_PSD[0], width + overhang, T.PTAP_PSD[1])))
+    shapes("pSD").insert(_box((-overhang, T.PMOS_PSD_Y[0], width + overhang, T.PMOS_PSD_Y[1])))
+    shapes("NWell").insert(_box((-T.NWELL_OVERHANG, T.NWELL_Y[0], width + T.NWELL_OVERHANG, T.NWELL_Y[1])))
+    half = T.CONT // 2
+    for x in T.pin_grid(width):
+        for low, high in T.TAP_CONT_Y.values():
+            shapes("Cont").insert(_box((x - half, low, x + half, high)))
+    for net, y in (("VSS", 0), ("VDD", T.CELL_HEIGHT)):
+        rail = T.VSS_RAIL if net == "VSS" else T.VDD_RAIL
+        shapes("Metal1.pin").insert(_box((0, rail[0], width, rail[1])))
+        shapes("Metal1.text").insert(db.Text(net, db.Trans(width // 2, y)))
+
+
+def draw_devices(cell, layers, placement, routing):
+    shapes = lambda name: cell.shapes(layers[name])
+    for item in placement.placed:
+        finger, slot = item.finger, item.slot
+        left, right = T.column_x(2 * slot), T.column_x(2 * slot + 2)
+        edge = T.CONT // 2 + T.ACTIV_ENCLOSURE
+        if finger.kind == "n":
+            low, high = T.NMOS_BAND[0], T.NMOS_BAND[0] + finger.width
+            poly = (low - T.GATE_EXTENSION, T.GATE_CONTACT_Y + T.POLY_PAD_HALF)
+        else:
+            low, high = T.PMOS_BAND[1] - finger.width, T.PMOS_BAND[1]
+            poly = (T.GATE_CONTACT_Y - T.POLY_PAD_HALF, high + T.GATE_EXTENSION)
+        shapes("Activ").insert(_box((left - edge, low, right + edge, high)))
+        gate_x = T.column_x(2 * slot + 1)
+        shapes("GatPoly").insert(_box((gate_x - T.GATE_LENGTH // 2, poly[0], gate_x + T.GATE_LENGTH // 2, poly[1])))
+        shapes("GatPoly").insert(_box((gate_x - T.POLY_PAD_HALF, T.GATE_CONTACT_Y - T.POLY_PAD_HALF,
+                                       gate_x + T.POLY_PAD_HALF, T.GATE_CONTACT_Y + T.POLY_PAD_HALF)))
+    for terminal in routing.terminals:
+        for contact in terminal.contacts:
+            shapes("Cont").insert(_box(contact))
+    for net, rects in sorted(routing.metal1.items()):
+        for rect in rects:
+            shapes("Metal1").insert(_box(rect))
+            if net in routing.labels:
+                shapes("Metal1.pin").insert(_box(rect))
+    for net, (x, y) in sorted(routing.labels.items()):
+        shapes("Metal1.text").insert(db.Text(net, db.Trans(x, y)))
+
+
+def merge_layers(layout, cell):
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == 25:
+            continue
+        region = db.Region(cell.shapes(index)).merged()
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(region)
+
+
+def write_gds(layout, path):
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)

@@ -1,0 +1,175 @@
+"""Lexicographic solving with a proven optimum, for z3 and CP-SAT."""
+
+from dataclasses import dataclass, field
+
+import z3
+from ortools.sat.python import cp_model
+
+SEED = 1
+
+
+class SolveError(Exception):
+    """The solver gave no proven optimum: outcome is unknown, limit or infeasible."""
+
+    def __init__(self, cell, stage, outcome, detail=""):
+        self.cell, self.stage, self.outcome = cell, stage, outcome
+        super().__init__(f"{cell}: {stage} {outcome}" + (f" ({detail})" if detail else ""))
+
+
+@dataclass
+class Budget:
+    z3_rlimit: int = 200_000_000  # whole lexicographic solve
+    cpsat_conflicts: int = 2_000_000  # each objective
+    cpsat_deterministic_time: float = 100.0  # each objective, in CP-SAT work units
+
+
+@dataclass
+class Stats:
+    solver: str
+    checks: int = 0
+    work: float = 0.0  # z3 rlimit count or CP-SAT conflicts
+    objectives: dict = field(default_factory=dict)
+
+
+def z3_solver():
+    solver = z3.Solver()
+    solver.set("random_seed", SEED)
+    solver.set("smt.random_seed", SEED)
+    return solver
+
+
+def _rlimit_count(solver):
+    statistics = solver.statistics()
+    for key in statistics.keys():
+        if key == "rlimit count":
+            return statistics.get_key_value(key)
+    return 0
+
+
+def z3_lex_minimize(solver, objectives, budget, cell, stage):
+    """objectives: (name, expression, lower bound); returns the model and Stats."""
+    stats = Stats("z3")
+
+    def check():
+        remaining = budget.z3_rlimit - _rlimit_count(solver)
+        if remaining <= 0:
+            return z3.unknown
+        solver.set("rlimit", remaining)
+        stats.checks += 1
+        result = solver.check()
+        stats.work = _rlimit_count(solver)
+        return result
+
+    result = check()
+    if result == z3.unsat:
+        raise SolveError(cell, stage, "infeasible", "no layout meets the constraints")
+    if result != z3.sat:
+        raise SolveError(cell, stage, "unknown", solver.reason_unknown())
+    model = solver.model()
+    for name, expression, lower in objectives:
+        best = model.eval(expression, model_completion=True).as_long()
+        while lower < best:
+            middle = (lower + best) // 2
+            solver.push()
+            solver.add(expression <= middle)
+            result = check()
+            if result == z3.sat:
+                model = solver.model()
+                best = model.eval(expression, model_completion=True).as_long()
+            elif result == z3.unsat:
+                lower = middle + 1
+            solver.pop()
+            if result not in (z3.sat, z3.unsat):
+                raise SolveError(cell, stage, "limit", f"optimum of {name} not proven, {solver.reason_unknown()}")
+        solver.add(expression == best)
+        stats.objectives[name] = best
+    return model, stats
+
+
+class ChoiceModel:
+    """Solver-neutral model: pick one option per group, some pairs forbidden.
+
+    Objectives are linear in the option choices and are minimised in order.
+    """
+
+    def __init__(self):
+        self.groups = []  # list of option counts
+        self.names = []
+        self.forbidden = []  # ((group, option), (group, option))
+        self.objectives = []  # (name, {(group, option): coefficient})
+
+    def add_group(self, name, count):
+        self.groups.append(count)
+        self.names.append(name)
+        return len(self.groups) - 1
+
+    def forbid(self, first, second):
+        self.forbidden.append((first, second))
+
+    def add_objective(self, name, coefficients):
+        self.objectives.append((name, dict(coefficients)))
+
+    def solve(self, backend, budget, cell, stage):
+        if backend == "cpsat":
+            return _solve_cpsat(self, budget, cell, stage)
+        if backend == "z3":
+            return _solve_z3(self, budget, cell, stage)
+        raise ValueError(f"unknown solver '{backend}'")
+
+
+def _solve_z3(choice, budget, cell, stage):
+    solver = z3_solver()
+    pick = [z3.Int(f"g{index}") for index in range(len(choice.groups))]
+    for variable, count in zip(pick, choice.groups):
+        solver.add(variable >= 0, variable < count)
+    for (group_a, option_a), (group_b, option_b) in choice.forbidden:
+        solver.add(z3.Or(pick[group_a] != option_a, pick[group_b] != option_b))
+    objectives = []
+    for name, coefficients in choice.objectives:
+        terms = [z3.If(pick[group] == option, coefficient, 0) for (group, option), coefficient in sorted(coefficients.items())]
+        lower = sum(min(0, coefficient) for coefficient in coefficients.values())
+        objectives.append((name, z3.Sum(terms) if terms else z3.IntVal(0), lower))
+    model, stats = z3_lex_minimize(solver, objectives, budget, cell, stage)
+    return [model.eval(variable, model_completion=True).as_long() for variable in pick], stats
+
+
+def _solve_cpsat(choice, budget, cell, stage):
+    model = cp_model.CpModel()
+    literal = {}
+    for group, count in enumerate(choice.groups):
+        options = [model.NewBoolVar(f"g{group}_{option}") for option in range(count)]
+        model.AddExactlyOne(options)
+        for option, variable in enumerate(options):
+            literal[group, option] = variable
+    for first, second in choice.forbidden:
+        model.AddBoolOr([literal[first].Not(), literal[second].Not()])
+    stats = Stats("cpsat")
+    values = None
+    for index, (name, coefficients) in enumerate(choice.objectives):
+        expression = sum(coefficient * literal[key] for key, coefficient in sorted(coefficients.items()))
+        model.Minimize(expression)
+        solver = cp_model.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = SEED
+        solver.parameters.max_number_of_conflicts = budget.cpsat_conflicts
+        solver.parameters.max_deterministic_time = budget.cpsat_deterministic_time
+        status = solver.Solve(model)
+        stats.checks += 1
+        stats.work += solver.NumConflicts()
+        if status == cp_model.INFEASIBLE:
+            raise SolveError(cell, stage, "infeasible", "no routing meets the constraints")
+        if status == cp_model.UNKNOWN:
+            outcome = "unknown" if index == 0 else "limit"
+            raise SolveError(cell, stage, outcome, f"no answer within the count for {name}")
+        if status == cp_model.FEASIBLE:
+            raise SolveError(cell, stage, "limit", f"optimum of {name} not proven within the count")
+        if status != cp_model.OPTIMAL:
+            raise SolveError(cell, stage, "unknown", solver.StatusName(status))
+        best = round(solver.ObjectiveValue())
+        model.Add(expression == best)
+        stats.objectives[name] = best
+        values = [next(option for option in range(count) if solver.BooleanValue(literal[group, option]))
+                  for group, count in enumerate(choice.groups)]
+    if values is None:
+        raise ValueError("a choice model needs at least one objective")
+    return values, stats

@@ -1,0 +1,87 @@
+"""Cell synthesis: read, place, route, draw, write GDS and LEF."""
+
+import json
+import os
+import time
+from pathlib import Path
+
+from . import template
+from .draw import draw_devices, draw_frame, merge_layers, new_layout, write_gds
+from .lef import cell_lef, site_lef
+from .netlist import read_cdl
+from .place import place
+from .recipe import check_ports, load_recipe
+from .route import route
+from .solvers import Budget
+
+SOLVERS = ("cpsat", "z3")
+
+
+def outputs(name, solver, out):
+    out = Path(out)
+    lef_dir = out / "lef" if solver == "cpsat" else out / "lef" / solver
+    return out / "gds" / solver / f"{name}.gds", lef_dir / f"{name}.lef"
+
+
+def all_cells(root):
+    return sorted(path.stem for path in (Path(root) / "cells").glob("*.py"))
+
+
+def _remove(*paths):
+    for path in paths:
+        if path.exists():
+            path.unlink()
+
+
+def synth_cell(name, solver, root=".", out="build", budget=None):
+    root = Path(root)
+    budget = budget or Budget()
+    gds_path, lef_path = outputs(name, solver, out)
+    _remove(gds_path, lef_path)
+    recipe = load_recipe(root / "cells" / f"{name}.py")
+    cdl_path = root / "cdl" / f"{name}.cdl"
+    subckt = read_cdl(cdl_path, name)
+    check_ports(recipe, subckt)
+    layout, layers = new_layout()
+    cell = layout.create_cell(name)
+    result = {"cell": name, "solver": solver}
+    if recipe.kind == "logic":
+        started = time.process_time()
+        placement = place(name, subckt, budget, recipe.sites)
+        result["placement"] = {"checks": placement.stats.checks, "rlimit": placement.stats.work,
+                               "cpu_s": round(time.process_time() - started, 3), "slots": placement.slots}
+        sites = max(template.sites_for_slots(placement.slots), recipe.sites or 0)
+        started = time.process_time()
+        routing = route(name, placement, recipe, sites * template.SITE_WIDTH, solver, budget)
+        result["routing"] = {"checks": routing.stats.checks, "work": routing.stats.work,
+                             "cpu_s": round(time.process_time() - started, 3)}
+        draw_frame(cell, layers, routing.width)
+        draw_devices(cell, layers, placement, routing)
+    else:
+        if subckt.devices:
+            raise ValueError(f"{cdl_path}: a {recipe.kind} cell holds no devices")
+        sites = recipe.sites
+        draw_frame(cell, layers, sites * template.SITE_WIDTH)
+    merge_layers(layout, cell)
+    result["sites"] = sites
+    sources = [f"cdl/{name}.cdl", f"cells/{name}.py"]
+    lef_text = cell_lef(layout, cell, recipe.kind, subckt.ports, subckt.directions, sources)
+    for path in (gds_path, lef_path):
+        path.parent.mkdir(parents=True, exist_ok=True)
+    partial_gds, partial_lef = gds_path.with_suffix(".gds.part"), lef_path.with_suffix(".lef.part")
+    try:
+        write_gds(layout, partial_gds)
+        partial_lef.write_text(lef_text)
+        os.replace(partial_gds, gds_path)
+        os.replace(partial_lef, lef_path)
+    finally:
+        _remove(partial_gds, partial_lef)
+    site_path = Path(out) / "lef" / "ulm_site.lef"
+    if not site_path.exists() or site_path.read_text() != site_lef():
+        site_path.write_text(site_lef())
+    return result
+
+
+def write_stats(results, path):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
