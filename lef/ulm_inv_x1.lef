@@ -14,8 +14,8 @@ MACRO ulm_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 2.415 0.64 2.625 ;
-        RECT 0.64 2.39 0.8 2.65 ;
+        RECT 0.095 2.415 0.65 2.625 ;
+        RECT 0.65 2.39 0.81 2.65 ;
     END
   END A
   PIN Y
@@ -23,8 +23,8 @@ MACRO ulm_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1 0.75 1.16 4.45 ;
-        RECT 1.16 1.155 1.345 1.365 ;
+        RECT 1.02 0.75 1.18 4.45 ;
+        RECT 1.18 1.155 1.345 1.365 ;
     END
   END Y
   PIN VDD

@@ -14,8 +14,8 @@ MACRO ulm_nor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.575 1.995 0.865 2.205 ;
-        RECT 0.64 2.205 0.8 2.65 ;
+        RECT 0.095 2.415 0.65 2.625 ;
+        RECT 0.65 2.39 0.81 2.65 ;
     END
   END A
   PIN B
@@ -23,8 +23,8 @@ MACRO ulm_nor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 2.415 1.36 2.625 ;
-        RECT 1.36 2.39 1.52 2.65 ;
+        RECT 1.39 2.39 1.55 2.65 ;
+        RECT 1.55 2.415 1.825 2.625 ;
     END
   END B
   PIN Y
@@ -32,9 +32,9 @@ MACRO ulm_nor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1 0.75 1.16 1.785 ;
-        RECT 1.16 1.575 1.88 1.785 ;
-        RECT 1.72 1.785 1.88 4.4 ;
+        RECT 1.02 0.75 1.18 3.045 ;
+        RECT 1.18 2.835 1.92 3.045 ;
+        RECT 1.76 3.045 1.92 4.4 ;
     END
   END Y
   PIN VDD
@@ -59,7 +59,7 @@ MACRO ulm_nor2_x1
     LAYER Metal1 ;
       RECT 0.28 0.3 0.44 1.01 ;
       RECT 0.28 3.42 0.44 4.74 ;
-      RECT 1.72 0.3 1.88 1.01 ;
+      RECT 1.76 0.3 1.92 1.01 ;
   END
 END ulm_nor2_x1
 END LIBRARY

@@ -58,11 +58,13 @@ def draw_devices(cell, layers, placement, routing):
     for terminal in routing.terminals:
         for contact in terminal.contacts:
             shapes("Cont").insert(_box(contact))
-    for net, rects in sorted(routing.metal1.items()):
-        for rect in rects:
-            shapes("Metal1").insert(_box(rect))
-            if net in routing.labels:
-                shapes("Metal1.pin").insert(_box(rect))
+    layer_names = {"M1": "Metal1", "M2": "Metal2", "V1": "Via1"}
+    for net, by_layer in sorted(routing.shapes.items()):
+        for layer, rects in sorted(by_layer.items()):
+            for rect in rects:
+                shapes(layer_names[layer]).insert(_box(rect))
+                if layer == "M1" and net in routing.labels:
+                    shapes("Metal1.pin").insert(_box(rect))
     for net, (x, y) in sorted(routing.labels.items()):
         shapes("Metal1.text").insert(db.Text(net, db.Trans(x, y)))
 

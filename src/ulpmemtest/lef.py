@@ -81,7 +81,13 @@ def cell_lef(layout, cell, kind, ports, directions, sources):
         lines += ["    PORT", "      LAYER Metal1 ;"] + _rect_lines(_rects(pieces), "        ")
         lines += ["    END", f"  END {name}"]
     obstruction = metal - pin_area
-    if not obstruction.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"] + _rect_lines(_rects(obstruction), "      ") + ["  END"]
+    metal2 = db.Region(cell.shapes(index["Metal2"])).merged()
+    via1 = db.Region(cell.shapes(index["Via1"])).merged()
+    if not (obstruction.is_empty() and metal2.is_empty()):
+        lines.append("  OBS")
+        for name, region in (("Metal1", obstruction), ("Via1", via1), ("Metal2", metal2)):
+            if not region.is_empty():
+                lines += [f"    LAYER {name} ;"] + _rect_lines(_rects(region), "      ")
+        lines.append("  END")
     lines += [f"END {cell.name}", "END LIBRARY", ""]
     return "\n".join(lines)

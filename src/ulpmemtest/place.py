@@ -67,11 +67,24 @@ def fingers_of(subckt):
     return sorted(fingers, key=lambda finger: finger.name)
 
 
+def interchangeable(fingers):
+    uses = {}
+    for finger in fingers:
+        for net in (finger.drain, finger.gate, finger.source):
+            uses[net] = uses.get(net, 0) + 1
+    groups = {}
+    for finger in fingers:
+        lone_gate = uses[finger.gate] == 1
+        key = (finger.kind, finger.width, tuple(sorted((finger.source, finger.drain))), None if lone_gate else finger.device)
+        groups.setdefault(key, []).append(finger)
+    return [sorted(group, key=lambda f: f.name) for group in groups.values() if len(group) > 1]
+
+
 def place(cell, subckt, budget, max_sites=None):
     fingers = fingers_of(subckt)
     rows = {kind: [f for f in fingers if f.kind == kind] for kind in "np"}
     least = max(len(rows["n"]), len(rows["p"]), 1)
-    most = 2 * least + 1
+    most = 2 * len(fingers) + 1
     if max_sites is not None:
         while most > 0 and template.sites_for_slots(most) > max_sites:
             most -= 1
@@ -124,6 +137,14 @@ def place(cell, subckt, budget, max_sites=None):
         for column in columns[net]:
             solver.add(low <= column, column <= high)
         spans.append(high - low)
+
+    # INTERCHANGEABLE FINGERS
+    # Fingers that differ only in a gate net used nowhere else can swap
+    # slots at equal cost; ordering them by name keeps the search small and
+    # picks the same layout as the last objective would.
+    for group in interchangeable(fingers):
+        for first, second in zip(group, group[1:]):
+            solver.add(slot[first.name] < slot[second.name])
 
     objectives = [
         ("slots", slots, least),

@@ -1,4 +1,4 @@
-"""Metal1 track assignment: one trunk per net, stubs to its terminals."""
+"""Track assignment: a Metal1 trunk per net, a stub per terminal on Metal1 or Metal2."""
 
 from dataclasses import dataclass, field
 
@@ -7,6 +7,8 @@ import klayout.db as db
 from . import template as T
 from .place import POWER
 from .solvers import ChoiceModel
+
+SPACING = {"M1": T.M1_SPACE, "M2": T.M2_SPACE, "V1": T.VIA_SPACE}
 
 
 class RouteError(Exception):
@@ -17,37 +19,58 @@ class RouteError(Exception):
 class Terminal:
     net: str
     column: int  # half-column index
-    rect: tuple  # Metal1 of the contact or gate pad (x0, y0, x1, y1)
-    contacts: list = field(default_factory=list)  # Cont squares under it
+    rect: tuple  # Metal1 over the contacts or the gate pad
+    contacts: list = field(default_factory=list)
     kind: str = "sd"  # sd or gate
 
 
 @dataclass
 class Option:
     track: int
-    pin_x: int | None
-    rects: list
-    length: int
+    shapes: dict  # layer -> rects
+    metal1: int = 0  # length, nm
+    metal2: int = 0
+    pin_x: int | None = None
+    alone: bool = False  # trunk too small without a Metal1 stub
 
 
 @dataclass
 class Routing:
     width: int
     terminals: list
-    metal1: dict  # net -> rects
+    shapes: dict  # net -> layer -> rects
     labels: dict  # net -> (x, y)
-    diffusion: dict  # (row, column) -> (net, height)
     stats: object = None
 
 
-def _rect_distance(a, b):
+def _distance(a, b):
     dx = max(0, max(a[0], b[0]) - min(a[2], b[2]))
     dy = max(0, max(a[1], b[1]) - min(a[3], b[3]))
     return (dx * dx + dy * dy) ** 0.5
 
 
-def _clash(rects_a, rects_b):
-    return any(_rect_distance(a, b) < T.M1_SPACE for a in rects_a for b in rects_b)
+def _touch(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def _bbox(shapes):
+    rects = [rect for layer in shapes.values() for rect in layer]
+    return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
+
+
+def clash(first, second, same_net=False):
+    """Shapes of two options break a spacing rule (same net: only pieces that do not touch)."""
+    if _distance(_bbox(first), _bbox(second)) >= max(SPACING.values()):
+        return False
+    for layer, rects in first.items():
+        limit = SPACING[layer]
+        for a in rects:
+            for b in second.get(layer, ()):
+                if same_net and _touch(a, b):
+                    continue
+                if _distance(a, b) < limit:
+                    return True
+    return False
 
 
 def _area(rects):
@@ -66,8 +89,7 @@ def diffusion_columns(placement):
             previous = columns.get((row, column))
             if previous and previous[0] != net:
                 raise RouteError(f"diffusion column {column} holds {previous[0]} and {net}")
-            height = max(item.finger.width, previous[1] if previous else 0)
-            columns[row, column] = (net, height)
+            columns[row, column] = (net, max(item.finger.width, previous[1] if previous else 0))
     return columns
 
 
@@ -93,23 +115,23 @@ def terminals_of(placement, pins):
     for item in placement.placed:
         gates.setdefault(2 * item.slot + 1, set()).add(item.finger.gate)
     for column, nets in gates.items():
-        (net,) = nets
-        uses.setdefault(net, set()).add(("gate", None, column))
+        uses.setdefault(next(iter(nets)), set()).add(("gate", None, column))
     terminals = []
     half = T.M1_WIDTH // 2
     for (row, column), (net, height) in sorted(diffusion.items()):
-        leaves = net in POWER or net in pins or len(uses[net]) > 1
-        if not leaves:
-            continue
+        if not (net in POWER or net in pins or len(uses[net]) > 1):
+            continue  # a shared node that never leaves the diffusion
         contacts = _contacts(row, column, height)
         x = T.column_x(column)
         low, high = contacts[0][1] - T.M1_ENDCAP, contacts[-1][3] + T.M1_ENDCAP
         if net == "VSS":
-            low = T.VSS_RAIL[1] if row == "n" else None
+            if row != "n":
+                raise RouteError("VSS reaches a PMOS diffusion, which the template does not route")
+            low = T.VSS_RAIL[1]
         if net == "VDD":
-            high = T.VDD_RAIL[0] if row == "p" else None
-        if low is None or high is None:
-            raise RouteError(f"{net} reaches a diffusion of the {'n' if row == 'n' else 'p'} row, which the template does not route")
+            if row != "p":
+                raise RouteError("VDD reaches an NMOS diffusion, which the template does not route")
+            high = T.VDD_RAIL[0]
         terminals.append(Terminal(net, column, (x - half, low, x + half, high), contacts))
     for column, nets in sorted(gates.items()):
         (net,) = nets
@@ -119,91 +141,149 @@ def terminals_of(placement, pins):
         contact = (x - T.CONT // 2, T.GATE_CONTACT_Y - T.CONT // 2, x + T.CONT // 2, T.GATE_CONTACT_Y + T.CONT // 2)
         rect = (x - half, contact[1] - T.M1_ENDCAP, x + half, contact[3] + T.M1_ENDCAP)
         terminals.append(Terminal(net, column, rect, [contact], "gate"))
-    return terminals, diffusion
+    return terminals
 
 
-def net_options(net, terminals, tracks, width, is_pin):
-    rects = [t.rect for t in terminals]
-    x_low = min(r[0] for r in rects)
-    x_high = max(r[2] for r in rects)
-    pin_points = T.pin_grid(width) if is_pin else [None]
+def trunk_options(terminals, tracks, width, is_pin):
+    x_low = min(t.rect[0] for t in terminals)
+    x_high = max(t.rect[2] for t in terminals)
+    fixed = [t.rect for t in terminals]
     options = []
+    points = [None]
+    if is_pin:
+        # landings inside the span, and the nearest two on either side
+        grid = T.pin_grid(width)
+        inside = [g for g in grid if x_low <= g <= x_high]
+        left = [g for g in grid if g < x_low][-2:]
+        right = [g for g in grid if g > x_high][:2]
+        points = left + inside + right
     for track in tracks:
         y = T.track_y(track)
-        for point in pin_points:
+        for point in points:
             low, high = x_low, x_high
             if point is not None:
                 low, high = min(low, point - T.VIA_LANDING_HALF), max(high, point + T.VIA_LANDING_HALF)
-            shapes = []
-            length = high - low
-            for rect in rects:
-                bottom, top = min(rect[1], y - T.TRUNK_HALF), max(rect[3], y + T.TRUNK_HALF)
-                shapes.append((rect[0], bottom, rect[2], top))
-                length += (top - bottom) - (rect[3] - rect[1])
             trunk = [low, y - T.TRUNK_HALF, high, y + T.TRUNK_HALF]
-            while _area(shapes + [tuple(trunk)]) < T.M1_MIN_AREA:
-                if trunk[2] + 10 <= width - T.EDGE_MARGIN:
-                    trunk[2] += 10
-                elif trunk[0] - 10 >= T.EDGE_MARGIN:
-                    trunk[0] -= 10
+            short = T.M1_MIN_AREA - _area(fixed + [tuple(trunk)])
+            if short > 0:
+                grow = -(-short // (2 * T.TRUNK_HALF) // 5) * 5 + 5
+                if trunk[2] + grow <= width - T.EDGE_MARGIN:
+                    trunk[2] += grow
                 else:
-                    break
-                length += 10
-            shapes.append(tuple(trunk))
-            if _area(shapes) < T.M1_MIN_AREA:
+                    trunk[0] -= grow
+            if trunk[0] < T.EDGE_MARGIN or trunk[2] > width - T.EDGE_MARGIN:
                 continue
-            if min(s[0] for s in shapes) < T.EDGE_MARGIN or max(s[2] for s in shapes) > width - T.EDGE_MARGIN:
+            if _area(fixed + [tuple(trunk)]) < T.M1_MIN_AREA:
                 continue
-            options.append(Option(track, point, shapes, length))
+            alone = _area([tuple(trunk)]) < T.M1_MIN_AREA
+            options.append(Option(track, {"M1": [tuple(trunk)]}, trunk[2] - trunk[0], 0, point, alone))
+    return options
+
+
+def stub_options(terminal, tracks):
+    x = T.column_x(terminal.column)
+    rect = terminal.rect
+    options = []
+    for track in tracks:
+        y = T.track_y(track)
+        bottom, top = min(rect[1], y - T.TRUNK_HALF), max(rect[3], y + T.TRUNK_HALF)
+        options.append(Option(track, {"M1": [(rect[0], bottom, rect[2], top)]},
+                              (top - bottom) - (rect[3] - rect[1])))
+        if terminal.kind != "sd" or rect[1] - T.TRUNK_HALF <= y <= rect[3] + T.TRUNK_HALF:
+            continue
+        # Metal2 stub: Via1 at the stripe end that faces the trunk
+        if y > rect[3]:
+            via_y = max(rect[3] - T.VIA_LANDING_HALF, (rect[1] + rect[3]) // 2 // 5 * 5)
+        else:
+            via_y = min(rect[1] + T.VIA_LANDING_HALF, (rect[1] + rect[3]) // 2 // 5 * 5)
+        landing = (x - T.VIA_SIDE_HALF, via_y - T.VIA_LANDING_HALF, x + T.VIA_SIDE_HALF, via_y + T.VIA_LANDING_HALF)
+        piece = list(rect)
+        for _ in range(4):
+            # grow away from the trunk, short of the rail
+            short = T.M1_MIN_AREA - _area([tuple(piece), landing])
+            if short <= 0:
+                break
+            grow = -(-short // T.M1_WIDTH // 5) * 5 + 5
+            if y > rect[3]:
+                piece[1] = max(piece[1] - grow, T.VSS_RAIL[1] + T.M1_SPACE)
+            else:
+                piece[3] = min(piece[3] + grow, T.VDD_RAIL[0] - T.M1_SPACE)
+        if _area([tuple(piece), landing]) < T.M1_MIN_AREA:
+            continue
+        top_landing = (x - T.VIA_LANDING_HALF, y - T.TRUNK_HALF, x + T.VIA_LANDING_HALF, y + T.TRUNK_HALF)
+        low, high = sorted((via_y, y))
+        low, high = low - T.VIA_LANDING_HALF, high + T.VIA_LANDING_HALF
+        short = T.M2_MIN_AREA - (high - low) * 2 * T.M2_HALF
+        if short > 0:
+            grow = -(-short // (4 * T.M2_HALF) // 5) * 5 + 5
+            low, high = low - grow, high + grow
+        vias = [(x - T.VIA_HALF, c - T.VIA_HALF, x + T.VIA_HALF, c + T.VIA_HALF) for c in (via_y, y)]
+        options.append(Option(track, {"M1": [tuple(piece), landing, top_landing], "M2": [(x - T.M2_HALF, low, x + T.M2_HALF, high)],
+                                      "V1": vias}, 0, high - low))
     return options
 
 
 def route(cell, placement, recipe, width, backend, budget):
     pins = set(recipe.pins)
-    terminals, diffusion = terminals_of(placement, pins)
+    terminals = terminals_of(placement, pins)
     by_net = {}
     for terminal in terminals:
         by_net.setdefault(terminal.net, []).append(terminal)
+    nets = sorted(net for net in by_net if net not in POWER)
 
     # FIXED SHAPES
-    fixed = {net: [t.rect for t in items] for net, items in by_net.items()}
-    nets = sorted(net for net in by_net if net not in POWER)
-    for index, net in enumerate(sorted(fixed)):
-        for other in sorted(fixed)[index + 1:]:
-            if _clash(fixed[net], fixed[other]):
+    fixed = {net: {"M1": [t.rect for t in items]} for net, items in by_net.items()}
+    names = sorted(fixed)
+    for index, net in enumerate(names):
+        for other in names[index + 1:]:
+            if clash(fixed[net], fixed[other]):
                 raise RouteError(f"{cell}: placed terminals of {net} and {other} are too close")
 
-    # OPTIONS
-    options = {}
+    # GROUPS AND OPTIONS
+    groups = []  # (net, label, options)
     for net in nets:
-        candidates = net_options(net, by_net[net], recipe.tracks, width, net in pins)
-        others = [rect for other, rects in fixed.items() if other != net for rect in rects]
-        options[net] = [option for option in candidates if not _clash(option.rects, others)]
+        others = [fixed[other] for other in names if other != net]
+        trunks = [o for o in trunk_options(by_net[net], recipe.tracks, width, net in pins)
+                  if not any(clash(o.shapes, shapes) for shapes in others)]
+        groups.append((net, f"{net} trunk", trunks))
+        for terminal in by_net[net]:
+            stubs = [o for o in stub_options(terminal, recipe.tracks)
+                     if not any(clash(o.shapes, shapes) for shapes in others)]
+            groups.append((net, f"{net} stub {terminal.kind} {terminal.column}", stubs))
 
-    choice = ModelBuilder(nets, options).model
+    choice = ChoiceModel()
+    ids = [choice.add_group(label, len(options)) for _, label, options in groups]
+    for a, (net_a, _, options_a) in enumerate(groups):
+        for b in range(a + 1, len(groups)):
+            net_b, _, options_b = groups[b]
+            same = net_a == net_b
+            for i, first in enumerate(options_a):
+                for j, second in enumerate(options_b):
+                    if (same and first.track != second.track) or clash(first.shapes, second.shapes, same):
+                        choice.forbid((ids[a], i), (ids[b], j))
+    for a, (net, label, options) in enumerate(groups):
+        if not label.endswith("trunk"):
+            continue
+        stubs = [(ids[b], j) for b, (other, other_label, other_options) in enumerate(groups)
+                 if other == net and b != a for j, stub in enumerate(other_options) if "M2" not in stub.shapes]
+        for i, option in enumerate(options):
+            if option.alone:
+                choice.require((ids[a], i), stubs)
+    choice.add_objective("metal2 length", {(ids[a], i): o.metal2 // 10 for a, (_, _, opts) in enumerate(groups)
+                                           for i, o in enumerate(opts) if o.metal2})
+    choice.add_objective("metal1 length", {(ids[a], i): o.metal1 // 10 for a, (_, _, opts) in enumerate(groups)
+                                           for i, o in enumerate(opts) if o.metal1})
+    for a, (_, label, options) in enumerate(groups):
+        choice.add_objective(f"order {label}", {(ids[a], i): i for i in range(1, len(options))})
     picks, stats = choice.solve(backend, budget, cell, "routing")
-    metal1 = {net: list(fixed[net]) for net in POWER if net in fixed}
+
+    shapes = {net: {"M1": list(fixed[net]["M1"])} for net in POWER if net in fixed}
     labels = {}
-    for net, pick in zip(nets, picks):
-        option = options[net][pick]
-        metal1[net] = option.rects
+    for (net, label, options), pick in zip(groups, picks):
+        option = options[pick]
+        target = shapes.setdefault(net, {"M1": list(fixed[net]["M1"])})
+        for layer, rects in option.shapes.items():
+            target.setdefault(layer, []).extend(rects)
         if option.pin_x is not None:
             labels[net] = (option.pin_x, T.track_y(option.track))
-    return Routing(width, terminals, metal1, labels, diffusion, stats)
-
-
-class ModelBuilder:
-    def __init__(self, nets, options):
-        model = ChoiceModel()
-        groups = {net: model.add_group(net, len(options[net])) for net in nets}
-        for index, net in enumerate(nets):
-            for other in nets[index + 1:]:
-                for i, first in enumerate(options[net]):
-                    for j, second in enumerate(options[other]):
-                        if _clash(first.rects, second.rects):
-                            model.forbid((groups[net], i), (groups[other], j))
-        model.add_objective("metal1 length", {(groups[net], i): option.length // 10
-                                              for net in nets for i, option in enumerate(options[net])})
-        for net in nets:
-            model.add_objective(f"order {net}", {(groups[net], i): i for i in range(len(options[net]))})
-        self.model = model
+    return Routing(width, terminals, shapes, labels, stats)

@@ -46,6 +46,12 @@ def _rlimit_count(solver):
     return 0
 
 
+def _value(expression, model):
+    if isinstance(expression, PseudoBoolean):
+        return expression.value(model)
+    return model.eval(expression, model_completion=True).as_long()
+
+
 def z3_lex_minimize(solver, objectives, budget, cell, stage):
     """objectives: (name, expression, lower bound); returns the model and Stats."""
     stats = Stats("z3")
@@ -67,7 +73,7 @@ def z3_lex_minimize(solver, objectives, budget, cell, stage):
         raise SolveError(cell, stage, "unknown", solver.reason_unknown())
     model = solver.model()
     for name, expression, lower in objectives:
-        best = model.eval(expression, model_completion=True).as_long()
+        best = _value(expression, model)
         while lower < best:
             middle = (lower + best) // 2
             solver.push()
@@ -75,7 +81,7 @@ def z3_lex_minimize(solver, objectives, budget, cell, stage):
             result = check()
             if result == z3.sat:
                 model = solver.model()
-                best = model.eval(expression, model_completion=True).as_long()
+                best = _value(expression, model)
             elif result == z3.unsat:
                 lower = middle + 1
             solver.pop()
@@ -96,6 +102,7 @@ class ChoiceModel:
         self.groups = []  # list of option counts
         self.names = []
         self.forbidden = []  # ((group, option), (group, option))
+        self.required = []  # (group, option) -> one of [(group, option)]
         self.objectives = []  # (name, {(group, option): coefficient})
 
     def add_group(self, name, count):
@@ -105,6 +112,9 @@ class ChoiceModel:
 
     def forbid(self, first, second):
         self.forbidden.append((first, second))
+
+    def require(self, option, alternatives):
+        self.required.append((option, list(alternatives)))
 
     def add_objective(self, name, coefficients):
         self.objectives.append((name, dict(coefficients)))
@@ -117,20 +127,49 @@ class ChoiceModel:
         raise ValueError(f"unknown solver '{backend}'")
 
 
+class PseudoBoolean:
+    """A weighted sum of z3 Booleans, bounded through PbLe."""
+
+    def __init__(self, terms):
+        self.terms = terms
+
+    def __le__(self, bound):
+        return z3.PbLe(self.terms, bound) if self.terms else z3.BoolVal(0 <= bound)
+
+    def __eq__(self, bound):
+        return z3.PbEq(self.terms, bound) if self.terms else z3.BoolVal(bound == 0)
+
+    def value(self, model):
+        return sum(weight for variable, weight in self.terms if z3.is_true(model.eval(variable, model_completion=True)))
+
+
 def _solve_z3(choice, budget, cell, stage):
-    solver = z3_solver()
-    pick = [z3.Int(f"g{index}") for index in range(len(choice.groups))]
-    for variable, count in zip(pick, choice.groups):
-        solver.add(variable >= 0, variable < count)
-    for (group_a, option_a), (group_b, option_b) in choice.forbidden:
-        solver.add(z3.Or(pick[group_a] != option_a, pick[group_b] != option_b))
+    # The finite-domain solver works on the SAT core with native pseudo-Boolean
+    # constraints, which proves these optima far sooner than arithmetic.
+    solver = z3.SolverFor("QF_FD")
+    solver.set("random_seed", SEED)
+    literal = {}
+    for group, count in enumerate(choice.groups):
+        options = [z3.Bool(f"g{group}_{option}") for option in range(count)]
+        solver.add(z3.PbEq([(variable, 1) for variable in options], 1) if options else z3.BoolVal(False))
+        for option, variable in enumerate(options):
+            literal[group, option] = variable
+    for first, second in choice.forbidden:
+        solver.add(z3.Or(z3.Not(literal[first]), z3.Not(literal[second])))
+    for option, alternatives in choice.required:
+        solver.add(z3.Or([z3.Not(literal[option])] + [literal[key] for key in alternatives]))
     objectives = []
     for name, coefficients in choice.objectives:
-        terms = [z3.If(pick[group] == option, coefficient, 0) for (group, option), coefficient in sorted(coefficients.items())]
-        lower = sum(min(0, coefficient) for coefficient in coefficients.values())
-        objectives.append((name, z3.Sum(terms) if terms else z3.IntVal(0), lower))
+        if any(coefficient < 0 for coefficient in coefficients.values()):
+            raise ValueError(f"objective {name} has a negative coefficient")
+        terms = [(literal[key], coefficient) for key, coefficient in sorted(coefficients.items()) if coefficient]
+        objectives.append((name, PseudoBoolean(terms), 0))
     model, stats = z3_lex_minimize(solver, objectives, budget, cell, stage)
-    return [model.eval(variable, model_completion=True).as_long() for variable in pick], stats
+    picks = []
+    for group, count in enumerate(choice.groups):
+        picks.append(next(option for option in range(count)
+                          if z3.is_true(model.eval(literal[group, option], model_completion=True))))
+    return picks, stats
 
 
 def _solve_cpsat(choice, budget, cell, stage):
@@ -143,6 +182,8 @@ def _solve_cpsat(choice, budget, cell, stage):
             literal[group, option] = variable
     for first, second in choice.forbidden:
         model.AddBoolOr([literal[first].Not(), literal[second].Not()])
+    for option, alternatives in choice.required:
+        model.AddBoolOr([literal[option].Not()] + [literal[key] for key in alternatives])
     stats = Stats("cpsat")
     values = None
     for index, (name, coefficients) in enumerate(choice.objectives):

@@ -31,10 +31,11 @@ GATE_CONTACT_Y = 2520
 POLY_PAD_HALF = 150
 
 # COLUMNS
-# Gates and diffusion contacts alternate on a 0.36 um half-column, so a
-# Metal1 stripe fits on every half-column and a gate pad clears the stripes
-# beside it. The contacted pitch is 0.72 um instead of the 0.51 um minimum.
-HALF_COLUMN = 360
+# Gates and diffusion contacts alternate on a 0.37 um half-column, so a
+# Metal1 stripe fits on every half-column and a Via1 landing (0.21 um wide)
+# still clears the stripes beside it. The contacted pitch is 0.74 um
+# instead of the 0.51 um minimum.
+HALF_COLUMN = 370
 FIRST_COLUMN_X = 360
 
 # CONTACTS AND METAL1
@@ -47,6 +48,12 @@ M1_SPACE = 180
 M1_MIN_AREA = 90000  # nm2
 TRUNK_HALF = 105  # Via1_XX landing height
 VIA_LANDING_HALF = 145
+VIA_HALF = 95
+VIA_SIDE_HALF = 105  # Metal1 beside a Via1 on a vertical stripe
+M2_HALF = 100
+M2_SPACE = 210
+M2_MIN_AREA = 144000  # nm2
+VIA_SPACE = 220
 EDGE_MARGIN = 90  # half of M1 and Activ spacing towards a neighbour
 ACTIV_EDGE_MARGIN = 105
 ACTIV_SPACE = 210
