@@ -88,10 +88,12 @@ def place(cell, subckt, budget, max_sites=None):
     if max_sites is not None:
         while most > 0 and template.sites_for_slots(most) > max_sites:
             most -= 1
-    solver = z3_solver()
-    slot = {f.name: z3.Int(f"slot_{f.name}") for f in fingers}
-    flip = {f.name: z3.Bool(f"flip_{f.name}") for f in fingers}
-    slots = z3.Int("slots")
+    context = z3.Context()
+    solver = z3_solver(context)
+    slot = {f.name: z3.Int(f"slot_{f.name}", context) for f in fingers}
+    flip = {f.name: z3.Bool(f"flip_{f.name}", context) for f in fingers}
+    slots = z3.Int("slots", context)
+    zero = z3.IntVal(0, context)
     for finger in fingers:
         solver.add(slot[finger.name] >= 0, slot[finger.name] + 1 <= slots)
     solver.add(slots <= most)
@@ -111,7 +113,7 @@ def place(cell, subckt, budget, max_sites=None):
                     shared = [z3.And(flip[left.name] == fl, flip[right.name] == fr)
                               for fl in (False, True) for fr in (False, True)
                               if side_net(left, "right", fl) == side_net(right, "left", fr)]
-                    solver.add(z3.Implies(slot[right.name] == slot[left.name] + 1, z3.Or(shared) if shared else False))
+                    solver.add(z3.Implies(slot[right.name] == slot[left.name] + 1, z3.Or(shared) if shared else z3.BoolVal(False, context)))
 
     # GATE COLUMNS
     misaligned = []
@@ -133,7 +135,7 @@ def place(cell, subckt, budget, max_sites=None):
     for net in sorted(columns):
         if net in POWER:
             continue
-        low, high = z3.Int(f"low_{net}"), z3.Int(f"high_{net}")
+        low, high = z3.Int(f"low_{net}", context), z3.Int(f"high_{net}", context)
         for column in columns[net]:
             solver.add(low <= column, column <= high)
         spans.append(high - low)
@@ -148,11 +150,11 @@ def place(cell, subckt, budget, max_sites=None):
 
     objectives = [
         ("slots", slots, least),
-        ("misaligned gates", z3.Sum(misaligned) if misaligned else z3.IntVal(0), 0),
-        ("net span", z3.Sum(spans) if spans else z3.IntVal(0), 0),
+        ("misaligned gates", z3.Sum(misaligned) if misaligned else zero, 0),
+        ("net span", z3.Sum(spans) if spans else zero, 0),
     ]
     objectives += [(f"order {f.name}", 2 * slot[f.name] + z3.If(flip[f.name], 1, 0), 0) for f in fingers]
-    model, stats = z3_lex_minimize(solver, objectives, budget, cell, "placement")
+    model, stats = z3_lex_minimize(solver, objectives, budget.placement_rlimit, cell, "placement")
     placed = [Placed(f, model.eval(slot[f.name]).as_long(), z3.is_true(model.eval(flip[f.name], model_completion=True)))
               for f in fingers]
     return Placement(model.eval(slots).as_long(), placed, stats)

@@ -13,12 +13,13 @@ class SolveError(Exception):
 
     def __init__(self, cell, stage, outcome, detail=""):
         self.cell, self.stage, self.outcome = cell, stage, outcome
-        super().__init__(f"{cell}: {stage} {outcome}" + (f" ({detail})" if detail else ""))
+        super().__init__(f"{stage} {outcome}" + (f" ({detail})" if detail else ""))
 
 
 @dataclass
 class Budget:
-    z3_rlimit: int = 200_000_000  # whole lexicographic solve
+    placement_rlimit: int = 200_000_000  # z3, whole lexicographic solve
+    routing_rlimit: int = 200_000_000  # z3, whole lexicographic solve
     cpsat_conflicts: int = 2_000_000  # each objective
     cpsat_deterministic_time: float = 100.0  # each objective, in CP-SAT work units
 
@@ -31,8 +32,10 @@ class Stats:
     objectives: dict = field(default_factory=dict)
 
 
-def z3_solver():
-    solver = z3.Solver()
+def z3_solver(context):
+    # A fresh context per solve keeps the resource count and the search
+    # independent of whatever ran before in the same process.
+    solver = z3.Solver(ctx=context)
     solver.set("random_seed", SEED)
     solver.set("smt.random_seed", SEED)
     return solver
@@ -52,12 +55,12 @@ def _value(expression, model):
     return model.eval(expression, model_completion=True).as_long()
 
 
-def z3_lex_minimize(solver, objectives, budget, cell, stage):
+def z3_lex_minimize(solver, objectives, rlimit, cell, stage):
     """objectives: (name, expression, lower bound); returns the model and Stats."""
     stats = Stats("z3")
 
     def check():
-        remaining = budget.z3_rlimit - _rlimit_count(solver)
+        remaining = rlimit - _rlimit_count(solver)
         if remaining <= 0:
             return z3.unknown
         solver.set("rlimit", remaining)
@@ -68,7 +71,7 @@ def z3_lex_minimize(solver, objectives, budget, cell, stage):
 
     result = check()
     if result == z3.unsat:
-        raise SolveError(cell, stage, "infeasible", "no layout meets the constraints")
+        raise SolveError(cell, stage, "infeasible", "no solution meets the constraints")
     if result != z3.sat:
         raise SolveError(cell, stage, "unknown", solver.reason_unknown())
     model = solver.model()
@@ -130,14 +133,15 @@ class ChoiceModel:
 class PseudoBoolean:
     """A weighted sum of z3 Booleans, bounded through PbLe."""
 
-    def __init__(self, terms):
+    def __init__(self, terms, context):
         self.terms = terms
+        self.context = context
 
     def __le__(self, bound):
-        return z3.PbLe(self.terms, bound) if self.terms else z3.BoolVal(0 <= bound)
+        return z3.PbLe(self.terms, bound) if self.terms else z3.BoolVal(0 <= bound, self.context)
 
     def __eq__(self, bound):
-        return z3.PbEq(self.terms, bound) if self.terms else z3.BoolVal(bound == 0)
+        return z3.PbEq(self.terms, bound) if self.terms else z3.BoolVal(bound == 0, self.context)
 
     def value(self, model):
         return sum(weight for variable, weight in self.terms if z3.is_true(model.eval(variable, model_completion=True)))
@@ -146,12 +150,13 @@ class PseudoBoolean:
 def _solve_z3(choice, budget, cell, stage):
     # The finite-domain solver works on the SAT core with native pseudo-Boolean
     # constraints, which proves these optima far sooner than arithmetic.
-    solver = z3.SolverFor("QF_FD")
+    context = z3.Context()
+    solver = z3.SolverFor("QF_FD", ctx=context)
     solver.set("random_seed", SEED)
     literal = {}
     for group, count in enumerate(choice.groups):
-        options = [z3.Bool(f"g{group}_{option}") for option in range(count)]
-        solver.add(z3.PbEq([(variable, 1) for variable in options], 1) if options else z3.BoolVal(False))
+        options = [z3.Bool(f"g{group}_{option}", context) for option in range(count)]
+        solver.add(z3.PbEq([(variable, 1) for variable in options], 1) if options else z3.BoolVal(False, context))
         for option, variable in enumerate(options):
             literal[group, option] = variable
     for first, second in choice.forbidden:
@@ -163,8 +168,8 @@ def _solve_z3(choice, budget, cell, stage):
         if any(coefficient < 0 for coefficient in coefficients.values()):
             raise ValueError(f"objective {name} has a negative coefficient")
         terms = [(literal[key], coefficient) for key, coefficient in sorted(coefficients.items()) if coefficient]
-        objectives.append((name, PseudoBoolean(terms), 0))
-    model, stats = z3_lex_minimize(solver, objectives, budget, cell, stage)
+        objectives.append((name, PseudoBoolean(terms, context), 0))
+    model, stats = z3_lex_minimize(solver, objectives, budget.routing_rlimit, cell, stage)
     picks = []
     for group, count in enumerate(choice.groups):
         picks.append(next(option for option in range(count)
@@ -198,7 +203,7 @@ def _solve_cpsat(choice, budget, cell, stage):
         stats.checks += 1
         stats.work += solver.NumConflicts()
         if status == cp_model.INFEASIBLE:
-            raise SolveError(cell, stage, "infeasible", "no routing meets the constraints")
+            raise SolveError(cell, stage, "infeasible", "no solution meets the constraints")
         if status == cp_model.UNKNOWN:
             outcome = "unknown" if index == 0 else "limit"
             raise SolveError(cell, stage, outcome, f"no answer within the count for {name}")

@@ -1,0 +1,2 @@
+pins = ["A", "B", "Y"]
+tracks = [6]
