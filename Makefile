@@ -1,0 +1,44 @@
+PYTHON ?= /usr/bin/python3
+VENV := .venv
+BIN := $(VENV)/bin
+
+need = $(if $(shell command -v $(1) 2>/dev/null),,$(error $(1) is not on PATH, see Tools in README.md))
+
+.PHONY: library test signoff check lef clean
+
+$(BIN)/ulpmemtest: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install -q -e ".[test]"
+	touch $@
+
+library: $(BIN)/ulpmemtest
+	$(BIN)/ulpmemtest synth --all --solver cpsat --stats build/synth_cpsat.json
+	$(BIN)/ulpmemtest synth --all --solver z3 --stats build/synth_z3.json
+
+test: $(BIN)/ulpmemtest
+	$(BIN)/pytest -q tests
+
+# Only a last line of SIGNOFF PASS signs the library off.
+signoff: library
+	$(call need,signoff)
+	signoff run signoff/ulm.toml
+	signoff run signoff/ulm.toml -D solver=z3 -D lefdir=build/lef/z3 --only drc,lvs,abutment
+
+check: test signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# LEF
+# Commit the rebuilt abstracts after a layout change.
+lef: library
+	cp build/lef/*.lef lef/
+
+clean:
+	rm -rf build
+
+# REPORTS
+reports/synth.md: library
+	$(BIN)/ulpmemtest synth --all --root tests/cases/stress --out build/stress --solver cpsat --stats build/synth_stress_cpsat.json
+	$(BIN)/ulpmemtest synth --all --root tests/cases/stress --out build/stress --solver z3 --stats build/synth_stress_z3.json
+	$(BIN)/python scripts/synth_report.py build/synth_cpsat.json build/synth_z3.json \
+	  build/synth_stress_cpsat.json build/synth_stress_z3.json "$(RUN)" > $@

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began, by working concrete cases through it at the worst corner with real loads. A second review added four cases on the dynamic cells and the energy bench. Each row gives the failing case, its severity, the fix in the plan or the reason for none, and the test or run that covers it. Rows whose part is not built yet name the part that will carry the test, and the same part stands in signoff/pending.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A PMOS Activ reaching y = 4.68 um leaves too little pSD above the gate (pSD.i) and brings the gate end cap and its contacts too close to the ntap strip (Gat.d, Cnt.f).
+     - high
+     - PMOS band capped at 4.56 um, so the widest PMOS finger is 1.73 um and wider devices are folded.
+     - tests/test_synth.py, test_device_activ_stays_in_its_band and test_wide_devices_are_folded (a 3.4 um PMOS folds into two 1.7 um fingers); signoff drc on every cell.
+   * - 2
+     - signoff's routed check needs a block that uses every row cell. f10 alone never uses ulm_inv_x4 or the memory cells, and fill widths appear only by chance.
+     - high
+     - Two configurations, logic with f10 and memory with an array block, each placing every row cell and every fill width on purpose.
+     - signoff routed in both configurations, from the f10 block onwards (pending as ulm:routed).
+   * - 3
+     - A latch model lets OpenSTA borrow time up to the closing edge. A complemented literal reaching a P-block 140 ps after the rising edge at a 180 ps period evaluates wrongly in ngspice while OpenSTA reports the path met.
+     - high
+     - Dynamic blocks are modelled as flip-flops on their opening edge, setup to that edge and hold to the closing edge on the discharging data edge only.
+     - OpenSTA period of f10 against ngspice on the extracted critical path; signoff arcs on the setup and hold of ulm_orp8_x1 and ulm_andp4_x1 (both pending).
+   * - 4
+     - Energy counted from VDD alone misses the precharge charge that the clock source delivers, and activity 0 with one held state hides the discharge of a node every cycle.
+     - medium
+     - Charge from VDD and every input source, clock share printed apart, activity 0 given for both held output values. See also case R4 below.
+     - Energy report of ulpmemtest char with the inverter hand check (pending).
+   * - 5
+     - The eight inputs of ulm_orp8_x1 can be permuted at equal cost, so an unpinned solver upgrade can move pins in the committed LEF with no source change.
+     - medium
+     - Solver versions pinned. The last objectives order slots and routing options by name, so the optimum is unique and both solvers return the same layout.
+     - tests/test_synth.py, test_two_runs_are_identical, test_reordered_cdl_gives_the_same_layout and test_both_solvers_find_the_same_optimum (ulm_nor2_x1 and a 11-device flip-flop case); signoff rebuilt on lef/.
+   * - 6
+     - A bare ulm_mlsense_x1 without its keeper holds ML at ss and 125 C because nothing leaks, so a bare-cell hold bench cannot catch the missing keeper.
+     - high
+     - The hold bench loads ML with eight matching ulm_cambit_x1, holds PREN high for 100 us and judges ML above 0.9 VDD.
+     - [[fault]] keeper deleted, failing spec row mlsense_hold (pending).
+   * - 7
+     - C dV / I with the leakage taken at VDD gives half the droop time of the transient, because the off PMOS feeds back as the node falls.
+     - medium
+     - The droop cross-check integrates C dV / I(V) over a DC sweep of the held node.
+     - A test of one droop time against that integral within 25% (pending).
+   * - 8
+     - A chain of TSPC flip-flops mis-shifts with slow clock edges at the fast corners (1 ns at ff and -40 C), which tt and ss Liberty never show.
+     - medium
+     - max_transition on every CLK pin from a chain simulated at ff at -40 C and 125 C, slew grids capped there, every block clocked through ulm_clkbuf_x8.
+     - Chain bench at ff at the stated limit (pending).
+   * - 9
+     - Halving one of two equal internal_power entries scales the pin's rise plus fall energy by 0.75, inside the factor of 1.35 that arcs allows.
+     - low
+     - The planted entry is the precharge edge of a one-sided CLK pin, so the halving moves the sum past 1.35.
+     - [[fault]] internal_power halved, failing arcs (pending).
+
+Cases of the second review
+--------------------------
+
+None of these parts is built yet, so each rule below is written into the part's design and the case stands in signoff/pending under unbuilt:review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - R1
+     - ulm_andp4_x1 holds Y with no driver while ulm_orp8_x1 evaluates it. Two rising register nets coupling 4 fF into a 9 fF net lift Y by about 0.53 V, which opens an OR input and discharges X for good. Cells are extracted alone, so no check sees it.
+     - high
+     - Every dynamic cell drives its output pin statically (a buffered or kept latch node), so no routed net floats, and is characterised with that output.
+     - ulm_orp8_x1 and ulm_andp4_x1 designs; a coupling bench on the routed f10 nets (pending).
+   * - R2
+     - ulm_tspc_dff_x1 Q feeding A0 of ulm_orp8_x1 changes 0.1 ns after the rising edge while the N-block is open, so Y rises a cycle early. The edge-triggered model holds Y and OpenSTA checks hold against the previous falling edge, so both pass.
+     - medium
+     - The Verilog models of dynamic cells drive X when an input makes its forbidden move while the block is open, and the block command rejects a dynamic input launched by the block's own opening edge.
+     - Verilog models and block f10 (pending).
+   * - R3
+     - An N-block whose loaded CLK to Y delay is longer than the high time is reported with positive slack by the flip-flop model, but its latch closes first and the register downstream captures a partial level.
+     - high
+     - min_pulse_width for both CLK levels of every dynamic cell, measured at ss with the largest load, requiring complete evaluation and complete precharge.
+     - Liberty of the dynamic cells and signoff arcs on pulse width (pending).
+   * - R4
+     - An input source returns on the falling edge the charge it gave on the rising edge, so its net charge over whole cycles is zero. ngspice on a pulse source into 5 fF gave -3.9e-26 C over four cycles against 6.0 fC on one rising edge (benches/review/source_charge.sp).
+     - medium
+     - Input sources are charged only on their rising transitions, times VDD. The inverter hand check compares only its VDD share with a quarter of C V2, and the clock share is checked against the CLK pin capacitance.
+     - Energy bench of ulpmemtest char and its hand checks (pending).

@@ -1,0 +1,72 @@
+"""Write reports/synth.md from the statistics of ulpmemtest synth --stats."""
+
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+KIT = {"ulm_inv_x1": "sg13g2_inv_1", "ulm_nor2_x1": "sg13g2_nor2_1", "ulm_fill1": "sg13g2_fill_1",
+       "ulm_fill2": "sg13g2_fill_2", "ulm_fill4": "sg13g2_fill_4"}
+SITE_UM = 0.48
+HEIGHT_UM = 5.04
+
+
+def kit_sizes():
+    lef = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+    sizes = {}
+    for name, width, height in re.findall(r"MACRO (\S+).*?SIZE ([0-9.]+) BY ([0-9.]+)", lef.read_text(), re.S):
+        sizes[name] = (float(width), float(height))
+    return sizes
+
+
+def load(path):
+    return {row["cell"]: row for row in json.loads(Path(path).read_text())}
+
+
+def solver_cells(row):
+    if "placement" not in row:
+        return "", "", ""
+    placement, routing = row["placement"], row["routing"]
+    return (f"{placement['checks']} / {placement['rlimit']}", f"{routing['checks']} / {routing['work']:.0f}",
+            f"{placement['cpu_s'] + routing['cpu_s']:.2f}")
+
+
+def table(cpsat, z3, kit):
+    lines = ["| Cell | Sites | Area (um2) | Kit cell | Kit area (um2) | Placement checks / z3 rlimit | "
+             "CP-SAT routing solves / conflicts | CP-SAT CPU (s) | z3 routing checks / rlimit | z3 CPU (s) |",
+             "| --- | ---: | ---: | --- | ---: | ---: | ---: | ---: | ---: | ---: |"]
+    for name in sorted(cpsat):
+        row, other = cpsat[name], z3[name]
+        if row["sites"] != other["sites"]:
+            raise SystemExit(f"{name}: the two solvers disagree on the width")
+        area = row["sites"] * SITE_UM * HEIGHT_UM
+        kit_name = kit.get("names", {}).get(name, "none")
+        kit_area = f"{kit['sizes'][kit_name][0] * kit['sizes'][kit_name][1]:.2f}" if kit_name in kit["sizes"] else ""
+        place_c, route_c, time_c = solver_cells(row)
+        _, route_z, time_z = solver_cells(other)
+        lines.append(f"| {name} | {row['sites']} | {area:.2f} | {kit_name} | {kit_area} | {place_c} | {route_c} | "
+                     f"{time_c} | {route_z} | {time_z} |")
+    return lines
+
+
+def main(cpsat, z3, stress_cpsat, stress_z3, run):
+    kit = {"names": KIT, "sizes": kit_sizes()}
+    lines = [f"<!-- Written by scripts/synth_report.py from {cpsat}, {z3}, {stress_cpsat} and {stress_z3} -->",
+             "# Layout synthesis figures", "",
+             f"Figures of {run}. Each solve ran on one thread. Placement is always z3, so its figures are those of the "
+             "CP-SAT run (the z3 run repeats the same placement). CPU time is the process time of placement and routing "
+             "together. Our cells are 5.04 um tall and the kit's 3.78 um, so areas are given beside the widths.", "",
+             "## Library cells", ""]
+    lines += table(load(cpsat), load(z3), kit)
+    lines += ["", "## Pipeline cases", "",
+              "These netlists in tests/cases/stress are not library cells. They size the solver effort for the "
+              "flip-flop (t_dff, 11 devices) and the eight-input N-block (t_or8, 14 devices with a folded foot).", ""]
+    lines += table(load(stress_cpsat), load(stress_z3), {"names": {}, "sizes": {}})
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 6:
+        raise SystemExit("usage: synth_report.py CPSAT.json Z3.json STRESS_CPSAT.json STRESS_Z3.json 'run description'")
+    main(*sys.argv[1:])

@@ -1,0 +1,57 @@
+# ulpmemtest
+
+ulpmemtest is a cell library for IHP SG13G2 in the TSPC precharge logic style of the pipeline-structured gate array paper (A Gate Array Architecture For Pipeline Structures), re-sized for 1.2 V sg13_lv devices and least energy, together with the shuttle test structures that measure it. Every cell starts from a hand-written CDL netlist. Our own layout synthesis places the transistors with z3, assigns the tracks with CP-SAT or z3, and draws the cell through klayout.db. The library is signed off by `signoff`.
+
+## Commands
+
+Both commands do the whole set-up on a fresh machine (a Python virtual environment in .venv with the packages of pyproject.toml).
+
+| Command | What it does |
+| --- | --- |
+| `make library` | builds every cell with both solvers into build/ (GDS and LEF) |
+| `make check` | runs the tests, builds the library and runs the sign-off, then prints signoff/pending |
+
+.ci/run installs the Debian packages first and then runs `make check`. After a change to a layout, `make lef` copies the rebuilt abstracts into lef/ for commit.
+
+## Tools
+
+| Tool | Use |
+| --- | --- |
+| `signoff` | sign-off of the library (installed on the machine; `signoff help`) |
+| KLayout, Magic, netgen, ngspice | called by `signoff` for DRC, LVS, extraction and simulation |
+| Python 3 with venv (Debian python3-venv), make | the build |
+| klayout, z3-solver, ortools, numpy, jinja2, pytest | Python packages, all served by PyPI under these names |
+
+Only a last line of SIGNOFF PASS from `signoff run` means the library is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which also lists every cell, structure, figure and fault of the specification that is not built yet.
+
+## Template
+
+| Item | Value |
+| --- | --- |
+| Site | ulm_site, 0.48 um by 5.04 um, 12 tracks of 0.42 um |
+| Rails | VDD and VSS on Metal1, 0.60 um wide, centred on the cell edges |
+| Taps | continuous ntap and ptap strips under the rails in every cell |
+| NWell and PMOS pSD edge | y = 2.52 um |
+| Device bands | NMOS Activ 0.62 to 2.21 um, PMOS Activ 2.83 to 4.56 um |
+| Gate contacts | one row at y = 2.52 um |
+| Pins | Metal1, each with a Via1 landing at x = 0.24 + 0.48 k on a track |
+
+## Layout synthesis
+
+`ulpmemtest synth CELL --solver cpsat` (or `--all`, or `--solver z3`) reads cdl/CELL.cdl and the recipe cells/CELL.py and writes build/gds/SOLVER/CELL.gds and the LEF (build/lef/CELL.lef for CP-SAT, build/lef/z3/CELL.lef for z3). Devices wider than a band are folded into equal fingers. z3 gives each finger a gate slot and an orientation so that neighbours share diffusion, and minimises in order the width, the P and N gates of one net that do not line up, the sum of net spans, and finally the slot order by name. The router gives each net a Metal1 trunk on one of tracks 2 to 10 and each terminal a stub on Metal1 or, where a trunk is in the way, on Metal2. It minimises Metal2 length, then Metal1 length, then the option order by net name, so the optimum is unique and both solvers return the same layout.
+
+Every solve is single-threaded, seeded and bounded by a count (z3 resource limit, CP-SAT conflicts and deterministic time). An unknown result, a reached limit or infeasibility stops the run with a non-zero exit and the cell's name, and leaves no GDS or LEF behind.
+
+## Files
+
+| Path | Content |
+| --- | --- |
+| cdl/ | hand-written schematics, with sizing notes |
+| cells/ | recipes (pins, tracks, fixed width of tap and fill cells) |
+| src/ulpmemtest/ | synthesis |
+| lef/ | committed LEF, held equal to the rebuilt one |
+| verilog/ | Verilog models |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | unit tests, with their inputs in tests/cases/ |
+| doc/design_review.rst | findings of the plan's review |
+| reports/ | synthesis figures |
