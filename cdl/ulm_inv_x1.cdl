@@ -1,5 +1,5 @@
 .SUBCKT ulm_inv_x1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_lv_nmos W=0.52u L=0.13u
-MP0 Y A VDD VDD sg13_lv_pmos W=0.84u L=0.13u
+MN0 Y A VSS VSS sg13_lv_nmos W=0.30u L=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos W=0.42u L=0.13u
 .ENDS

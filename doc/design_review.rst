@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, by working concrete cases through it at the worst corner with real loads. A second review added four cases on the dynamic cells and the energy bench. Each row gives the failing case, its severity, the fix in the plan or the reason for none, and the test or run that covers it. Rows whose part is not built yet name the part that will carry the test, and the same part stands in signoff/pending.
+The first review of the plan, against the specification and before design work began, worked concrete cases through it at the worst corner with real loads. A second review added four cases on the dynamic cells and the energy bench. Each row gives the failing case, its severity, the fix in the plan or the reason for none, and the test or run that covers it. Rows whose part is not built yet name the part that will carry the test, and the same part stands in signoff/pending.
 
 Findings on the plan
 --------------------
@@ -64,7 +64,7 @@ Findings on the plan
 Cases of the second review
 --------------------------
 
-None of these parts is built yet, so each rule below is written into the part's design and the case stands in signoff/pending under unbuilt:review.
+None of these parts is built yet. Each rule below is recorded here for the part's design, and the case stands in signoff/pending under unbuilt:review.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +95,48 @@ None of these parts is built yet, so each rule below is written into the part's 
      - medium
      - Input sources are charged only on their rising transitions, times VDD. The inverter hand check compares only its VDD share with a quarter of C V2, and the clock share is checked against the CLK pin capacitance.
      - Energy bench of ulpmemtest char and its hand checks (pending).
+
+Review of the changed synthesis plan
+------------------------------------
+
+The synthesis note departs from the plan in contact pitch, Metal2 use and the routing model, so it went through the same kind of review, against the specification and that note alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Folded stages of x4 and x8 size. With 1.48 um NMOS fingers a VSS contact stripe reaches y = 2.08 um and blocks tracks 2 to 5, and 1.49 um PMOS fingers block tracks 7 to 10, so only track 6 crosses a rail column and the gate pads sit on it. The output has no trunk, and a two-stage buffer was infeasible in our run.
+     - high
+     - Fixed. Contacts stop at y = 1.765 um (NMOS) and start at 3.275 um (PMOS) in every column, so tracks 5 and 7 always cross.
+     - tests/test_synth.py, test_both_solvers_find_the_same_optimum on t_inv_x4 (2.96/4.50 um) and t_buf_x8 (5.92/9.00 um output stage); both passed drc and lvs in signoff outside CI.
+   * - S2
+     - Metal2 stubs sit on the 0.37 um half-column, not on the 0.48 um router grid, so each stub blocks two and sometimes three Metal2 tracks. The eight-input N-block needs several of them.
+     - medium
+     - Open. Only the dynamic cells and the flip-flop use Metal2. Their cost shows in routing f10, which decides between moving stubs to the grid with a Metal1 jog and accepting the blockage.
+     - Block f10 (pending as unbuilt:review:metal2_off_grid).
+   * - S3
+     - The kit's Metal2 tracks lie at x = 0.48 k, while our pin landings lie at 0.24 + 0.48 k.
+     - medium
+     - None needed in the cells. The block flow sets its own tracks with x offset 0.24 um, as the plan states. It must be checked there.
+     - Block f10 (pending as unbuilt:command:block_f10).
+   * - S4
+     - Metal1 minimum area is judged per candidate shape, not on the merged island a solution builds. A Via1 on a gate pad can never reach 0.09 um2 with neighbours at 0.37 um.
+     - medium
+     - Gate pads never take a Metal2 stub. A trunk too small alone requires a Metal1 stub, and a Metal2 stub grows its contact piece to the area. A mixed island can still fall short in a case not seen yet, which the kit DRC in signoff would report.
+     - signoff drc on every built cell; listed in the closing note as open.
+   * - S5
+     - The template overhangs are not stated in the note, and a cell clipped to its box fails NW.e or loses its ntap contacts alone.
+     - medium
+     - Already built as the plan states (NWell 0.24 um beyond the sides and up to 5.43 um, ntap strip up to 5.19 um), in one place in the code.
+     - signoff drc on each cell alone and abutment in rows.
+   * - S6
+     - 4.48 um folded three ways is 1.4933 um, off the 5 nm grid.
+     - low
+     - Already refused with the device and file named.
+     - tests/test_synth.py, test_fingers_off_the_grid_are_refused.

@@ -23,8 +23,8 @@ MACRO ulm_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.02 0.75 1.18 4.45 ;
-        RECT 1.18 1.155 1.345 1.365 ;
+        RECT 1.02 0.64 1.18 4.48 ;
+        RECT 1.18 0.735 1.345 0.945 ;
     END
   END Y
   PIN VDD
@@ -47,8 +47,8 @@ MACRO ulm_inv_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.28 0.3 0.44 1.01 ;
-      RECT 0.28 3.83 0.44 4.74 ;
+      RECT 0.28 0.3 0.44 0.9 ;
+      RECT 0.28 4.22 0.44 4.74 ;
   END
 END ulm_inv_x1
 END LIBRARY

@@ -32,9 +32,9 @@ MACRO ulm_nor2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.02 0.75 1.18 3.045 ;
-        RECT 1.18 2.835 1.92 3.045 ;
-        RECT 1.76 3.045 1.92 4.4 ;
+        RECT 1.02 0.64 1.18 2.835 ;
+        RECT 1.02 2.835 1.76 3.045 ;
+        RECT 1.76 2.835 1.92 4.43 ;
     END
   END Y
   PIN VDD
@@ -57,9 +57,9 @@ MACRO ulm_nor2_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.28 0.3 0.44 1.01 ;
-      RECT 0.28 3.42 0.44 4.74 ;
-      RECT 1.76 0.3 1.92 1.01 ;
+      RECT 0.28 0.3 0.44 0.9 ;
+      RECT 0.28 3.81 0.44 4.74 ;
+      RECT 1.76 0.3 1.92 0.9 ;
   END
 END ulm_nor2_x1
 END LIBRARY

@@ -61,7 +61,8 @@ def main(cpsat, z3, stress_cpsat, stress_z3, run):
     lines += table(load(cpsat), load(z3), kit)
     lines += ["", "## Pipeline cases", "",
               "These netlists in tests/cases/stress are not library cells. They size the solver effort for the "
-              "flip-flop (t_dff, 11 devices) and the eight-input N-block (t_or8, 14 devices with a folded foot).", ""]
+              "flip-flop (t_dff, 11 devices), the eight-input N-block (t_or8, 14 devices with a folded foot), "
+              "an inverter at kit x4 sizes (t_inv_x4) and a two-stage x8 buffer (t_buf_x8).", ""]
     lines += table(load(stress_cpsat), load(stress_z3), {"names": {}, "sizes": {}})
     print("\n".join(lines))
 

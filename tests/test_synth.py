@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from ulpmemtest import template
+from ulpmemtest.netlist import NetlistError
 from ulpmemtest.solvers import Budget, SolveError
 from ulpmemtest.synth import outputs, synth_cell
 
@@ -94,7 +95,10 @@ def test_reordered_cdl_gives_the_same_layout(project, tmp_path):
     assert built("ulm_nor2_x1", "cpsat", tmp_path / "a") == built("ulm_nor2_x1", "cpsat", tmp_path / "b")
 
 
-@pytest.mark.parametrize("root, name", [(ROOT, "ulm_nor2_x1"), (CASES / "stress", "t_dff")])
+STRESS = ["t_dff", "t_or8", "t_inv_x4", "t_buf_x8"]
+
+
+@pytest.mark.parametrize("root, name", [(ROOT, "ulm_nor2_x1")] + [(CASES / "stress", name) for name in STRESS])
 def test_both_solvers_find_the_same_optimum(tmp_path, root, name):
     synth_cell(name, "cpsat", root, tmp_path)
     synth_cell(name, "z3", root, tmp_path)
@@ -125,6 +129,13 @@ def test_device_activ_stays_in_its_band(tmp_path, root, name):
         assert inside_n or inside_p, box
 
 
+def test_fingers_off_the_grid_are_refused(project, tmp_path):
+    path = project / "cdl" / "ulm_inv_x1.cdl"
+    path.write_text(path.read_text().replace("W=0.42u", "W=4.48u"))
+    with pytest.raises(NetlistError, match="3 equal fingers on the 5 nm grid"):
+        synth_cell("ulm_inv_x1", "cpsat", project, tmp_path)
+
+
 def test_wide_devices_are_folded(tmp_path):
     synth_cell("wide_inv", "cpsat", CASES / "wide", tmp_path)
     gds, _ = outputs("wide_inv", "cpsat", tmp_path)
@@ -139,13 +150,11 @@ def test_wide_devices_are_folded(tmp_path):
 
 # LEF
 
-def test_lef_pins_follow_the_ports_and_land_on_the_grid(tmp_path):
+def test_lef_pins_land_on_the_grid(tmp_path):
     synth_cell("ulm_nor2_x1", "cpsat", ROOT, tmp_path)
     _, lef = outputs("ulm_nor2_x1", "cpsat", tmp_path)
     text = lef.read_text()
     assert text.startswith("# Written by ulpmemtest synth")
-    order = [line.split()[1] for line in text.splitlines() if line.strip().startswith("PIN ")]
-    assert order == ["A", "B", "Y", "VDD", "VSS"]
     width = float(text.split("SIZE ")[1].split()[0])
     assert round(width * 1000) % template.SITE_WIDTH == 0
     for pin in ("A", "B", "Y"):

@@ -66,6 +66,7 @@ def cell_lef(layout, cell, kind, ports, directions, sources):
     unlabelled = [port for port in ports if port not in labels]
     if unlabelled or set(labels) - set(ports):
         raise ValueError(f"{cell.name}: labels {sorted(labels)} differ from ports {ports}")
+    labelled = db.Region()
     for name in ports:
         pieces = db.Region()
         for polygon in pin_area.each():
@@ -73,6 +74,7 @@ def cell_lef(layout, cell, kind, ports, directions, sources):
                 pieces.insert(polygon)
         if pieces.is_empty():
             raise ValueError(f"{cell.name}: label {name} lies on no pin shape")
+        labelled += pieces
         lines += [f"  PIN {name}", f"    DIRECTION {directions.get(name, 'INOUT')} ;"]
         if name in POWER_USE:
             lines += [f"    USE {POWER_USE[name]} ;", "    SHAPE ABUTMENT ;"]
@@ -80,7 +82,8 @@ def cell_lef(layout, cell, kind, ports, directions, sources):
             lines.append("    USE SIGNAL ;")
         lines += ["    PORT", "      LAYER Metal1 ;"] + _rect_lines(_rects(pieces), "        ")
         lines += ["    END", f"  END {name}"]
-    obstruction = metal - pin_area
+    # pin pieces joined only through Metal2 stay obstructions
+    obstruction = metal - labelled
     metal2 = db.Region(cell.shapes(index["Metal2"])).merged()
     via1 = db.Region(cell.shapes(index["Via1"])).merged()
     if not (obstruction.is_empty() and metal2.is_empty()):

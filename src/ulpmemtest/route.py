@@ -99,6 +99,12 @@ def _contacts(row, column, height):
         low, high = T.NMOS_BAND[0] + T.ACTIV_ENCLOSURE, T.NMOS_BAND[0] + height - T.ACTIV_ENCLOSURE
     else:
         low, high = T.PMOS_BAND[1] - height + T.ACTIV_ENCLOSURE, T.PMOS_BAND[1] - T.ACTIV_ENCLOSURE
+    # Contacts of wide fingers stop short of tracks 5 and 7, so other nets
+    # can always cross a diffusion column between the two rows.
+    if row == "n":
+        high = min(high, T.CONTACT_TOP_N)
+    else:
+        low = max(low, T.CONTACT_BOTTOM_P)
     count = (high - low - T.CONT) // T.CONT_PITCH + 1
     used = T.CONT + (count - 1) * T.CONT_PITCH
     start = low + (high - low - used) // 2 // 5 * 5

@@ -79,6 +79,10 @@ def track_y(track):
     return track * TRACK_PITCH
 
 
+CONTACT_TOP_N = track_y(5) - TRUNK_HALF - M1_SPACE - M1_ENDCAP
+CONTACT_BOTTOM_P = track_y(7) + TRUNK_HALF + M1_SPACE + M1_ENDCAP
+
+
 def column_x(half_column):
     return FIRST_COLUMN_X + half_column * HALF_COLUMN
 

@@ -1,0 +1,5 @@
+.SUBCKT t_inv_x4 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos W=2.96u L=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos W=4.50u L=0.13u
+.ENDS

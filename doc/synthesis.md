@@ -6,7 +6,7 @@ This note describes how `ulpmemtest synth` turns a hand-written CDL netlist into
 
 Every cell is 5.04 um tall and a whole number of 0.48 um sites wide. The rails, the tap strips under them, the NWell and both pSD areas are drawn identically in every cell, so any two cells abut. NMOS Activ lies between y = 0.62 and 2.21 um, bottom-aligned, and PMOS Activ between 2.83 and 4.56 um, top-aligned. Devices wider than their band are folded into equal fingers.
 
-Gates and diffusion contacts alternate on a half-column of 0.37 um, so the contacted gate pitch is 0.74 um. We use this instead of the 0.51 um minimum because a Metal1 stripe then fits on every half-column, and a Via1 landing (0.21 um wide) still clears the stripes beside it by 0.185 um. Each gate column has one poly contact at y = 2.52 um. A PMOS and an NMOS gate in one column are joined by one poly line, so they must be on the same net. A diffusion column shared by two devices of one net and used nowhere else gets no contact.
+Gates and diffusion contacts alternate on a half-column of 0.37 um, so the contacted gate pitch is 0.74 um. We use this instead of the 0.51 um minimum because a Metal1 stripe then fits on every half-column, and a Via1 landing (0.21 um wide) still clears the stripes beside it by 0.185 um. Each gate column has one poly contact at y = 2.52 um. A PMOS and an NMOS gate in one column are joined by one poly line, so they must be on the same net. A diffusion column shared by two devices of one net and used nowhere else gets no contact. Contacts of wide fingers stop at y = 1.765 um in the NMOS row and start at 3.275 um in the PMOS row, so tracks 5, 6 and 7 stay free of contact stripes and any net can cross any column between the rows. A width that cannot be split into equal fingers on the 5 nm grid is refused.
 
 ## Placement
 
@@ -36,4 +36,4 @@ Every solve is single-threaded and seeded, and each z3 solve gets a fresh contex
 | Routing model | one trunk per net, stubs on poly, Metal1 or Metal2 | one trunk per net, a chosen stub per terminal | per-terminal choices keep the model small and both solvers prove the optimum |
 | z3 routing | same model as CP-SAT | same model, finite-domain solver | arithmetic objectives did not reach a proof for an eight-input N-block within 200 million resource units |
 
-None of the cells of the first issue uses Metal2. The eight-input N-block and the flip-flop cases of tests/cases/stress do, and both pass the kit's DRC and LVS in `signoff` as drawn by either solver.
+None of the six cells of the first issue uses Metal2. The four netlists of tests/cases/stress (a flip-flop, an eight-input N-block, an inverter with kit x4 sizes and a two-stage x8 buffer) do. In a `signoff run --only drc,lvs,lef,abutment` of 2026-12-19 on a configuration holding only those four, outside CI, all four passed, and both solvers drew them byte for byte alike. A Metal1 piece of a pin net that joins the pin only through Metal2 is written to the LEF as an obstruction, so the router lands only on the labelled piece.
