@@ -41,11 +41,13 @@ def z3_solver(context):
     return solver
 
 
-def _rlimit_count(solver):
+def _rlimit_count(solver, checked=True):
     statistics = solver.statistics()
     for key in statistics.keys():
         if key == "rlimit count":
             return statistics.get_key_value(key)
+    if checked:
+        raise RuntimeError("z3 gave no resource count, so its limit cannot be held")
     return 0
 
 
@@ -60,7 +62,7 @@ def z3_lex_minimize(solver, objectives, rlimit, cell, stage):
     stats = Stats("z3")
 
     def check():
-        remaining = rlimit - _rlimit_count(solver)
+        remaining = rlimit - _rlimit_count(solver, checked=stats.checks > 0)
         if remaining <= 0:
             return z3.unknown
         solver.set("rlimit", remaining)
