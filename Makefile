@@ -4,7 +4,10 @@ BIN := $(VENV)/bin
 
 need = $(if $(shell command -v $(1) 2>/dev/null),,$(error $(1) is not on PATH, see Tools in README.md))
 
-.PHONY: library test signoff check lef clean
+.PHONY: library test signoff stress check lef clean
+
+# Stress cases that synthesise; t_latbit and t_dffr stand in signoff/pending as misses.
+STRESS := t_buf_x8 t_dff t_inv_x4 t_keeper t_or8 t_orp8
 
 $(BIN)/ulpmemtest: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,7 +27,14 @@ signoff: library
 	signoff run signoff/ulm.toml
 	signoff run signoff/ulm.toml -D solver=z3 -D lefdir=build/lef/z3 --only drc,lvs,abutment
 
-check: test signoff
+stress: library
+	$(call need,signoff)
+	$(BIN)/ulpmemtest synth $(STRESS) --root tests/cases/stress --out build/stress --solver cpsat
+	$(BIN)/ulpmemtest synth $(STRESS) --root tests/cases/stress --out build/stress --solver z3
+	signoff run signoff/ulm_stress.toml --only drc,lvs,lef,abutment
+	signoff run signoff/ulm_stress.toml -D solver=z3 -D lefdir=build/stress/lef/z3 --only drc,lvs,abutment
+
+check: test signoff stress
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -37,8 +47,9 @@ clean:
 	rm -rf build
 
 # REPORTS
+# The stress runs go on past the listed misses, which their statistics mark.
 reports/synth.md: library
-	$(BIN)/ulpmemtest synth --all --root tests/cases/stress --out build/stress --solver cpsat --stats build/synth_stress_cpsat.json
-	$(BIN)/ulpmemtest synth --all --root tests/cases/stress --out build/stress --solver z3 --stats build/synth_stress_z3.json
+	-$(BIN)/ulpmemtest synth --all --root tests/cases/stress --out build/stress --solver cpsat --stats build/synth_stress_cpsat.json
+	-$(BIN)/ulpmemtest synth --all --root tests/cases/stress --out build/stress --solver z3 --stats build/synth_stress_z3.json
 	$(BIN)/python scripts/synth_report.py build/synth_cpsat.json build/synth_z3.json \
 	  build/synth_stress_cpsat.json build/synth_stress_z3.json "$(RUN)" > $@

@@ -140,3 +140,43 @@ The synthesis note departs from the plan in contact pitch, Metal2 use and the ro
      - low
      - Already refused with the device and file named.
      - tests/test_synth.py, test_fingers_off_the_grid_are_refused.
+
+Review of the changed plan
+--------------------------
+
+The second review's fixes changed the circuits, the timing convention, characterisation and block f10, so the changed plan was read again against the specification alone. Its cases were worked in schematic ngspice with the kit's lv models. None of the parts is built yet, so each row names the part that will carry its test, and each stands in signoff/pending under unbuilt:review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - A word line that settles before the rising edge stays high through the whole precharge. One coded 0.5 um bit against a 0.5 um precharge PMOS draws about 100 uA and holds the bitline near 0.2 V, some 6 pJ per coded bit in a 50 ns precharge.
+     - high
+     - Word and search lines are gated by CLK, so they are low through precharge, and their decode inputs are launched on the falling edge. The launch-edge rule and the Verilog X rule accept such a clock-gated driver by name.
+     - Array energy bench at 10 MHz and a unit test of the launch-edge rule on a clock-gated word line (arrays and block f10, pending).
+   * - C2
+     - An uncoded ROM bitline floats at VDD while both neighbours fall. With 4 fF of coupling into 9 fF it drops by about 0.53 V, past the 10% move of the next inverter at ff and 125 C.
+     - medium
+     - Every line that floats high while held gets a keeper. ulm_mlsense_x1 serves matchlines, ROM bitlines and read bitlines.
+     - Array bench with every neighbour falling at ss and ff, the held line above 0.9 VDD (arrays, pending).
+   * - C3
+     - A min_pulse_width bisected at ss and written into the tt Liberty is still 1.09 times the tt threshold when shortened by 30%, so the tt check cannot fail. A CLK max_transition taken from ff runs is never simulated again in CI.
+     - medium
+     - min_pulse_width is bisected at each corner in that corner's own run. The CLK max_transition is written once as a stated limit, and a chain of ulm_tspc_dff_x1 at ff, -40 C and 125 C is clocked with exactly that slew in every CI run.
+     - signoff arcs on pulse width at both corners and the ff chain bench (flip-flop and Liberty issue, pending).
+   * - C4
+     - At activity 0.5 a free random draw of 32 cycles misses the expected count of output rises by more than 25% for about one seed in nine, so the inverter hand check passes or fails with the seed.
+     - low
+     - Each input gets exactly N/2 toggles at seeded positions, and the hand value is scaled by the rises counted in the run.
+     - The inverter hand check of the energy bench (energy issue, pending).
+   * - C5
+     - A held 0 on the P-latch node rises to 0.62 to 0.84 V at every falling CLK edge, through the latch PMOS that opens while X is still low, above the 0.54 V trip of the next inverter. At ff and 125 C with a 300 ps clock ramp the first inverter dipped to 0.88 V of 1.32 V.
+     - low
+     - The P-latch gets the dual of the N-block's dip-removal device, or its first inverter is sized against the rise.
+     - Bench of ulm_andp4_x1 with the AND held 0 at ss and ff under the slowest allowed clock edge, Y below 10% of VDD (N-block and P-block issue, pending).

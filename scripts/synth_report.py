@@ -25,6 +25,8 @@ def load(path):
 
 
 def solver_cells(row):
+    if "failed" in row:
+        return "", "", f"{row['cpu_s']:.2f}"
     if "placement" not in row:
         return "", "", ""
     placement, routing = row["placement"], row["routing"]
@@ -32,21 +34,30 @@ def solver_cells(row):
             f"{placement['cpu_s'] + routing['cpu_s']:.2f}")
 
 
+def outcome(row, other):
+    failed = [f"{solver}: {item['failed']}" for solver, item in (("CP-SAT", row), ("z3", other)) if "failed" in item]
+    if failed:
+        return "failed (" + "; ".join(failed) + ")"
+    cpu = [item["placement"]["cpu_s"] + item["routing"]["cpu_s"] for item in (row, other) if "placement" in item]
+    return "over 30 s" if any(value > 30 for value in cpu) else "proven"
+
+
 def table(cpsat, z3, kit):
-    lines = ["| Cell | Sites | Area (um2) | Kit cell | Kit area (um2) | Placement checks / z3 rlimit | "
-             "CP-SAT routing solves / conflicts | CP-SAT CPU (s) | z3 routing checks / rlimit | z3 CPU (s) |",
-             "| --- | ---: | ---: | --- | ---: | ---: | ---: | ---: | ---: | ---: |"]
+    lines = ["| Cell | Devices | Sites | Area (um2) | Kit cell | Kit area (um2) | Placement checks / z3 rlimit | "
+             "CP-SAT routing solves / conflicts | CP-SAT CPU (s) | z3 routing checks / rlimit | z3 CPU (s) | Result |",
+             "| --- | ---: | ---: | ---: | --- | ---: | ---: | ---: | ---: | ---: | ---: | --- |"]
     for name in sorted(cpsat):
         row, other = cpsat[name], z3[name]
-        if row["sites"] != other["sites"]:
+        if "sites" in row and "sites" in other and row["sites"] != other["sites"]:
             raise SystemExit(f"{name}: the two solvers disagree on the width")
-        area = row["sites"] * SITE_UM * HEIGHT_UM
+        sites = row.get("sites", other.get("sites"))
+        area = f"{sites * SITE_UM * HEIGHT_UM:.2f}" if sites else ""
         kit_name = kit.get("names", {}).get(name, "none")
         kit_area = f"{kit['sizes'][kit_name][0] * kit['sizes'][kit_name][1]:.2f}" if kit_name in kit["sizes"] else ""
         place_c, route_c, time_c = solver_cells(row)
-        _, route_z, time_z = solver_cells(other)
-        lines.append(f"| {name} | {row['sites']} | {area:.2f} | {kit_name} | {kit_area} | {place_c} | {route_c} | "
-                     f"{time_c} | {route_z} | {time_z} |")
+        place_z, route_z, time_z = solver_cells(other)
+        lines.append(f"| {name} | {row.get('devices', '')} | {sites or ''} | {area} | {kit_name} | {kit_area} | "
+                     f"{place_c or place_z} | {route_c} | {time_c} | {route_z} | {time_z} | {outcome(row, other)} |")
     return lines
 
 
@@ -59,10 +70,13 @@ def main(cpsat, z3, stress_cpsat, stress_z3, run):
              "together. Our cells are 5.04 um tall and the kit's 3.78 um, so areas are given beside the widths.", "",
              "## Library cells", ""]
     lines += table(load(cpsat), load(z3), kit)
-    lines += ["", "## Pipeline cases", "",
+    lines += ["", "## Stress cases", "",
               "These netlists in tests/cases/stress are not library cells. They size the solver effort for the "
-              "flip-flop (t_dff, 11 devices), the eight-input N-block (t_or8, 14 devices with a folded foot), "
-              "an inverter at kit x4 sizes (t_inv_x4) and a two-stage x8 buffer (t_buf_x8).", ""]
+              "flip-flop (t_dff), the eight-input N-block without and with its dip-removal device and static output "
+              "(t_or8, t_orp8), an inverter at kit x4 sizes (t_inv_x4), a two-stage x8 buffer (t_buf_x8), a static "
+              "latch with a three-state read port (t_latbit), a master-slave register with asynchronous reset "
+              "(t_dffr) and a matchline keeper with long gates (t_keeper). A result of 'over 30 s' misses the "
+              "benchmark of 30 s of CPU per cell and solver.", ""]
     lines += table(load(stress_cpsat), load(stress_z3), {"names": {}, "sizes": {}})
     print("\n".join(lines))
 

@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 import sys
@@ -6,7 +7,8 @@ import klayout.db as db
 import pytest
 
 from ulpmemtest import template
-from ulpmemtest.netlist import NetlistError
+from ulpmemtest.netlist import Device, NetlistError, read_cdl
+from ulpmemtest.place import fold, least_slots, fingers_of
 from ulpmemtest.solvers import Budget, SolveError
 from ulpmemtest.synth import outputs, synth_cell
 
@@ -74,6 +76,24 @@ def test_command_fails_with_the_cell_name(tmp_path):
     assert "nor2_narrow: placement infeasible" in result.stderr
 
 
+def test_all_goes_on_past_a_failing_cell(tmp_path):
+    root = tmp_path / "root"
+    for folder, suffix in (("cdl", ".cdl"), ("cells", ".py")):
+        (root / folder).mkdir(parents=True)
+        for source in (ROOT / folder / f"ulm_inv_x1{suffix}", CASES / "infeasible" / folder / f"nor2_narrow{suffix}"):
+            (root / folder / source.name).write_text(source.read_text())
+    stats = tmp_path / "stats.json"
+    result = subprocess.run([sys.executable, "-m", "ulpmemtest", "synth", "--all", "--solver", "z3", "--root", str(root),
+                             "--out", str(tmp_path / "out"), "--stats", str(stats)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "nor2_narrow: placement infeasible" in result.stderr
+    assert "1 of 2 cells failed: nor2_narrow" in result.stderr
+    rows = {row["cell"]: row for row in json.loads(stats.read_text())}
+    assert "placement infeasible" in rows["nor2_narrow"]["failed"]
+    assert "failed" not in rows["ulm_inv_x1"] and rows["ulm_inv_x1"]["sites"] == 3
+    assert outputs("ulm_inv_x1", "z3", tmp_path / "out")[0].exists()
+
+
 # DETERMINISM
 
 def test_two_runs_are_identical(tmp_path):
@@ -95,7 +115,10 @@ def test_reordered_cdl_gives_the_same_layout(project, tmp_path):
     assert built("ulm_nor2_x1", "cpsat", tmp_path / "a") == built("ulm_nor2_x1", "cpsat", tmp_path / "b")
 
 
-STRESS = ["t_dff", "t_or8", "t_inv_x4", "t_buf_x8"]
+# The two misses stand in signoff/pending. t_dffr, the 26-device register, does
+# not prove its net span within the placement count (about nine minutes of
+# CPU, too long for CI), and t_latbit does not route.
+STRESS = ["t_dff", "t_or8", "t_inv_x4", "t_buf_x8", "t_orp8", "t_keeper"]
 
 
 @pytest.mark.parametrize("root, name", [(ROOT, "ulm_nor2_x1")] + [(CASES / "stress", name) for name in STRESS])
@@ -105,6 +128,14 @@ def test_both_solvers_find_the_same_optimum(tmp_path, root, name):
     gds_cpsat, _ = outputs(name, "cpsat", tmp_path)
     gds_z3, _ = outputs(name, "z3", tmp_path)
     assert gds_cpsat.read_bytes() == gds_z3.read_bytes()
+
+
+def test_latch_routing_is_a_listed_miss(tmp_path):
+    with pytest.raises(SolveError) as error:
+        synth_cell("t_latbit", "cpsat", CASES / "stress", tmp_path)
+    assert (error.value.outcome, error.value.stage) == ("infeasible", "routing")
+    pending = (ROOT / "signoff" / "pending").read_text()
+    assert "miss:stress:t_latbit" in pending
 
 
 # TEMPLATE
@@ -129,11 +160,68 @@ def test_device_activ_stays_in_its_band(tmp_path, root, name):
         assert inside_n or inside_p, box
 
 
-def test_fingers_off_the_grid_are_refused(project, tmp_path):
+def gate_sizes(gds):
+    """(length, width) of every channel, in nm, sorted."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    poly = db.Region(layout.top_cell().shapes(layout.find_layer(*template.LAYERS["GatPoly"])))
+    activ = db.Region(layout.top_cell().shapes(layout.find_layer(*template.LAYERS["Activ"])))
+    return sorted((p.bbox().width(), p.bbox().height()) for p in (poly & activ).each())
+
+
+def test_width_with_no_equal_split_is_refused(project, tmp_path):
+    path = project / "cdl" / "ulm_inv_x1.cdl"
+    path.write_text(path.read_text().replace("W=0.30u", "W=1.595u"))
+    with pytest.raises(NetlistError, match="cannot be split into equal fingers of at most 1.59 um"):
+        synth_cell("ulm_inv_x1", "cpsat", project, tmp_path)
+
+
+def test_common_x4_width_folds_four_ways(project, tmp_path):
     path = project / "cdl" / "ulm_inv_x1.cdl"
     path.write_text(path.read_text().replace("W=0.42u", "W=4.48u"))
-    with pytest.raises(NetlistError, match="3 equal fingers on the 5 nm grid"):
+    synth_cell("ulm_inv_x1", "cpsat", project, tmp_path)
+    gds, _ = outputs("ulm_inv_x1", "cpsat", tmp_path)
+    assert gate_sizes(gds) == [(130, 300)] + [(130, 1120)] * 4
+
+
+@pytest.mark.parametrize("kind, width, fingers", [
+    ("n", 1590, (1, 1590)),
+    ("n", 1600, (2, 800)),
+    ("p", 1730, (1, 1730)),
+    ("p", 1740, (2, 870)),
+    ("p", 4480, (4, 1120)),
+    ("n", 300, (1, 300)),
+])
+def test_least_equal_fingers_on_the_grid(kind, width, fingers):
+    model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
+    device = Device("M0", "Y", "A", "VSS", "VSS", model, width, 130)
+    assert fold(device, "case.cdl") == fingers
+
+
+def test_width_below_a_contact_is_refused():
+    device = Device("M0", "Y", "A", "VSS", "VSS", "sg13_lv_nmos", 295, 130)
+    with pytest.raises(NetlistError, match="M0 W is below 0.3 um"):
+        fold(device, "case.cdl")
+
+
+# LONG GATES
+
+@pytest.mark.parametrize("length, span", [(130, 1), (360, 1), (365, 2), (1000, 2), (1100, 2), (1105, 3)])
+def test_long_gate_takes_whole_slots(length, span):
+    assert template.gate_span(length) == span
+
+
+def test_gate_shorter_than_the_least_is_refused(project, tmp_path):
+    path = project / "cdl" / "ulm_inv_x1.cdl"
+    path.write_text(path.read_text().replace("W=0.30u L=0.13u", "W=0.30u L=0.12u"))
+    with pytest.raises(NetlistError, match="MN0 L is below 0.13 um"):
         synth_cell("ulm_inv_x1", "cpsat", project, tmp_path)
+
+
+def test_long_gates_are_drawn_at_their_length(tmp_path):
+    synth_cell("t_keeper", "cpsat", CASES / "stress", tmp_path)
+    gds, _ = outputs("t_keeper", "cpsat", tmp_path)
+    assert gate_sizes(gds) == [(130, 300), (130, 420), (130, 600), (150, 300), (150, 420), (500, 300), (1000, 300)]
 
 
 def test_wide_devices_are_folded(tmp_path):
@@ -146,6 +234,35 @@ def test_wide_devices_are_folded(tmp_path):
     gates = db.Region(layout.top_cell().shapes(poly)) & activ
     heights = sorted(polygon.bbox().height() for polygon in gates.each())
     assert heights == [1000, 1000, 1700, 1700]
+
+
+# PLACEMENT
+
+@pytest.mark.parametrize("root, name, least", [
+    (ROOT, "ulm_nor2_x1", 2),
+    (CASES / "stress", "t_orp8", 15),
+    (CASES / "stress", "t_latbit", 10),
+    (CASES / "stress", "t_keeper", 5),
+])
+def test_width_bound_from_diffusion_trails(root, name, least):
+    assert least_slots(fingers_of(read_cdl(root / "cdl" / f"{name}.cdl", name))) == least
+
+
+@pytest.mark.parametrize("length, least", [("0.45u", 3), ("1.90u", 4)])
+def test_two_separate_diffusions_need_a_gap(tmp_path, length, least):
+    # N: two fingers on separate diffusions, so one gap; P: one finger of span 2 or 4
+    path = tmp_path / "two.cdl"
+    path.write_text(".SUBCKT two A B Y Z W VDD VSS\n"
+                    "MN0 Y A VSS VSS sg13_lv_nmos W=0.30u L=0.13u\n"
+                    "MN1 Z B W VSS sg13_lv_nmos W=0.30u L=0.13u\n"
+                    f"MP0 Y A VDD VDD sg13_lv_pmos W=0.30u L={length}\n"
+                    ".ENDS\n")
+    assert least_slots(fingers_of(read_cdl(path))) == least
+
+
+def test_placement_reaches_the_width_bound(tmp_path):
+    result = synth_cell("t_orp8", "cpsat", CASES / "stress", tmp_path)
+    assert result["placement"]["slots"] == 15
 
 
 # LEF

@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import time
 
 from .netlist import NetlistError
 from .recipe import RecipeError
@@ -17,17 +18,24 @@ def _synth(args):
     if not cells:
         print("ulpmemtest synth: name a cell or give --all", file=sys.stderr)
         return 2
-    results = []
+    results, failed = [], []
     for name in cells:
+        started = time.process_time()
         try:
             result = synth_cell(name, args.solver, args.root, args.out)
         except FAILURES as error:
-            print(f"ulpmemtest synth: {name}: {error}", file=sys.stderr)
-            return 1
+            print(f"ulpmemtest synth: {name}: {error}", file=sys.stderr, flush=True)
+            failed.append(name)
+            results.append({"cell": name, "solver": args.solver, "failed": str(error),
+                            "cpu_s": round(time.process_time() - started, 3)})
+            continue
         results.append(result)
         print(f"{name:18} {args.solver:5} {result['sites']:2} sites", flush=True)
     if args.stats:
         write_stats(results, args.stats)
+    if failed:
+        print(f"ulpmemtest synth: {len(failed)} of {len(cells)} cells failed: {' '.join(failed)}", file=sys.stderr)
+        return 1
     return 0
 
 

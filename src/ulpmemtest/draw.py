@@ -41,18 +41,29 @@ def draw_frame(cell, layers, width):
 def draw_devices(cell, layers, placement, routing):
     shapes = lambda name: cell.shapes(layers[name])
     for item in placement.placed:
-        finger, slot = item.finger, item.slot
-        left, right = T.column_x(2 * slot), T.column_x(2 * slot + 2)
+        finger = item.finger
+        left, right = T.column_x(item.left_column), T.column_x(item.right_column)
         edge = T.CONT // 2 + T.ACTIV_ENCLOSURE
         if finger.kind == "n":
             low, high = T.NMOS_BAND[0], T.NMOS_BAND[0] + finger.width
-            poly = (low - T.GATE_EXTENSION, T.GATE_CONTACT_Y + T.POLY_PAD_HALF)
+            neck = (high, T.GATE_CONTACT_Y + T.POLY_PAD_HALF)
         else:
             low, high = T.PMOS_BAND[1] - finger.width, T.PMOS_BAND[1]
-            poly = (T.GATE_CONTACT_Y - T.POLY_PAD_HALF, high + T.GATE_EXTENSION)
+            neck = (T.GATE_CONTACT_Y - T.POLY_PAD_HALF, low)
         shapes("Activ").insert(_box((left - edge, low, right + edge, high)))
-        gate_x = T.column_x(2 * slot + 1)
-        shapes("GatPoly").insert(_box((gate_x - T.GATE_LENGTH // 2, poly[0], gate_x + T.GATE_LENGTH // 2, poly[1])))
+        gate_x = T.column_x(item.gate_column)
+        # A long gate narrows to the least length between its channel and its
+        # pad, and fills the gap to the pad where a notch would be too narrow.
+        half = finger.length // 10 * 5
+        wide = [low - T.GATE_EXTENSION, high + T.GATE_EXTENSION]
+        pad = (T.GATE_CONTACT_Y - T.POLY_PAD_HALF, T.GATE_CONTACT_Y + T.POLY_PAD_HALF)
+        if finger.kind == "n" and pad[0] - wide[1] < T.POLY_SPACE:
+            wide[1] = max(wide[1], pad[0])
+        if finger.kind == "p" and wide[0] - pad[1] < T.POLY_SPACE:
+            wide[0] = min(wide[0], pad[1])
+        shapes("GatPoly").insert(_box((gate_x - half, wide[0], gate_x + finger.length - half, wide[1])))
+        neck_half = T.GATE_LENGTH // 2
+        shapes("GatPoly").insert(_box((gate_x - neck_half, min(neck), gate_x + neck_half, max(neck))))
         shapes("GatPoly").insert(_box((gate_x - T.POLY_PAD_HALF, T.GATE_CONTACT_Y - T.POLY_PAD_HALF,
                                        gate_x + T.POLY_PAD_HALF, T.GATE_CONTACT_Y + T.POLY_PAD_HALF)))
     for terminal in routing.terminals:

@@ -85,7 +85,7 @@ def diffusion_columns(placement):
     columns = {}
     for item in placement.placed:
         row = item.finger.kind
-        for column, net in ((2 * item.slot, item.left), (2 * item.slot + 2, item.right)):
+        for column, net in ((item.left_column, item.left), (item.right_column, item.right)):
             previous = columns.get((row, column))
             if previous and previous[0] != net:
                 raise RouteError(f"diffusion column {column} holds {previous[0]} and {net}")
@@ -119,7 +119,7 @@ def terminals_of(placement, pins):
         uses.setdefault(net, set()).add(("sd", row, column))
     gates = {}
     for item in placement.placed:
-        gates.setdefault(2 * item.slot + 1, set()).add(item.finger.gate)
+        gates.setdefault(item.gate_column, set()).add(item.finger.gate)
     for column, nets in gates.items():
         uses.setdefault(next(iter(nets)), set()).add(("gate", None, column))
     terminals = []
@@ -214,6 +214,16 @@ def stub_options(terminal, tracks):
                 piece[1] = max(piece[1] - grow, T.VSS_RAIL[1] + T.M1_SPACE)
             else:
                 piece[3] = min(piece[3] + grow, T.VDD_RAIL[0] - T.M1_SPACE)
+        for _ in range(4):
+            # a narrow finger next to the rail: the rest grows towards the trunk
+            short = T.M1_MIN_AREA - _area([tuple(piece), landing])
+            if short <= 0:
+                break
+            grow = -(-short // T.M1_WIDTH // 5) * 5 + 5
+            if y > rect[3]:
+                piece[3] += grow
+            else:
+                piece[1] -= grow
         if _area([tuple(piece), landing]) < T.M1_MIN_AREA:
             continue
         top_landing = (x - T.VIA_LANDING_HALF, y - T.TRUNK_HALF, x + T.VIA_LANDING_HALF, y + T.TRUNK_HALF)

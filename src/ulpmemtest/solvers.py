@@ -32,15 +32,6 @@ class Stats:
     objectives: dict = field(default_factory=dict)
 
 
-def z3_solver(context):
-    # A fresh context per solve keeps the resource count and the search
-    # independent of whatever ran before in the same process.
-    solver = z3.Solver(ctx=context)
-    solver.set("random_seed", SEED)
-    solver.set("smt.random_seed", SEED)
-    return solver
-
-
 def _rlimit_count(solver, checked=True):
     statistics = solver.statistics()
     for key in statistics.keys():
@@ -57,8 +48,12 @@ def _value(expression, model):
     return model.eval(expression, model_completion=True).as_long()
 
 
-def z3_lex_minimize(solver, objectives, rlimit, cell, stage):
-    """objectives: (name, expression, lower bound); returns the model and Stats."""
+def z3_lex_minimize(solver, objectives, rlimit, cell, stage, solved=False):
+    """objectives: (name, expression, lower bound); returns the model and Stats.
+
+    solved: an earlier call on this solver found a solution, so running out
+    of the count here is a reached limit, not an unknown outcome.
+    """
     stats = Stats("z3")
 
     def check():
@@ -75,7 +70,7 @@ def z3_lex_minimize(solver, objectives, rlimit, cell, stage):
     if result == z3.unsat:
         raise SolveError(cell, stage, "infeasible", "no solution meets the constraints")
     if result != z3.sat:
-        raise SolveError(cell, stage, "unknown", solver.reason_unknown())
+        raise SolveError(cell, stage, "limit" if solved else "unknown", solver.reason_unknown())
     model = solver.model()
     for name, expression, lower in objectives:
         best = _value(expression, model)
@@ -150,11 +145,15 @@ class PseudoBoolean:
 
 
 def _solve_z3(choice, budget, cell, stage):
-    # The finite-domain solver works on the SAT core with native pseudo-Boolean
-    # constraints, which proves these optima far sooner than arithmetic.
+    # The objectives go to z3's core-guided MaxSAT as weighted soft clauses,
+    # one priority level each. Bisecting a pseudo-Boolean bound did not prove
+    # the Metal1 length of an eight-input N-block within 200 million units,
+    # where MaxSAT needs about four million.
     context = z3.Context()
-    solver = z3.SolverFor("QF_FD", ctx=context)
+    solver = z3.Optimize(ctx=context)
     solver.set("random_seed", SEED)
+    solver.set("maxsat_engine", "maxres")
+    solver.set("priority", "lex")
     literal = {}
     for group, count in enumerate(choice.groups):
         options = [z3.Bool(f"g{group}_{option}", context) for option in range(count)]
@@ -165,17 +164,44 @@ def _solve_z3(choice, budget, cell, stage):
         solver.add(z3.Or(z3.Not(literal[first]), z3.Not(literal[second])))
     for option, alternatives in choice.required:
         solver.add(z3.Or([z3.Not(literal[option])] + [literal[key] for key in alternatives]))
-    objectives = []
     for name, coefficients in choice.objectives:
         if any(coefficient < 0 for coefficient in coefficients.values()):
             raise ValueError(f"objective {name} has a negative coefficient")
-        terms = [(literal[key], coefficient) for key, coefficient in sorted(coefficients.items()) if coefficient]
-        objectives.append((name, PseudoBoolean(terms, context), 0))
-    model, stats = z3_lex_minimize(solver, objectives, budget.routing_rlimit, cell, stage)
-    picks = []
-    for group, count in enumerate(choice.groups):
-        picks.append(next(option for option in range(count)
-                          if z3.is_true(model.eval(literal[group, option], model_completion=True))))
+    if not choice.objectives:
+        raise ValueError("a choice model needs at least one objective")
+    stats = Stats("z3")
+
+    def check():
+        remaining = budget.routing_rlimit - _rlimit_count(solver, checked=stats.checks > 0)
+        if remaining <= 0:
+            return z3.unknown
+        solver.set("rlimit", remaining)
+        stats.checks += 1
+        result = solver.check()
+        stats.work = _rlimit_count(solver)
+        return result
+
+    # FEASIBILITY
+    result = check()
+    if result == z3.unsat:
+        raise SolveError(cell, stage, "infeasible", "no solution meets the constraints")
+    if result != z3.sat:
+        raise SolveError(cell, stage, "unknown", solver.reason_unknown())
+
+    # OBJECTIVES
+    for index, (name, coefficients) in enumerate(choice.objectives):
+        for key, coefficient in sorted(coefficients.items()):
+            if coefficient:
+                solver.add_soft(z3.Not(literal[key]), coefficient, id=f"objective{index}")
+    result = check()
+    if result != z3.sat:
+        raise SolveError(cell, stage, "limit", f"optimum of the objectives not proven, {solver.reason_unknown()}")
+    model = solver.model()
+    chosen = {key for key, variable in literal.items() if z3.is_true(model.eval(variable, model_completion=True))}
+    for name, coefficients in choice.objectives:
+        stats.objectives[name] = sum(coefficient for key, coefficient in coefficients.items() if key in chosen)
+    picks = [next(option for option in range(count) if (group, option) in chosen)
+             for group, count in enumerate(choice.groups)]
     return picks, stats
 
 

@@ -44,7 +44,7 @@ def synth_cell(name, solver, root=".", out="build", budget=None):
     check_ports(recipe, subckt)
     layout, layers = new_layout()
     cell = layout.create_cell(name)
-    result = {"cell": name, "solver": solver}
+    result = {"cell": name, "solver": solver, "devices": sum(device.mult for device in subckt.devices)}
     if recipe.kind == "logic":
         started = time.process_time()
         placement = place(name, subckt, budget, recipe.sites)

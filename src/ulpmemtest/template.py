@@ -25,10 +25,11 @@ PMOS_PSD_Y = (2520, 4860)
 NMOS_BAND = (620, 2210)
 PMOS_BAND = (2830, 4560)
 MAX_FINGER = {"n": NMOS_BAND[1] - NMOS_BAND[0], "p": PMOS_BAND[1] - PMOS_BAND[0]}
-GATE_LENGTH = 130
+GATE_LENGTH = 130  # least, and the length of every gate neck
 GATE_EXTENSION = 180
 GATE_CONTACT_Y = 2520
 POLY_PAD_HALF = 150
+POLY_SPACE = 180
 
 # COLUMNS
 # Gates and diffusion contacts alternate on a 0.37 um half-column, so a
@@ -41,6 +42,7 @@ FIRST_COLUMN_X = 360
 # CONTACTS AND METAL1
 CONT = 160
 CONT_PITCH = 360
+CONT_GATE_SPACE = 110
 ACTIV_ENCLOSURE = 70
 M1_WIDTH = 160
 M1_ENDCAP = 50
@@ -81,6 +83,14 @@ def track_y(track):
 
 CONTACT_TOP_N = track_y(5) - TRUNK_HALF - M1_SPACE - M1_ENDCAP
 CONTACT_BOTTOM_P = track_y(7) + TRUNK_HALF + M1_SPACE + M1_ENDCAP
+
+
+def gate_span(length):
+    """Slots taken by one finger: a long gate widens it by whole slots."""
+    span = 1
+    while 2 * span * HALF_COLUMN - CONT - 2 * CONT_GATE_SPACE < length:
+        span += 1
+    return span
 
 
 def column_x(half_column):

@@ -1,0 +1,1 @@
+pins = ["EN", "PREN", "MATCH"]

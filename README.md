@@ -9,7 +9,7 @@ Both commands do the whole set-up on a fresh machine (a Python virtual environme
 | Command | What it does |
 | --- | --- |
 | `make library` | builds every cell with both solvers into build/ (GDS and LEF) |
-| `make check` | runs the tests, builds the library and runs the sign-off, then prints signoff/pending |
+| `make check` | runs the tests, builds the library, runs the sign-off and the stress cases, then prints signoff/pending |
 
 .ci/run installs the Debian packages first and then runs `make check`. After a change to a layout, `make lef` copies the rebuilt abstracts into lef/ for commit.
 
@@ -38,9 +38,9 @@ Only a last line of SIGNOFF PASS from `signoff run` means the library is signed 
 
 ## Layout synthesis
 
-`ulpmemtest synth CELL --solver cpsat` (or `--all`, or `--solver z3`) reads cdl/CELL.cdl and the recipe cells/CELL.py and writes build/gds/SOLVER/CELL.gds and the LEF (build/lef/CELL.lef for CP-SAT, build/lef/z3/CELL.lef for z3). Devices wider than a band are folded into equal fingers. z3 gives each finger a gate slot and an orientation so that neighbours share diffusion, and minimises in order the width, the P and N gates of one net that do not line up, the sum of net spans, and finally the slot order by name. The router gives each net a Metal1 trunk on one of tracks 2 to 10 and each terminal a stub on Metal1 or, where a trunk is in the way, on Metal2. It minimises Metal2 length, then Metal1 length, then the option order by net name, so the optimum is unique and both solvers return the same layout.
+`ulpmemtest synth CELL --solver cpsat` (or `--all`, or `--solver z3`) reads cdl/CELL.cdl and the recipe cells/CELL.py and writes build/gds/SOLVER/CELL.gds and the LEF (build/lef/CELL.lef for CP-SAT, build/lef/z3/CELL.lef for z3). Devices wider than a band are folded into the least count of equal fingers on the 5 nm grid, and gates longer than 0.36 um take whole extra slots. z3 gives each finger a start slot and an orientation so that neighbours share diffusion, and minimises in order the width, the P and N gates of one net that do not line up, the sum of net spans, and finally the slot order by name. The router gives each net a Metal1 trunk on one of tracks 2 to 10 and each terminal a stub on Metal1 or, where a trunk is in the way, on Metal2. It minimises Metal2 length, then Metal1 length, then the option order by net name, so the optimum is unique and both solvers return the same layout. doc/synthesis.md gives the models.
 
-Every solve is single-threaded, seeded and bounded by a count (z3 resource limit, CP-SAT conflicts and deterministic time). An unknown result, a reached limit or infeasibility stops the run with a non-zero exit and the cell's name, and leaves no GDS or LEF behind.
+Every solve is single-threaded, seeded and bounded by a count (z3 resource limit, CP-SAT conflicts and deterministic time). An unknown result, a reached limit or infeasibility fails the cell with its name and leaves no GDS or LEF behind. `--all` goes on with the other cells, marks the failures in --stats and exits non-zero if any cell failed.
 
 ## Files
 
@@ -52,6 +52,6 @@ Every solve is single-threaded, seeded and bounded by a count (z3 resource limit
 | lef/ | committed LEF, held equal to the rebuilt one |
 | verilog/ | Verilog models |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | unit tests, with their inputs in tests/cases/ |
+| tests/ | unit tests, with their inputs in tests/cases/ (tests/cases/stress holds the synthesis stress netlists, signed off by signoff/ulm_stress.toml) |
 | doc/design_review.rst | findings of the plan's review |
 | reports/ | synthesis figures |
