@@ -180,3 +180,48 @@ The second review's fixes changed the circuits, the timing convention, character
      - low
      - The P-latch gets the dual of the N-block's dip-removal device, or its first inverter is sized against the rise.
      - Bench of ulm_andp4_x1 with the AND held 0 at ss and ff under the slowest allowed clock edge, Y below 10% of VDD (N-block and P-block issue, pending).
+
+Review of the changed synthesis note
+------------------------------------
+
+Folding, long gates, the Boolean placement model and MaxSAT routing in z3 changed the synthesis note, which went to a fresh reviewer with the specification alone. Four of its six findings were already handled in the code and missing only from the note, which now states them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S7
+     - A keeper PMOS with L = 0.50 um takes two slots and puts its pad on a diffusion column. NMOS gates of another net in the same two slots, 0.37 um either side, leave 0.07 um between pads (Gat.b). A wide finger whose poly runs on to the pad would short them.
+     - high
+     - Already in the placement model and now in the note. No gate of the other row sits strictly inside a long finger's span unless it is on the same column and of the same net.
+     - tests/test_synth.py, test_no_other_gate_inside_a_long_span; t_keeper (L = 0.50 and 1.00 um) in signoff drc and lvs through make stress.
+   * - S8
+     - A pin with one gate pad and a trunk on track 6 has a zero-length stub, and pad, trunk and landing together hold 0.069 um2 of Metal1, short of M1.d.
+     - high
+     - None needed. Every trunk candidate is already stretched until it and its net's terminal shapes reach 0.09 um2. The note now says so.
+     - signoff drc on t_or8 and t_orp8, whose eight inputs each have one gate pad.
+   * - S9
+     - An in-cell Metal2 stub in the half-column beside a pin's only Via1 landing leaves no room for the block router's Via1 and its Metal2 pad (centres need 0.41 um).
+     - medium
+     - Open, with S2. The routed block decides between keeping the landing's neighbourhood free of Metal2 and moving stubs onto the 0.48 um tracks.
+     - signoff routed on block f10 (pending as unbuilt:review:metal2_off_grid).
+   * - S10
+     - The note did not say that the z3 layouts of the library cells are checked, as the specification requires of both solvers.
+     - medium
+     - Already in CI and now in the note. A partial run of signoff/ulm.toml on the z3 layouts checks drc, lvs and abutment.
+     - make signoff; tests/test_synth.py, test_both_solvers_find_the_same_optimum, now with ulm_inv_x1 as well.
+   * - S11
+     - A single summed index objective can tie between two routings of equal cost, so the solvers could return different layouts.
+     - low
+     - None needed. The index objective is already one objective for each choice, fixed in turn by CP-SAT and one priority level each in z3. The note now says so.
+     - tests/test_synth.py, test_both_solvers_find_the_same_optimum.
+   * - S12
+     - A gate length of an odd number of 5 nm steps, such as 0.135 um, centred on a half-column puts its edges off the grid.
+     - low
+     - Already drawn one step off centre, and now in the note.
+     - tests/test_synth.py, test_odd_length_stays_on_the_grid.

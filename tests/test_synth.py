@@ -8,7 +8,7 @@ import pytest
 
 from ulpmemtest import template
 from ulpmemtest.netlist import Device, NetlistError, read_cdl
-from ulpmemtest.place import fold, least_slots, fingers_of
+from ulpmemtest.place import fingers_of, fold, least_slots, place
 from ulpmemtest.solvers import Budget, SolveError
 from ulpmemtest.synth import outputs, synth_cell
 
@@ -121,7 +121,8 @@ def test_reordered_cdl_gives_the_same_layout(project, tmp_path):
 STRESS = ["t_dff", "t_or8", "t_inv_x4", "t_buf_x8", "t_orp8", "t_keeper"]
 
 
-@pytest.mark.parametrize("root, name", [(ROOT, "ulm_nor2_x1")] + [(CASES / "stress", name) for name in STRESS])
+@pytest.mark.parametrize("root, name", [(ROOT, "ulm_inv_x1"), (ROOT, "ulm_nor2_x1")]
+                         + [(CASES / "stress", name) for name in STRESS])
 def test_both_solvers_find_the_same_optimum(tmp_path, root, name):
     synth_cell(name, "cpsat", root, tmp_path)
     synth_cell(name, "z3", root, tmp_path)
@@ -216,6 +217,24 @@ def test_gate_shorter_than_the_least_is_refused(project, tmp_path):
     path.write_text(path.read_text().replace("W=0.30u L=0.13u", "W=0.30u L=0.12u"))
     with pytest.raises(NetlistError, match="MN0 L is below 0.13 um"):
         synth_cell("ulm_inv_x1", "cpsat", project, tmp_path)
+
+
+def test_odd_length_stays_on_the_grid(project, tmp_path):
+    path = project / "cdl" / "ulm_inv_x1.cdl"
+    path.write_text(path.read_text().replace("W=0.30u L=0.13u", "W=0.30u L=0.135u"))
+    synth_cell("ulm_inv_x1", "cpsat", project, tmp_path)
+    gds, _ = outputs("ulm_inv_x1", "cpsat", tmp_path)
+    assert gate_sizes(gds) == [(130, 420), (135, 300)]
+
+
+def test_no_other_gate_inside_a_long_span():
+    placement = place("t_keeper", read_cdl(CASES / "stress" / "cdl" / "t_keeper.cdl", "t_keeper"), Budget())
+    spans = [item for item in placement.placed if item.finger.span > 1]
+    assert spans
+    for long in spans:
+        for other in placement.placed:
+            if other.finger.kind != long.finger.kind and long.left_column < other.gate_column < long.right_column:
+                assert other.gate_column == long.gate_column and other.finger.gate == long.finger.gate
 
 
 def test_long_gates_are_drawn_at_their_length(tmp_path):

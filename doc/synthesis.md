@@ -8,7 +8,7 @@ Every cell is 5.04 um tall and a whole number of 0.48 um sites wide. The rails, 
 
 Gates and diffusion contacts alternate on a half-column of 0.37 um, so the contacted gate pitch is 0.74 um. We use this instead of the 0.51 um minimum because a Metal1 stripe then fits on every half-column, and a Via1 landing (0.21 um wide) still clears the stripes beside it by 0.185 um. Each gate column has one poly contact at y = 2.52 um. A PMOS and an NMOS gate in one column are joined by one poly line, so they must be on the same net. A diffusion column shared by two devices of one net and used nowhere else gets no contact. Contacts of wide fingers stop at y = 1.765 um in the NMOS row and start at 3.275 um in the PMOS row, so tracks 5, 6 and 7 stay free of contact stripes and any net can cross any column between the rows. A device is folded into the least count of equal fingers that fits its band and lands on the 5 nm grid, so a 4.48 um PMOS becomes four fingers of 1.12 um. A width that no count splits into fingers of at least 0.30 um is refused.
 
-A gate longer than 0.36 um no longer fits between two contacts one slot apart (Cnt.f). Such a finger takes as many whole slots as its length needs, 0.74 um for each slot less 0.38 um of contact and spacing, so gates up to 1.10 um take two slots. Its gate column sits in the middle of its span, on a diffusion column when the span is even. The poly is drawn at the full length over the channel and its end caps and narrows to 0.13 um towards the pad. Where the gap between the wide part and the pad would be a notch narrower than 0.18 um, the wide part runs on to the pad.
+A gate longer than 0.36 um no longer fits between two contacts one slot apart (Cnt.f). Such a finger takes as many whole slots as its length needs, 0.74 um for each slot less 0.38 um of contact and spacing, so gates up to 1.10 um take two slots. Its gate column sits in the middle of its span, on a diffusion column when the span is even. No gate of the other row may sit inside the span unless it is on that very column and of the same net, because a pad one half-column away would be 0.07 um from the long gate's pad (Gat.b). The poly is drawn at the full length over the channel and its end caps and narrows to 0.13 um towards the pad. Where the gap between the wide part and the pad would be a notch narrower than 0.18 um, the wide part runs on to the pad. A length of an odd number of 5 nm steps is split one step off centre, so every edge stays on the grid.
 
 ## Placement
 
@@ -29,9 +29,9 @@ Misaligned gates are counted by column. Each column where a P and an N gate of o
 
 ## Routing
 
-Every signal net gets one Metal1 trunk on a track between 2 and 10 (y = 0.84 to 4.20 um), and every terminal of the net gets a stub from its contact stripe or gate pad to that trunk. A stub is either Metal1 in the terminal's own column, or Metal2 over Via1 at both ends where another net's trunk is in the way. A pin net's trunk is stretched to cover a Via1 landing at x = 0.24 + 0.48 k. VDD and VSS terminals run straight to their rails.
+Every signal net gets one Metal1 trunk on a track between 2 and 10 (y = 0.84 to 4.20 um), and every terminal of the net gets a stub from its contact stripe or gate pad to that trunk. A stub is either Metal1 in the terminal's own column, or Metal2 over Via1 at both ends where another net's trunk is in the way. A pin net's trunk is stretched to cover a Via1 landing at x = 0.24 + 0.48 k. Every trunk candidate is stretched further until it and the terminal shapes of its net reach the Metal1 minimum area, so a pin with a single gate pad and a trunk on track 6 still meets M1.d. VDD and VSS terminals run straight to their rails.
 
-Each trunk and each stub has a small list of candidate shapes. Two candidates that break a Metal1, Metal2 or Via1 spacing, or a stub whose track differs from its trunk, may not be chosen together, and a trunk too small for Metal1 minimum area alone needs at least one Metal1 stub. This is one solver-neutral model, handed unchanged to CP-SAT or to z3. The objectives are Metal2 length, then Metal1 length, then the index of each choice in name order, so both solvers return the same layout. A Metal2 stub grows its Metal1 piece away from the trunk up to the rail, and on towards the trunk when a 0.30 um finger next to the rail still leaves it short of the minimum area.
+Each trunk and each stub has a small list of candidate shapes. Two candidates that break a Metal1, Metal2 or Via1 spacing, or a stub whose track differs from its trunk, may not be chosen together, and a trunk too small for Metal1 minimum area alone needs at least one Metal1 stub. This is one solver-neutral model, handed unchanged to CP-SAT or to z3. The objectives are Metal2 length, then Metal1 length, then the index of each choice, one objective for each choice in name order, so the optimum is unique and both solvers return the same layout. A Metal2 stub grows its Metal1 piece away from the trunk up to the rail, and on towards the trunk when a 0.30 um finger next to the rail still leaves it short of the minimum area.
 
 ## Solvers
 
@@ -48,6 +48,6 @@ Every solve is single-threaded and seeded, and each z3 solve gets a fresh contex
 | z3 placement | slot integers | one Boolean for each finger and start slot, width first | the integer model did not prove the width of an 18-device latch within 200 million resource units |
 | Gate length | 0.13 um | 0.13 um and longer, in whole slots | keepers and low-leakage devices |
 
-The stress netlists of tests/cases/stress size the solver effort beyond the library cells (reports/synth.md). Six of them are synthesised with both solvers and checked by `signoff run signoff/ulm_stress.toml --only drc,lvs,lef,abutment` in every CI run (`make stress`), the z3 layouts without lef. Two are misses and stand in signoff/pending. The 16-device latch t_latbit places but does not route, because the gates of RE, sb and reb in its first columns can reach only tracks 5 and 7 past the other trunks, and placement does not look at routing. The 26-device register t_dffr proves its width and its gate alignment but reaches the placement count of 200 million before its net span is proven.
+The stress netlists of tests/cases/stress size the solver effort beyond the library cells (reports/synth.md). The z3 layouts of the library cells pass drc, lvs and abutment in their own partial run of `signoff run signoff/ulm.toml`, and a test holds them byte for byte equal to the CP-SAT layouts. Six of the stress netlists are synthesised with both solvers and checked by `signoff run signoff/ulm_stress.toml --only drc,lvs,lef,abutment` in every CI run (`make stress`), the z3 layouts without lef. Two are misses and stand in signoff/pending. The 16-device latch t_latbit places but does not route, because the gates of RE, sb and reb in its first columns can reach only tracks 5 and 7 past the other trunks, and placement does not look at routing. The 26-device register t_dffr proves its width and its gate alignment but reaches the placement count of 200 million before its net span is proven.
 
 A Metal1 piece of a pin net that joins the pin only through Metal2 is written to the LEF as an obstruction, so the router lands only on the labelled piece.
