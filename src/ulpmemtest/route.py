@@ -58,9 +58,10 @@ def _bbox(shapes):
     return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
 
 
-def clash(first, second, same_net=False):
+def clash(first, second, same_net=False, boxes=None):
     """Shapes of two options break a spacing rule (same net: only pieces that do not touch)."""
-    if _distance(_bbox(first), _bbox(second)) >= max(SPACING.values()):
+    first_box, second_box = (_bbox(first), _bbox(second)) if boxes is None else boxes
+    if _distance(first_box, second_box) >= max(SPACING.values()):
         return False
     for layer, rects in first.items():
         limit = SPACING[layer]
@@ -269,13 +270,16 @@ def route(cell, placement, recipe, width, backend, budget):
 
     choice = ChoiceModel()
     ids = [choice.add_group(label, len(options)) for _, label, options in groups]
+    boxes = [[_bbox(option.shapes) for option in options] for _, _, options in groups]
     for a, (net_a, _, options_a) in enumerate(groups):
         for b in range(a + 1, len(groups)):
             net_b, _, options_b = groups[b]
             same = net_a == net_b
             for i, first in enumerate(options_a):
                 for j, second in enumerate(options_b):
-                    if (same and first.track != second.track) or clash(first.shapes, second.shapes, same):
+                    if same and first.track != second.track:
+                        choice.forbid((ids[a], i), (ids[b], j))
+                    elif clash(first.shapes, second.shapes, same, (boxes[a][i], boxes[b][j])):
                         choice.forbid((ids[a], i), (ids[b], j))
     for a, (net, label, options) in enumerate(groups):
         if not label.endswith("trunk"):

@@ -144,16 +144,7 @@ class PseudoBoolean:
         return sum(weight for variable, weight in self.terms if z3.is_true(model.eval(variable, model_completion=True)))
 
 
-def _solve_z3(choice, budget, cell, stage):
-    # The objectives go to z3's core-guided MaxSAT as weighted soft clauses,
-    # one priority level each. Bisecting a pseudo-Boolean bound did not prove
-    # the Metal1 length of an eight-input N-block within 200 million units,
-    # where MaxSAT needs about four million.
-    context = z3.Context()
-    solver = z3.Optimize(ctx=context)
-    solver.set("random_seed", SEED)
-    solver.set("maxsat_engine", "maxres")
-    solver.set("priority", "lex")
+def _literals(choice, solver, context):
     literal = {}
     for group, count in enumerate(choice.groups):
         options = [z3.Bool(f"g{group}_{option}", context) for option in range(count)]
@@ -164,42 +155,90 @@ def _solve_z3(choice, budget, cell, stage):
         solver.add(z3.Or(z3.Not(literal[first]), z3.Not(literal[second])))
     for option, alternatives in choice.required:
         solver.add(z3.Or([z3.Not(literal[option])] + [literal[key] for key in alternatives]))
+    return literal
+
+
+def _solve_z3(choice, budget, cell, stage):
+    # Objectives that weigh options of several groups go to z3's core-guided
+    # MaxSAT as weighted soft clauses, one priority level each. Bisecting a
+    # pseudo-Boolean bound did not prove the Metal1 length of an eight-input
+    # N-block within 200 million units, where MaxSAT needs about four million.
+    # The objectives of one group each, the choice order, are then met one
+    # group at a time on a plain solver, cheapest option first.
     for name, coefficients in choice.objectives:
         if any(coefficient < 0 for coefficient in coefficients.values()):
             raise ValueError(f"objective {name} has a negative coefficient")
     if not choice.objectives:
         raise ValueError("a choice model needs at least one objective")
+    local = [len({group for group, _ in coefficients}) <= 1 for _, coefficients in choice.objectives]
+    shared = len(local) - local[::-1].index(False) if False in local else 0
     stats = Stats("z3")
+    spent = 0
 
-    def check():
-        remaining = budget.routing_rlimit - _rlimit_count(solver, checked=stats.checks > 0)
+    def check(solver, *assumptions):
+        remaining = budget.routing_rlimit - spent - _rlimit_count(solver, checked=False)
         if remaining <= 0:
             return z3.unknown
         solver.set("rlimit", remaining)
         stats.checks += 1
-        result = solver.check()
-        stats.work = _rlimit_count(solver)
+        result = solver.check(*assumptions)
+        stats.work = spent + _rlimit_count(solver)
         return result
 
-    # FEASIBILITY
-    result = check()
+    # FEASIBILITY AND SHARED OBJECTIVES
+    context = z3.Context()
+    optimizer = z3.Optimize(ctx=context)
+    optimizer.set("random_seed", SEED)
+    optimizer.set("maxsat_engine", "maxres")
+    optimizer.set("priority", "lex")
+    literal = _literals(choice, optimizer, context)
+    result = check(optimizer)
     if result == z3.unsat:
         raise SolveError(cell, stage, "infeasible", "no solution meets the constraints")
     if result != z3.sat:
-        raise SolveError(cell, stage, "unknown", solver.reason_unknown())
-
-    # OBJECTIVES
-    for index, (name, coefficients) in enumerate(choice.objectives):
+        raise SolveError(cell, stage, "unknown", optimizer.reason_unknown())
+    for index, (name, coefficients) in enumerate(choice.objectives[:shared]):
         for key, coefficient in sorted(coefficients.items()):
             if coefficient:
-                solver.add_soft(z3.Not(literal[key]), coefficient, id=f"objective{index}")
-    result = check()
-    if result != z3.sat:
-        raise SolveError(cell, stage, "limit", f"optimum of the objectives not proven, {solver.reason_unknown()}")
-    model = solver.model()
+                optimizer.add_soft(z3.Not(literal[key]), coefficient, id=f"objective{index}")
+    if shared:
+        result = check(optimizer)
+        if result != z3.sat:
+            raise SolveError(cell, stage, "limit", f"optimum of the objectives not proven, {optimizer.reason_unknown()}")
+    model = optimizer.model()
     chosen = {key for key, variable in literal.items() if z3.is_true(model.eval(variable, model_completion=True))}
-    for name, coefficients in choice.objectives:
-        stats.objectives[name] = sum(coefficient for key, coefficient in coefficients.items() if key in chosen)
+    spent = stats.work
+
+    # CHOICE ORDER
+    context = z3.Context()
+    solver = z3.SolverFor("QF_FD", ctx=context)
+    solver.set("random_seed", SEED)
+    literal = _literals(choice, solver, context)
+    for name, coefficients in choice.objectives[:shared]:
+        best = sum(coefficient for key, coefficient in coefficients.items() if key in chosen)
+        terms = [(literal[key], coefficient) for key, coefficient in sorted(coefficients.items()) if coefficient]
+        solver.add(z3.PbLe(terms, best) if terms else z3.BoolVal(best == 0, context))
+        stats.objectives[name] = best
+    for key, variable in literal.items():
+        solver.set_initial_value(variable, key in chosen)
+    for name, coefficients in choice.objectives[shared:]:
+        if not coefficients:
+            stats.objectives[name] = 0
+            continue
+        (group,) = {group for group, _ in coefficients}
+        cost = {option: coefficients.get((group, option), 0) for option in range(choice.groups[group])}
+        while True:
+            current = next(cost[option] for option in cost if (group, option) in chosen)
+            cheaper = [literal[group, option] for option in cost if cost[option] < current]
+            result = check(solver, z3.Or(cheaper)) if cheaper else z3.unsat
+            if result == z3.unsat:
+                solver.add(z3.Or([literal[group, option] for option in cost if cost[option] == current]))
+                stats.objectives[name] = current
+                break
+            if result != z3.sat:
+                raise SolveError(cell, stage, "limit", f"optimum of {name} not proven, {solver.reason_unknown()}")
+            model = solver.model()
+            chosen = {key for key, variable in literal.items() if z3.is_true(model.eval(variable, model_completion=True))}
     picks = [next(option for option in range(count) if (group, option) in chosen)
              for group, count in enumerate(choice.groups)]
     return picks, stats
