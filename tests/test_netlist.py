@@ -59,3 +59,8 @@ def test_bad_pin_information_fails(tmp_path):
 def test_empty_file_fails(tmp_path):
     with pytest.raises(NetlistError, match="expected one .SUBCKT, found 0"):
         read_cdl(write(tmp_path, ""))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(NetlistError, match="cell.cdl: cannot read the netlist"):
+        read_cdl(tmp_path / "cell.cdl")

@@ -68,8 +68,11 @@ def _logical_lines(text):
 
 
 def read_cdl(path, cell=None):
-    with open(path) as handle:
-        text = handle.read()
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise NetlistError(f"{path}: cannot read the netlist ({error.strerror})") from error
     subckts = {}
     current = None
     for number, line in _logical_lines(text):
