@@ -26,6 +26,7 @@ signoff: library
 	$(call need,signoff)
 	signoff run signoff/ulm.toml
 	signoff run signoff/ulm.toml -D solver=z3 -D lefdir=build/lef/z3 --only drc,lvs,abutment
+	signoff run signoff/ulm_corners.toml --only spec
 
 stress: library
 	$(call need,signoff)

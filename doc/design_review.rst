@@ -29,7 +29,7 @@ Findings on the plan
      - A latch model lets OpenSTA borrow time up to the closing edge. A complemented literal reaching a P-block 140 ps after the rising edge at a 180 ps period evaluates wrongly in ngspice while OpenSTA reports the path met.
      - high
      - Dynamic blocks are modelled as flip-flops on their opening edge, setup to that edge and hold to the closing edge on the discharging data edge only.
-     - OpenSTA period of f10 against ngspice on the extracted critical path; signoff arcs on the setup and hold of ulm_orp8_x1 and ulm_andp4_x1 (both pending).
+     - The Verilog models of ulm_orp8_x1 and ulm_andp4_x1 are registers on their opening edges, and signoff logic passes on them at tt and ss. Still pending: signoff arcs on their setup and hold once ulpmemtest char writes Liberty, and the OpenSTA period of f10 against ngspice on the extracted critical path in the block f10 command.
    * - 4
      - Energy counted from VDD alone misses the precharge charge that the clock source delivers, and activity 0 with one held state hides the discharge of a node every cycle.
      - medium
@@ -79,7 +79,7 @@ None of these parts is built yet. Each rule below is recorded here for the part'
      - ulm_andp4_x1 holds Y with no driver while ulm_orp8_x1 evaluates it. Two rising register nets coupling 4 fF into a 9 fF net lift Y by about 0.53 V, which opens an OR input and discharges X for good. Cells are extracted alone, so no check sees it.
      - high
      - Every dynamic cell drives its output pin statically (a buffered or kept latch node), so no routed net floats, and is characterised with that output.
-     - ulm_orp8_x1 and ulm_andp4_x1 designs; a coupling bench on the routed f10 nets (pending).
+     - Built in ulm_orp8_x1 and ulm_andp4_x1, whose node l stays inside the cell behind two inverters, checked by signoff lvs and logic. A coupling bench on the routed f10 nets is pending.
    * - R2
      - ulm_tspc_dff_x1 Q feeding A0 of ulm_orp8_x1 changes 0.1 ns after the rising edge while the N-block is open, so Y rises a cycle early. The edge-triggered model holds Y and OpenSTA checks hold against the previous falling edge, so both pass.
      - medium
@@ -178,8 +178,8 @@ The second review's fixes changed the circuits, the timing convention, character
    * - C5
      - A held 0 on the P-latch node rises to 0.62 to 0.84 V at every falling CLK edge, through the latch PMOS that opens while X is still low, above the 0.54 V trip of the next inverter. At ff and 125 C with a 300 ps clock ramp the first inverter dipped to 0.88 V of 1.32 V.
      - low
-     - The P-latch gets the dual of the N-block's dip-removal device, or its first inverter is sized against the rise.
-     - Bench of ulm_andp4_x1 with the AND held 0 at ss and ff under the slowest allowed clock edge, Y below 10% of VDD (N-block and P-block issue, pending).
+     - The P-latch pull-up returns to the header node instead of VDD, the dual of the N-block's dip-removal device, so a held 0 cannot rise while X is still charging.
+     - Spec row andp4_rise on the extracted cell with a 300 ps clock edge, at tt and ss in signoff/ulm.toml and at ff, -40 C and 125 C in signoff/ulm_corners.toml. The 300 ps edge stands until the flip-flop issue states the CLK max_transition.
 
 Review of the changed synthesis note
 ------------------------------------

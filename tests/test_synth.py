@@ -14,6 +14,7 @@ from ulpmemtest.synth import outputs, synth_cell
 
 from conftest import CASES, ROOT
 
+LOGIC = ["ulm_inv_x1", "ulm_nor2_x1", "ulm_orp8_x1", "ulm_andp4_x1"]
 CELLS = ["ulm_inv_x1", "ulm_nor2_x1", "ulm_tap", "ulm_fill1", "ulm_fill2", "ulm_fill4"]
 
 
@@ -121,7 +122,7 @@ def test_reordered_cdl_gives_the_same_layout(project, tmp_path):
 STRESS = ["t_dff", "t_or8", "t_inv_x4", "t_buf_x8", "t_orp8", "t_keeper"]
 
 
-@pytest.mark.parametrize("root, name", [(ROOT, "ulm_inv_x1"), (ROOT, "ulm_nor2_x1")]
+@pytest.mark.parametrize("root, name", [(ROOT, name) for name in LOGIC]
                          + [(CASES / "stress", name) for name in STRESS])
 def test_both_solvers_find_the_same_optimum(tmp_path, root, name):
     synth_cell(name, "cpsat", root, tmp_path)

@@ -51,7 +51,9 @@ Every solve is single-threaded, seeded and bounded by a count (z3 resource limit
 | src/ulpmemtest/ | synthesis |
 | lef/ | committed LEF, held equal to the rebuilt one |
 | verilog/ | Verilog models |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations (ulm.toml for the library, ulm_corners.toml for the fast-corner bench rows, ulm_stress.toml for the stress cases), locked limits and the pending list |
 | tests/ | unit tests, with their inputs in tests/cases/ (tests/cases/stress holds the synthesis stress netlists, signed off by signoff/ulm_stress.toml) |
+| benches/ | SPICE decks: sizing (schematic), dynamic (the dynamic cells, schematic and extracted), review |
 | doc/design_review.rst | findings of the plan's review |
-| reports/ | synthesis figures |
+| doc/synthesis.md, doc/circuits.md | layout synthesis and the dynamic cells as built |
+| reports/ | synthesis figures and the dynamic-block benches |
