@@ -1,6 +1,6 @@
 import pytest
 
-from ulpmemtest.netlist import NetlistError, read_cdl
+from ulpmemtest.synth.netlist import NetlistError, read_cdl
 
 GOOD = """\
 * two devices

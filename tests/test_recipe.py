@@ -1,8 +1,8 @@
 import pytest
 
-from ulpmemtest.netlist import read_cdl
-from ulpmemtest.recipe import RecipeError, check_ports, load_recipe
-from ulpmemtest.synth import synth_cell
+from ulpmemtest.synth.netlist import read_cdl
+from ulpmemtest.synth.recipe import RecipeError, check_ports, load_recipe
+from ulpmemtest.synth.cell import synth_cell
 
 
 def test_port_missing_from_recipe_stops_synthesis(project):

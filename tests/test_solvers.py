@@ -2,7 +2,7 @@ import random
 
 import pytest
 
-from ulpmemtest.solvers import Budget, ChoiceModel, SolveError
+from ulpmemtest.synth.solvers import Budget, ChoiceModel, SolveError
 
 BACKENDS = ["cpsat", "z3"]
 

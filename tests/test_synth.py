@@ -6,11 +6,11 @@ import sys
 import klayout.db as db
 import pytest
 
-from ulpmemtest import template
-from ulpmemtest.netlist import Device, NetlistError, read_cdl
-from ulpmemtest.place import fingers_of, fold, least_slots, place
-from ulpmemtest.solvers import Budget, SolveError
-from ulpmemtest.synth import outputs, synth_cell
+from ulpmemtest.synth import template
+from ulpmemtest.synth.netlist import Device, NetlistError, read_cdl
+from ulpmemtest.synth.place import fingers_of, fold, least_slots, place
+from ulpmemtest.synth.solvers import Budget, SolveError
+from ulpmemtest.synth.cell import outputs, synth_cell
 
 from conftest import CASES, ROOT
 

@@ -4,11 +4,11 @@ import argparse
 import sys
 import time
 
-from .netlist import NetlistError
-from .recipe import RecipeError
-from .route import RouteError
-from .solvers import SolveError
-from .synth import SOLVERS, all_cells, synth_cell, write_stats
+from .synth.netlist import NetlistError
+from .synth.recipe import RecipeError
+from .synth.route import RouteError
+from .synth.solvers import SolveError
+from .synth.cell import SOLVERS, all_cells, synth_cell, write_stats
 
 FAILURES = (NetlistError, RecipeError, RouteError, SolveError, ValueError)
 
