@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 
 need = $(if $(shell command -v $(1) 2>/dev/null),,$(error $(1) is not on PATH, see Tools in README.md))
 
-.PHONY: library test signoff stress check lef clean
+.PHONY: library test char signoff stress check lef views clean
 
 # Stress cases that synthesise; t_latbit and t_dffr stand in signoff/pending as misses.
 STRESS := t_buf_x8 t_dff t_inv_x4 t_keeper t_or8 t_orp8
@@ -21,8 +21,15 @@ library: $(BIN)/ulpmemtest
 test: $(BIN)/ulpmemtest
 	$(BIN)/pytest -q tests
 
+# CHARACTERISATION
+# One ngspice session per corner, both corners at once, on the netlists of signoff extract.
+char: library
+	$(call need,signoff)
+	signoff extract signoff/ulm.toml
+	$(BIN)/ulpmemtest char --corner tt --corner ss
+
 # Only a last line of SIGNOFF PASS signs the library off.
-signoff: library
+signoff: char
 	$(call need,signoff)
 	signoff run signoff/ulm.toml
 	signoff run signoff/ulm.toml -D solver=z3 -D lefdir=build/lef/z3 --only drc,lvs,abutment
@@ -43,6 +50,14 @@ check: test signoff stress
 # Commit the rebuilt abstracts after a layout change.
 lef: library
 	cp build/lef/*.lef lef/
+
+# Commit the rebuilt Liberty files and models after a change to a cell.
+# The planted internal_power fault is a patch on lib/, so it is written again here.
+views: char
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	$(BIN)/python scripts/fault_internal_power.py > tests/faults/internal_power_halved.patch
 
 clean:
 	rm -rf build

@@ -1,0 +1,136 @@
+"""What char must measure on each cell, from cells/char.toml, the CDL and the LEF."""
+
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..synth.netlist import NetlistError, read_cdl
+from . import functions
+
+
+class CellError(Exception):
+    pass
+
+
+@dataclass
+class Grid:
+    slew: list
+    load: list
+    clock_slew: list
+    constraint_slew: list
+    clock_max_transition: float
+    data_max_transition: float
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    area: float
+    inputs: list = field(default_factory=list)
+    outputs: dict = field(default_factory=dict)
+    clock: str = ""
+    opens: str = ""
+    output: str = ""
+    next_state: str = ""
+    dynamic: bool = False
+    physical: bool = False
+
+    @property
+    def sequential(self):
+        return bool(self.clock)
+
+    @property
+    def data(self):
+        return [pin for pin in self.inputs if pin != self.clock]
+
+
+KEYS = {"outputs", "clock", "opens", "output", "next_state", "dynamic", "physical"}
+GRID_KEYS = {"slew", "load", "clock_slew", "constraint_slew", "clock_max_transition", "data_max_transition"}
+
+
+def _area(lef):
+    if not lef.is_file():
+        raise CellError(f"{lef}: no LEF, so no area")
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", lef.read_text(), re.M)
+    if not match:
+        raise CellError(f"{lef}: no SIZE line")
+    return round(float(match.group(1)) * float(match.group(2)), 4)
+
+
+def _ascending(name, values):
+    if not values or any(not isinstance(v, (int, float)) or v <= 0 for v in values):
+        raise CellError(f"grid {name} must be a list of positive numbers")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise CellError(f"grid {name} must ascend")
+    return [float(v) for v in values]
+
+
+def load(root="."):
+    root = Path(root)
+    path = root / "cells/char.toml"
+    try:
+        settings = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CellError(f"{path}: {error}") from error
+
+    raw = settings.get("grid", {})
+    if set(raw) != GRID_KEYS:
+        raise CellError(f"{path}: [grid] needs exactly {', '.join(sorted(GRID_KEYS))}")
+    grid = Grid(**{key: _ascending(key, raw[key]) if isinstance(raw[key], list) else float(raw[key])
+                   for key in raw})
+    if grid.clock_slew[-1] > grid.clock_max_transition or grid.slew[-1] > grid.data_max_transition:
+        raise CellError(f"{path}: a slew grid runs past its max_transition")
+
+    cells = []
+    for name, entry in settings.get("cell", {}).items():
+        unknown = set(entry) - KEYS
+        if unknown:
+            raise CellError(f"{path}: {name}: unknown setting {', '.join(sorted(unknown))}")
+        try:
+            subckt = read_cdl(root / f"cdl/{name}.cdl", name)
+        except NetlistError as error:
+            raise CellError(str(error)) from error
+        ports = list(subckt.ports)
+        cell = Cell(name=name, ports=ports, area=_area(root / f"lef/{name}.lef"),
+                    inputs=[p for p in ports if p not in ("VDD", "VSS") and p not in _outputs(entry)],
+                    **{key: value for key, value in entry.items()})
+        _check(cell, path)
+        cells.append(cell)
+    if not cells:
+        raise CellError(f"{path}: no cells")
+    return grid, cells
+
+
+def _outputs(entry):
+    if "outputs" in entry:
+        return set(entry["outputs"])
+    if "output" in entry:
+        return {entry["output"]}
+    return set()
+
+
+def _check(cell, path):
+    where = f"{path}: {cell.name}"
+    if cell.physical:
+        if cell.inputs or cell.outputs or cell.clock:
+            raise CellError(f"{where}: a physical cell has only VDD and VSS")
+        return
+    if cell.sequential:
+        if cell.opens not in ("rise", "fall") or not cell.output or not cell.next_state:
+            raise CellError(f"{where}: a register needs opens (rise or fall), output and next_state")
+        if cell.clock not in cell.inputs:
+            raise CellError(f"{where}: clock {cell.clock} is not an input")
+        used = functions.pins(cell.next_state)
+        if set(used) != set(cell.data):
+            raise CellError(f"{where}: next_state uses {used}, the data pins are {cell.data}")
+        return
+    if not cell.outputs:
+        raise CellError(f"{where}: no outputs, clock or physical setting")
+    for pin, function in cell.outputs.items():
+        if pin not in cell.ports:
+            raise CellError(f"{where}: output {pin} is not a port")
+        extra = set(functions.pins(function)) - set(cell.inputs)
+        if extra:
+            raise CellError(f"{where}: {pin} = {function} uses {', '.join(sorted(extra))}, not an input")

@@ -1,0 +1,528 @@
+"""Measurements of one cell at one corner, in Liberty units (ns, pF, pJ, pW)."""
+
+import itertools
+
+from . import functions, measure
+from .bench import COARSE_STEP, MAX_STEP, Wave, full_ramp
+from .ngspice import SimulationError
+
+NS, PF = 1e-9, 1e-12
+PUSHOUT = 1.1           # a constraint holds while the delay grows by at most 10%
+RESOLUTION = 1e-12      # bisection step
+DATA_SLEW = 0.04        # ns, data edges that are not the variable
+START = 0.3e-9
+HELD_PHASE = 50e-9     # half period at 10 MHz
+CAPTURE = 3e-9         # open phase that sets the state
+LEAKAGE_WINDOW = 5e-9
+HINT_SPAN = 50e-12
+
+
+class CharError(Exception):
+    pass
+
+
+def _table(index_1, index_2, values, scale):
+    table = {"index_1": list(index_1), "values": [[v * scale for v in row] for row in values]}
+    if index_2 is not None:
+        table["index_2"] = list(index_2)
+    return table
+
+
+def settle_time(load_pf, slew_ns):
+    """Time allowed for an output to settle after an edge, in s."""
+    return (1.0 + 2 * full_ramp(slew_ns) + 60 * load_pf) * NS
+
+
+# COMBINATIONAL
+
+def worst_of(figures):
+    """Largest value of each figure over several side states."""
+    if not figures:
+        raise CharError("no side state to take the worst of")
+    return {key: max(entry[key] for entry in figures) for key in figures[0]}
+
+
+def slowest(delays):
+    """Pin of the largest delay; a tie goes to the later name."""
+    if not delays:
+        raise CharError("no pin to choose from")
+    return max(delays, key=lambda pin: (delays[pin], pin))
+
+
+def side_states(function, pin, inputs):
+    others = [p for p in inputs if p != pin]
+    states = []
+    for values in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, values))
+        low = functions.evaluate(function, {**side, pin: 0})
+        high = functions.evaluate(function, {**side, pin: 1})
+        if low != high:
+            states.append((side, "positive_unate" if high else "negative_unate"))
+    return states
+
+
+def _arc_point(bench, pin, output, side, sense, slew, load):
+    vdd = bench.vdd
+    ramp = full_ramp(slew) * NS
+    settle = settle_time(load, slew)
+    rise_at = START + ramp
+    fall_at = rise_at + ramp + settle
+    stop = fall_at + ramp + settle
+    waves = {p: Wave(vdd if v else 0.0) for p, v in side.items()}
+    waves[pin] = Wave(0.0).edge(rise_at, vdd, slew * NS).edge(fall_at, 0.0, slew * NS)
+    result = bench.run(waves, {output: load * PF}, stop)
+
+    out_rises_first = sense == "positive_unate"
+    figures = {}
+    for edge_at, input_rising, end in ((rise_at, True, fall_at - ramp / 2), (fall_at, False, stop)):
+        output_rising = input_rising == out_rises_first
+        start = edge_at - ramp / 2
+        t_in = result.cross(pin, 0.5, input_rising, start - 1e-12)
+        t_out = result.cross(output, 0.5, output_rising, start)
+        transition = result.slew(output, output_rising, start)
+        leak = result.supply_current(end - 0.1 * NS, end)
+        energy = vdd * (result.supply_charge(start, end) - leak * (end - start))
+        if output_rising:
+            energy -= load * PF * vdd * vdd
+        key = "rise" if output_rising else "fall"
+        figures[f"cell_{key}"] = (t_out - t_in) / NS
+        figures[f"{key}_transition"] = transition / NS
+        figures[f"{key}_power"] = energy / PF   # pJ
+        charge = result.source_charge(pin, start, end)
+        figures["rise_capacitance" if input_rising else "fall_capacitance"] = abs(charge) / vdd / PF
+    return figures
+
+
+def combinational(bench, cell, grid, progress=None):
+    pins = []
+    capacitance = {p: [] for p in cell.inputs}
+    for output, function in cell.outputs.items():
+        timings, powers = [], []
+        for pin in functions.pins(function):
+            states = side_states(function, pin, cell.inputs)
+            if not states:
+                continue
+            sense = states[0][1]
+            if any(s != sense for _, s in states):
+                sense = "non_unate"
+                raise CharError(f"{cell.name}: {pin} to {output} is non-unate, not handled yet")
+            grid_figures = {}
+            for i, slew in enumerate(grid.slew):
+                for j, load in enumerate(grid.load):
+                    grid_figures[i, j] = worst_of([_arc_point(bench, pin, output, side, sense, slew, load)
+                                                   for side, _ in states])
+            middle = grid_figures[len(grid.slew) // 2, 0]
+            capacitance[pin].append((middle["rise_capacitance"], middle["fall_capacitance"]))
+
+            def table(key):
+                return _table(grid.slew, grid.load,
+                              [[grid_figures[i, j][key] for j in range(len(grid.load))]
+                               for i in range(len(grid.slew))], 1.0)
+
+            timings.append({
+                "related_pin": pin, "timing_sense": sense, "timing_type": "combinational",
+                "tables": {key: table(key) for key in
+                           ("cell_rise", "rise_transition", "cell_fall", "fall_transition")},
+            })
+            powers.append({"related_pin": pin, "template": "power",
+                           "tables": {"rise_power": table("rise_power"), "fall_power": table("fall_power")}})
+        pins.append({"name": output, "direction": "output", "function": function,
+                     "max_capacitance": grid.load[-1], "timings": timings, "powers": powers})
+    for pin in cell.inputs:
+        if not capacitance[pin]:
+            raise CharError(f"{cell.name}: input {pin} reaches no output")
+        rise = max(c[0] for c in capacitance[pin])
+        fall = max(c[1] for c in capacitance[pin])
+        pins.append({"name": pin, "direction": "input", "capacitance": (rise + fall) / 2,
+                     "rise_capacitance": rise, "fall_capacitance": fall,
+                     "max_transition": grid.data_max_transition})
+    return pins
+
+
+def combinational_leakage(bench, cell):
+    states = []
+    for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+        levels = dict(zip(cell.inputs, values))
+        power, _ = bench.operating_point(levels)
+        full = dict(levels)
+        for output, function in cell.outputs.items():
+            full[output] = int(functions.evaluate(function, levels))
+        states.append({"when": functions.minterm(full), "value": power / 1e-12})
+    return states
+
+
+# REGISTERS AND DYNAMIC BLOCKS
+
+class Register:
+    """A cell whose output takes next_state at its opening clock edge."""
+
+    def __init__(self, bench, cell, grid):
+        self.bench, self.cell, self.grid = bench, cell, grid
+        self.vdd = bench.vdd
+        self.open_level = 1 if cell.opens == "rise" else 0
+        self.sides = {}
+        for pin in cell.data:
+            states = side_states(cell.next_state, pin, cell.data)
+            if not states:
+                raise CharError(f"{cell.name}: next_state does not depend on {pin}")
+            self.sides[pin] = states[0][0]
+
+    # STATES
+    def state(self, pin, value):
+        return {**self.sides[pin], pin: value}
+
+    def out(self, levels):
+        return int(functions.evaluate(self.cell.next_state, levels))
+
+    def quiet(self, pin):
+        """Value of pin in the state where every data pin sits at its side value."""
+        others = [p for p in self.cell.data if p != pin]
+        return self.sides[others[0]][pin] if others else 0
+
+    # SIMULATION
+    def simulate(self, openings, widths, data, initial, clock_slew, load, stop, max_step=COARSE_STEP):
+        vdd, cell = self.vdd, self.cell
+        closed = 1 - self.open_level
+        clock = Wave(vdd * closed)
+        for when, width in zip(openings, widths):
+            clock.edge(when, vdd * self.open_level, clock_slew * NS)
+            if when + width + full_ramp(clock_slew) * NS / 2 < stop:
+                clock.edge(when + width, vdd * closed, clock_slew * NS)
+        waves = {pin: Wave(vdd * initial.get(pin, 0)) for pin in cell.data}
+        for when, pin, value, slew in sorted(data):
+            waves[pin].edge(when, vdd * value, slew * NS)
+        waves[cell.clock] = clock
+        return self.bench.run(waves, {cell.output: load * PF}, stop, max_step)
+
+    def clock_cross(self, result, near, opening=True):
+        rising = (self.cell.opens == "rise") == opening
+        return result.cross(self.cell.clock, 0.5, rising, near - 0.5 * NS)
+
+    def output_delay(self, result, t_open, value):
+        t_clock = self.clock_cross(result, t_open)
+        return result.cross(self.cell.output, 0.5, bool(value), t_clock - 0.2 * NS) - t_clock
+
+    def slowest_pin(self, slew, load):
+        """Data pin whose output change is slowest; every pin when the cell is not dynamic."""
+        if len(self.cell.data) == 1:
+            return self.cell.data[0]
+        delays = {}
+        for pin in self.cell.data:
+            figures = self.arc_point(pin, slew, load)
+            delays[pin] = max(figures["cell_rise"], figures["cell_fall"])
+        return slowest(delays)
+
+    # CLOCK TO OUTPUT
+    def arc_point(self, pin, slew, load):
+        vdd, cell = self.vdd, self.cell
+        half = settle_time(load, slew)
+        ramp = full_ramp(slew) * NS
+        first = START + ramp
+        openings = [first, first + 2 * half, first + 4 * half]
+        start_value = self.quiet(pin)
+        # a dynamic block's inputs move on its closing edges, the earliest move that the
+        # pipeline allows; a flip-flop's data move halfway through the closed phase
+        move = half if cell.dynamic else 1.5 * half
+        data = [(first + move, pin, 1 - start_value, DATA_SLEW),
+                (first + 2 * half + move, pin, start_value, DATA_SLEW)]
+        stop = first + (5 if cell.dynamic else 6) * half
+        result = self.simulate(openings, [half] * 3, data, self.state(pin, start_value), slew, load, stop,
+                               MAX_STEP)
+        figures = {}
+        for k, new_value in ((1, 1 - start_value), (2, start_value)):
+            t_open = openings[k]
+            value = self.out(self.state(pin, new_value))
+            key = "rise" if value else "fall"
+            delay = self.output_delay(result, t_open, value)
+            # a flip-flop finishes its capture on the closing edge, so its window runs on to
+            # the data move; a dynamic block's precharge is its CLK pin's, so its window is
+            # the open phase
+            window = half - ramp / 2 if cell.dynamic else move - full_ramp(DATA_SLEW) * NS / 2
+            begin, end = t_open - ramp / 2, t_open + window
+            leak = result.supply_current(end - 0.1 * NS, end)
+            energy = vdd * (result.supply_charge(begin, end) - leak * (end - begin))
+            if value:
+                energy -= load * PF * vdd * vdd
+            figures[f"cell_{key}"] = delay / NS
+            figures[f"{key}_transition"] = result.slew(cell.output, bool(value), t_open - 0.2 * NS) / NS
+            figures[f"{key}_power"] = energy / PF
+        return figures
+
+    def clock_arcs(self, pin):
+        grid = self.grid
+        points = {(i, j): self.arc_point(pin, slew, load)
+                  for i, slew in enumerate(grid.clock_slew) for j, load in enumerate(grid.load)}
+
+        def table(key):
+            return _table(grid.clock_slew, grid.load,
+                          [[points[i, j][key] for j in range(len(grid.load))]
+                           for i in range(len(grid.clock_slew))], 1.0)
+
+        timing = {"related_pin": self.cell.clock, "timing_sense": "non_unate",
+                  "timing_type": "rising_edge" if self.cell.opens == "rise" else "falling_edge",
+                  "tables": {key: table(key) for key in
+                             ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}}
+        power = {"related_pin": self.cell.clock, "template": "clock_output_power",
+                 "tables": {"rise_power": table("rise_power"), "fall_power": table("fall_power")}}
+        return timing, power
+
+    # CLOCK PIN WITH THE OUTPUT STEADY
+    def clock_power(self, pin):
+        vdd, cell, grid = self.vdd, self.cell, self.grid
+        load = grid.load[1]
+        powers, capacitance = [], {"rise": [], "fall": []}
+        for value in (0, 1):
+            levels = self.state(pin, value)
+            steady = self.out(levels)
+            rise, fall = [], []
+            for slew in grid.clock_slew:
+                half = settle_time(load, slew)
+                ramp = full_ramp(slew) * NS
+                first = START + ramp
+                openings = [first, first + 2 * half, first + 4 * half]
+                stop = first + 6 * half
+                result = self.simulate(openings, [half] * 3, [], levels, slew, load, stop)
+                windows = {"open": (openings[2] - ramp / 2, openings[2] + half - ramp / 2),
+                           "close": (openings[2] + half - ramp / 2, openings[2] + 2 * half - ramp / 2)}
+                energy = {}
+                for phase, (begin, end) in windows.items():
+                    leak = result.supply_current(end - 0.1 * NS, end)
+                    energy[phase] = vdd * (result.supply_charge(begin, end) - leak * (end - begin)) / PF
+                    charge = abs(result.source_charge(cell.clock, begin, begin + ramp + 0.2 * NS)) / vdd / PF
+                    clock_rises = (phase == "open") == (cell.opens == "rise")
+                    capacitance["rise" if clock_rises else "fall"].append(charge)
+                rising_phase = "open" if cell.opens == "rise" else "close"
+                falling_phase = "close" if cell.opens == "rise" else "open"
+                rise.append(energy[rising_phase])
+                fall.append(energy[falling_phase])
+            when = functions.minterm({**levels, cell.output: steady})
+            powers.append({"when": when, "template": "clock_power", "tables": {
+                "rise_power": {"index_1": list(grid.clock_slew), "values": [rise]},
+                "fall_power": {"index_1": list(grid.clock_slew), "values": [fall]}}})
+        return powers, max(capacitance["rise"]), max(capacitance["fall"])
+
+    # DATA PINS
+    def data_power(self, pin):
+        if self.cell.dynamic:
+            return self._dynamic_data_power(pin)
+        vdd, cell = self.vdd, self.cell
+        powers, rise_caps, fall_caps = [], [], []
+        ramp = full_ramp(DATA_SLEW) * NS
+        for level in (0, 1):
+            settle = settle_time(self.grid.load[1], DATA_SLEW)
+            rise_at = START + ramp
+            fall_at = rise_at + settle
+            stop = fall_at + settle
+            waves = {p: Wave(vdd * v) for p, v in self.sides[pin].items()}
+            waves[pin] = Wave(0.0).edge(rise_at, vdd, DATA_SLEW * NS).edge(fall_at, 0.0, DATA_SLEW * NS)
+            waves[cell.clock] = Wave(vdd * level)
+            result = self.bench.run(waves, {cell.output: self.grid.load[1] * PF}, stop, COARSE_STEP)
+            energy = {}
+            for key, at, end in (("rise", rise_at, fall_at - ramp / 2), ("fall", fall_at, stop)):
+                begin = at - ramp / 2
+                leak = result.supply_current(end - 0.1 * NS, end)
+                energy[key] = vdd * (result.supply_charge(begin, end) - leak * (end - begin)) / PF
+                charge = abs(result.source_charge(pin, begin, end)) / vdd / PF
+                (rise_caps if key == "rise" else fall_caps).append(charge)
+            clock_name = cell.clock if level else f"!{cell.clock}"
+            powers.append({"when": clock_name, "template": None, "tables": {
+                "rise_power": {"values": [[energy["rise"]]]}, "fall_power": {"values": [[energy["fall"]]]}}})
+        return powers, max(rise_caps), max(fall_caps)
+
+    def _dynamic_data_power(self, pin):
+        """Input moves centred on the closing edge, each window running through the closed phase.
+
+        A move on the closing edge overlaps the end of evaluation, and the fall follows a cycle
+        in which the input discharged the block, so both windows hold precharge energy.
+        """
+        vdd, cell = self.vdd, self.cell
+        load = self.grid.load[1]
+        half = settle_time(load, DATA_SLEW)
+        ramp = full_ramp(DATA_SLEW) * NS
+        first = START + ramp
+        openings = [first, first + 2 * half, first + 4 * half]
+        quiet = self.quiet(pin)
+        data = [(first + half, pin, 1 - quiet, DATA_SLEW), (first + 3 * half, pin, quiet, DATA_SLEW)]
+        stop = first + 4 * half
+        result = self.simulate(openings, [half] * 3, data, self.state(pin, quiet), DATA_SLEW, load, stop)
+        energy, capacitance = {}, {}
+        for k, value in ((1, 1 - quiet), (3, quiet)):
+            begin, end = first + k * half - ramp / 2, first + (k + 1) * half - ramp / 2
+            leak = result.supply_current(end - 0.1 * NS, end)
+            key = "rise" if value else "fall"
+            energy[key] = vdd * (result.supply_charge(begin, end) - leak * (end - begin)) / PF
+            capacitance[key] = abs(result.source_charge(pin, begin, begin + ramp + 0.2 * NS)) / vdd / PF
+        closed = f"!{cell.clock}" if cell.opens == "rise" else cell.clock
+        powers = [{"when": closed, "template": None, "tables": {
+            "rise_power": {"values": [[energy["rise"]]]}, "fall_power": {"values": [[energy["fall"]]]}}}]
+        return powers, capacitance["rise"], capacitance["fall"]
+
+    # CONSTRAINTS
+    def _bisect(self, passes, good, bad):
+        try:
+            return measure.bisect(passes, good, bad, RESOLUTION)
+        except measure.MeasureError as error:
+            raise CharError(f"{self.cell.name}: {error}") from error
+
+    def _search(self, passes, good, bad, hint):
+        """Bisection between good and bad, first narrowed to 50 ps either side of a hint."""
+        if not passes(good):
+            raise CharError(f"{self.cell.name}: the passing end {good / NS:.4g} ns fails")
+        if hint is not None:
+            near_good, near_bad = min(good, hint + HINT_SPAN), max(bad, hint - HINT_SPAN)
+            if near_good > near_bad and passes(near_good):
+                good = near_good
+            if near_bad < good and not passes(near_bad):
+                bad = near_bad
+                try:
+                    return measure.bisect(passes, good, bad, RESOLUTION, known=True)
+                except measure.MeasureError as error:
+                    raise CharError(f"{self.cell.name}: {error}") from error
+        if passes(bad):
+            raise CharError(f"{self.cell.name}: the failing end {bad / NS:.4g} ns passes")
+        try:
+            return measure.bisect(passes, good, bad, RESOLUTION, known=True)
+        except measure.MeasureError as error:
+            raise CharError(f"{self.cell.name}: {error}") from error
+
+    def _judge(self, result, t_open, value, reference, hold_until):
+        try:
+            delay = self.output_delay(result, t_open, value)
+        except measure.MeasureError:
+            return False, None
+        if reference is not None and delay > PUSHOUT * reference:
+            return False, delay
+        t_settled = t_open + 1.5 * delay + 0.1 * NS
+        return result.holds(self.cell.output, value, t_settled, hold_until), delay
+
+    def setup(self, pin, rising, clock_slew, data_slew, hint=None):
+        load = self.grid.load[1]
+        half = settle_time(load, max(clock_slew, data_slew))
+        ramp = full_ramp(max(clock_slew, data_slew)) * NS
+        first = START + ramp
+        openings = [first, first + 2 * half]
+        stop = first + 4 * half - ramp
+        new = 1 if rising else 0
+        expected = self.out(self.state(pin, new))
+        if expected == self.out(self.state(pin, 1 - new)):
+            raise CharError(f"{self.cell.name}: {pin} does not move the output")
+        reference = [None]
+
+        def passes(setup_time):
+            data = [(openings[1] - setup_time, pin, new, data_slew)]
+            result = self.simulate(openings, [half] * 2, data, self.state(pin, 1 - new), clock_slew, load, stop)
+            ok, delay = self._judge(result, openings[1], expected, reference[0], stop)
+            if reference[0] is None and ok:
+                reference[0] = delay
+            return ok
+
+        return self._search(passes, 0.45 * half, -0.4 * half, None if hint is None else hint * NS) / NS
+
+    def hold(self, pin, rising, clock_slew, data_slew, hint=None):
+        """Least time after the edge (the closing edge for a dynamic cell) at which data may move."""
+        load = self.grid.load[1]
+        half = settle_time(load, max(clock_slew, data_slew))
+        ramp = full_ramp(max(clock_slew, data_slew)) * NS
+        first = START + ramp
+        openings = [first, first + 2 * half]
+        stop = first + 4 * half - ramp
+        moved = 1 if rising else 0
+        kept = 1 - moved
+        expected = self.out(self.state(pin, kept))
+        edge = openings[1] + (half if self.cell.dynamic else 0.0)
+        reference = [None]
+
+        def passes(hold_time):
+            data = [(first + 1.2 * half, pin, kept, DATA_SLEW), (edge + hold_time, pin, moved, data_slew)]
+            result = self.simulate(openings, [half] * 2, data, self.state(pin, moved), clock_slew, load, stop)
+            ok, delay = self._judge(result, openings[1], expected, reference[0], stop)
+            if reference[0] is None and ok:
+                reference[0] = delay
+            return ok
+
+        return self._search(passes, 0.45 * half, -0.4 * half, None if hint is None else hint * NS) / NS
+
+    def pulse_width(self, pin, open_phase, clock_slew):
+        """Least width of the open (or closed) clock level, 50% to 50%, over every legal data move."""
+        load = self.grid.load[1]
+        half = settle_time(load, clock_slew)
+        ramp = full_ramp(clock_slew) * NS
+        first = START + ramp
+        floor = ramp + 2 * RESOLUTION
+        worst = floor
+        for start_value in (0, 1):
+            new = 1 - start_value
+            if self.cell.dynamic and not open_phase and start_value == self.quiet(pin):
+                continue  # data may make only the quiet move while the block is open
+            expected = self.out(self.state(pin, new))
+            reference = [None]
+
+            def passes(width):
+                if open_phase:
+                    openings, widths = [first, first + 2 * half], [half, width]
+                    data = [(first + 1.5 * half, pin, new, DATA_SLEW)]
+                    stop = first + 4 * half - ramp
+                    t_open = openings[1]
+                else:
+                    openings, widths = [first, first + half + width], [half, half]
+                    data = [(first + 0.5 * half, pin, new, DATA_SLEW)]
+                    stop = openings[1] + half - ramp
+                    t_open = openings[1]
+                result = self.simulate(openings, widths, data, self.state(pin, start_value),
+                                       clock_slew, load, stop)
+                ok, delay = self._judge(result, t_open, expected, reference[0], stop)
+                if reference[0] is None and ok:
+                    reference[0] = delay
+                return ok
+
+            if not passes(half):
+                raise CharError(f"{self.cell.name}: fails with a clock level of {half / NS:.3g} ns")
+            if passes(floor):
+                continue
+            worst = max(worst, self._bisect(passes, half, floor))
+        return worst / NS
+
+    # LEAKAGE
+    def leakage(self, pin):
+        """Static power at the DC operating point of each clock, data and output state.
+
+        Where the operating point settles to the other output, the state lives only as a held
+        dynamic node, and the figure is the mean static power over the last 5 ns of a held
+        50 ns phase, the half period at 10 MHz. Held nodes droop through that time and their
+        current falls with it, so a shorter hold overstates it many times over.
+        """
+        vdd, cell = self.vdd, self.cell
+        load = self.grid.load[1]
+        half = HELD_PHASE
+        first = START + full_ramp(0.1) * NS
+        states = []
+        for clock_level in (0, 1):
+            for output in (0, 1):
+                data_values = (0, 1) if not cell.dynamic else (None,)
+                for data_value in data_values:
+                    if cell.dynamic:
+                        captured = next(self.state(pin, v) for v in (0, 1) if self.out(self.state(pin, v)) == output)
+                        held = captured
+                    else:
+                        captured = self.state(pin, output)
+                        held = self.state(pin, data_value)
+                    change = 2 * NS
+                    if clock_level == self.open_level:
+                        stop = first + half
+                        openings, widths = [first], [2 * half]
+                    else:
+                        stop = first + CAPTURE + half
+                        openings, widths = [first], [CAPTURE]
+                    changes = ([(first + CAPTURE + change if clock_level != self.open_level else first + change,
+                                 pin, held[pin], DATA_SLEW)] if held != captured else [])
+                    levels = {cell.clock: clock_level, **held}
+                    power, kept = self.bench.operating_point(levels, cell.output)
+                    if kept != output:
+                        # the operating point loses the held state, so the end of a held phase stands
+                        result = self.simulate(openings, widths, changes, captured, 0.1, load, stop)
+                        if not result.holds(cell.output, output, stop - LEAKAGE_WINDOW, stop):
+                            raise CharError(f"{cell.name}: output does not hold {output} for leakage")
+                        power = result.static_power(stop - LEAKAGE_WINDOW, stop)
+                    when = functions.minterm({cell.clock: clock_level, **held, cell.output: output})
+                    states.append({"when": when, "value": power / 1e-12})
+        return states

@@ -1,0 +1,145 @@
+"""Liberty text of one corner from the measured cells."""
+
+from pathlib import Path
+
+import jinja2
+
+from .characterise import (Register, combinational, combinational_leakage, CharError)
+
+TEMPLATES = Path(__file__).parent / "templates"
+PULSE_MARGIN = 1.03
+
+
+def fmt(value):
+    text = f"{float(value):.6g}"
+    return "0" if text in ("-0", "0") else text
+
+
+def row(values):
+    return ", ".join(fmt(v) for v in values)
+
+
+def values(table, indent):
+    pad = " " * indent
+    lines = []
+    for key in ("index_1", "index_2"):
+        if key in table:
+            lines.append(f'{pad}{key} ("{row(table[key])}");')
+    rows = table["values"]
+    if len(rows) == 1 and len(rows[0]) == 1 and "index_1" not in table:
+        lines.append(f'{pad}values ("{fmt(rows[0][0])}");')
+        return "\n".join(lines)
+    body = ", \\\n".join(f'{pad}  "{row(r)}"' for r in rows)
+    lines.append(f"{pad}values ( \\\n{body} \\\n{pad});")
+    return "\n".join(lines)
+
+
+def render(library, corner, grid, cells):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), trim_blocks=True,
+                                     lstrip_blocks=True, undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    environment.globals.update(fmt=fmt, row=row, values=values)
+    return environment.get_template("library.lib.j2").render(
+        library=library, corner=corner, grid=grid, cells=cells)
+
+
+def _constraint(name, timing_type, tables):
+    return {"related_pin": name, "timing_type": timing_type, "timing_sense": None,
+            "template": "constraint", "tables": tables}
+
+
+def measure_cell(bench, cell, grid, log=None):
+    """Everything the Liberty file holds of one cell."""
+    entry = {"name": cell.name, "area": cell.area, "physical": cell.physical, "ff": None, "pins": []}
+    if cell.physical:
+        return entry
+    if not cell.sequential:
+        entry["pins"] = combinational(bench, cell, grid)
+        entry["leakage"] = combinational_leakage(bench, cell)
+    else:
+        entry.update(_register(bench, cell, grid))
+    for pin in entry["pins"]:
+        pin.setdefault("timings", [])
+        pin.setdefault("powers", [])
+        pin.setdefault("clock", False)
+        pin.setdefault("function", None)
+        pin.setdefault("max_capacitance", None)
+        for timing in pin["timings"]:
+            timing.setdefault("template", None)
+            timing.setdefault("timing_sense", None)
+        for power in pin["powers"]:
+            power.setdefault("when", None)
+            power.setdefault("related_pin", None)
+    entry["cell_leakage"] = sum(s["value"] for s in entry["leakage"]) / len(entry["leakage"])
+    return entry
+
+
+def _register(bench, cell, grid):
+    register = Register(bench, cell, grid)
+    middle_slew = grid.clock_slew[len(grid.clock_slew) // 2]
+    slowest = register.slowest_pin(middle_slew, grid.load[1])
+    timing, power = register.clock_arcs(slowest)
+    output = {"name": cell.output, "direction": "output", "function": "IQ",
+              "max_capacitance": grid.load[-1], "timings": [timing], "powers": [power]}
+
+    # clock pin
+    clock_powers, clock_rise, clock_fall = register.clock_power(slowest)
+    high_is_open = cell.opens == "rise"
+    # widths carry 3% over the bisected edge, so that a second simulator still passes them
+    open_width = [PULSE_MARGIN * register.pulse_width(slowest, True, s) for s in grid.clock_slew]
+    closed_width = [PULSE_MARGIN * register.pulse_width(slowest, False, s) for s in grid.clock_slew]
+    width = {"rise_constraint": {"index_1": list(grid.clock_slew),
+                                 "values": [open_width if high_is_open else closed_width]},
+             "fall_constraint": {"index_1": list(grid.clock_slew),
+                                 "values": [closed_width if high_is_open else open_width]}}
+    clock = {"name": cell.clock, "direction": "input", "clock": True,
+             "capacitance": (clock_rise + clock_fall) / 2, "rise_capacitance": clock_rise,
+             "fall_capacitance": clock_fall, "max_transition": grid.clock_max_transition,
+             "timings": [{"related_pin": cell.clock, "timing_type": "min_pulse_width",
+                          "template": "pulse_width", "tables": width}],
+             "powers": clock_powers}
+
+    # constraints on the slowest data pin
+    slews = grid.constraint_slew
+    opening = "rising" if cell.opens == "rise" else "falling"
+    closing = "falling" if cell.opens == "rise" else "rising"
+
+    def table(measure, rising):
+        rows, hint = [], None
+        for data_slew in slews:
+            row = []
+            for clock_slew in slews:
+                hint = measure(slowest, rising, clock_slew, data_slew, hint)
+                row.append(hint)
+            rows.append(row)
+            hint = row[0]
+        return {"index_1": list(slews), "index_2": list(slews), "values": rows}
+
+    setup = {"rise_constraint": table(register.setup, True), "fall_constraint": table(register.setup, False)}
+    if cell.dynamic:
+        # inputs of a dynamic cell settle before it opens and make their discharging move only
+        # after it closes, so neither constraint goes below zero whatever the circuit allows
+        for key in setup:
+            setup[key]["values"] = [[max(v, 0.0) for v in row] for row in setup[key]["values"]]
+        moving_rises = register.quiet(slowest) == 0
+        key = "rise_constraint" if moving_rises else "fall_constraint"
+        hold_table = table(register.hold, moving_rises)
+        hold_table["values"] = [[max(v, 0.0) for v in row] for row in hold_table["values"]]
+        hold = _constraint(cell.clock, f"hold_{closing}", {key: hold_table})
+    else:
+        hold = _constraint(cell.clock, f"hold_{opening}",
+                           {"rise_constraint": table(register.hold, True),
+                            "fall_constraint": table(register.hold, False)})
+    constraints = [_constraint(cell.clock, f"setup_{opening}", setup), hold]
+
+    data = []
+    for pin in cell.data:
+        powers, rise, fall = register.data_power(pin)
+        data.append({"name": pin, "direction": "input", "capacitance": (rise + fall) / 2,
+                     "rise_capacitance": rise, "fall_capacitance": fall,
+                     "max_transition": grid.data_max_transition,
+                     "timings": [dict(t) for t in constraints], "powers": powers})
+    clocked_on = cell.clock if cell.opens == "rise" else f"!{cell.clock}"
+    return {"ff": {"clocked_on": clocked_on, "next_state": cell.next_state},
+            "pins": [output, clock] + data, "leakage": register.leakage(slowest),
+            "slowest": slowest}

@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from ulpmemtest.char import functions, measure
+
+
+def ramp(rising=True):
+    time = np.linspace(0, 1e-9, 101)
+    values = np.clip((time - 0.2e-9) / 0.5e-9, 0, 1) * 1.2
+    return time, values if rising else 1.2 - values
+
+
+# CROSSINGS
+def test_crossing_is_interpolated():
+    time, values = ramp()
+    assert measure.crossing(time, values, 0.6, True) == pytest.approx(0.45e-9)
+
+
+def test_crossing_in_the_other_sense_is_not_taken():
+    time, values = ramp()
+    with pytest.raises(measure.MeasureError, match="no fall"):
+        measure.crossing(time, values, 0.6, False)
+
+
+def test_crossing_just_before_the_window_is_not_taken():
+    time, values = ramp()
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(time, values, 0.6, True, after=0.451e-9)
+    assert measure.crossing(time, values, 0.6, True, after=0.44e-9) == pytest.approx(0.45e-9)
+
+
+def test_transition_between_thresholds_both_senses():
+    time, values = ramp()
+    assert measure.transition(time, values, 0.24, 0.96, True) == pytest.approx(0.3e-9)
+    time, values = ramp(False)
+    assert measure.transition(time, values, 0.24, 0.96, False) == pytest.approx(0.3e-9)
+
+
+# INTEGRALS
+def test_integral_of_a_constant_with_interpolated_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert measure.integral(time, np.full(4, 2.0), 0.5, 2.25) == pytest.approx(3.5)
+
+
+def test_window_past_the_run_fails():
+    time = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.integral(time, np.ones(3), 0.5, 2.01)
+
+
+@pytest.mark.parametrize("values", [np.array([0.0, np.nan, 1.0]), np.array([0.0, 1.0])])
+def test_garbled_waveform_fails(values):
+    with pytest.raises(measure.MeasureError):
+        measure.integral(np.array([0.0, 1.0, 2.0]), values, 0.0, 1.0)
+
+
+def test_time_running_backwards_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(np.array([0.0, 2.0, 1.0]), np.array([0.0, 1.0, 2.0]), 0.5, True)
+
+
+def test_settled_just_inside_and_just_outside():
+    time = np.array([0.0, 1.0, 2.0])
+    assert measure.settled(time, np.array([0.0, 0.099, 0.05]), 0.0, 0.1, 0.0, 2.0)
+    assert not measure.settled(time, np.array([0.0, 0.101, 0.05]), 0.0, 0.1, 0.0, 2.0)
+
+
+# BISECTION
+@pytest.mark.parametrize("good, bad", [(10.0, -10.0), (-10.0, 10.0)])
+def test_bisection_finds_the_edge_from_either_side(good, bad):
+    edge = 3.3
+    passes = (lambda x: x >= edge) if good > bad else (lambda x: x <= edge)
+    found = measure.bisect(passes, good, bad, 0.01)
+    assert abs(found - edge) <= 0.01
+    assert passes(found)
+
+
+def test_bisection_with_both_ends_passing_fails():
+    with pytest.raises(measure.MeasureError, match="failing end"):
+        measure.bisect(lambda x: True, 1.0, 0.0, 0.01)
+
+
+def test_bisection_with_both_ends_failing_fails():
+    with pytest.raises(measure.MeasureError, match="passing end"):
+        measure.bisect(lambda x: False, 1.0, 0.0, 0.01)
+
+
+# FUNCTIONS
+@pytest.mark.parametrize("text, values, expected", [
+    ("!A", {"A": 1}, False),
+    ("!(A|B)", {"A": 0, "B": 0}, True),
+    ("A0&A1&A2&A3", {"A0": 1, "A1": 1, "A2": 0, "A3": 1}, False),
+    ("A B + C", {"A": 1, "B": 0, "C": 1}, True),
+    ("A'", {"A": 0}, True),
+    ("A^B", {"A": 1, "B": 1}, False),
+])
+def test_functions_evaluate(text, values, expected):
+    assert functions.evaluate(text, values) is expected
+
+
+@pytest.mark.parametrize("text", ["", "A&", "(A|B", "A $ B", "A|)"])
+def test_garbled_function_fails(text):
+    with pytest.raises(functions.FunctionError):
+        functions.evaluate(text, {"A": 1, "B": 0})
+
+
+def test_function_pins_in_order():
+    assert functions.pins("!(B|A)&B") == ["B", "A"]
+
+
+def test_bisection_with_known_ends_runs_neither_end():
+    calls = []
+
+    def passes(x):
+        calls.append(x)
+        return x >= 3.0
+
+    measure.bisect(passes, 10.0, 0.0, 1.0, known=True)
+    assert 10.0 not in calls and 0.0 not in calls

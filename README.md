@@ -11,7 +11,7 @@ Both commands do the whole set-up on a fresh machine (a Python virtual environme
 | `make library` | builds every cell with both solvers into build/ (GDS and LEF) |
 | `make check` | runs the tests, builds the library, runs the sign-off and the stress cases, then prints signoff/pending |
 
-.ci/run installs the Debian packages first and then runs `make check`. After a change to a layout, `make lef` copies the rebuilt abstracts into lef/ for commit.
+.ci/run installs the Debian packages first and then runs `make check`. After a change to a layout, `make lef` copies the rebuilt abstracts into lef/ for commit, and after a change to a cell, `make views` copies the rebuilt Liberty files and Verilog models into lib/ and verilog/.
 
 ## Tools
 
@@ -19,6 +19,7 @@ Both commands do the whole set-up on a fresh machine (a Python virtual environme
 | --- | --- |
 | `signoff` | sign-off of the library (installed on the machine; `signoff help`) |
 | KLayout, Magic, netgen, ngspice | called by `signoff` for DRC, LVS, extraction and simulation |
+| libngspice (the ngspice shared library, /usr/local/lib) | loaded by `ulpmemtest char`, one session per corner |
 | Python 3 with venv (Debian python3-venv), make | the build |
 | klayout, z3-solver, ortools, numpy, jinja2, pytest | Python packages, all served by PyPI under these names |
 
@@ -42,6 +43,10 @@ Only a last line of SIGNOFF PASS from `signoff run` means the library is signed 
 
 Every solve is single-threaded, seeded and bounded by a count (z3 resource limit, CP-SAT conflicts and deterministic time). An unknown result, a reached limit or infeasibility fails the cell with its name and leaves no GDS or LEF behind. `--all` goes on with the other cells, marks the failures in --stats and exits non-zero if any cell failed.
 
+## Characterisation
+
+`make char` runs `signoff extract` and then `ulpmemtest char --corner tt --corner ss`, which measures every cell of cells/char.toml on its extracted netlist in one ngspice session per corner, both corners at once, and prints each cell as it finishes. It writes build/lib/ulm_tt_1p20V_25C.lib and build/lib/ulm_ss_1p08V_125C.lib and the Verilog models with their specify blocks in build/verilog. A failed simulation or measurement fails the corner with the cell named, and no file of that corner is written. doc/characterisation.md gives the measurements.
+
 ## Files
 
 | Path | Content |
@@ -50,10 +55,13 @@ Every solve is single-threaded, seeded and bounded by a count (z3 resource limit
 | cells/ | recipes (pins, tracks, fixed width of tap and fill cells) |
 | src/ulpmemtest/ | synthesis |
 | lef/ | committed LEF, held equal to the rebuilt one |
-| verilog/ | Verilog models |
+| lib/ | Liberty at tt_1p20V_25C and ss_1p08V_125C from `ulpmemtest char`, held equal to the rebuilt files within 1% |
+| verilog/ | Verilog models, each with a specify block generated from the typical Liberty file |
 | signoff/ | sign-off configurations (ulm.toml for the library, ulm_corners.toml for the fast-corner bench rows, ulm_stress.toml for the stress cases), locked limits and the pending list |
 | tests/ | unit tests, with their inputs in tests/cases/ (tests/cases/stress holds the synthesis stress netlists, signed off by signoff/ulm_stress.toml) |
-| benches/ | SPICE decks: sizing (schematic), dynamic (the dynamic cells, schematic and extracted), review |
+| benches/ | SPICE decks: sizing (schematic), dynamic (the dynamic cells, schematic and extracted), flop (the flip-flop and its clock slew limit), review |
+| cells/char.toml | what char measures on each cell: function, clock and grids |
 | doc/design_review.rst | findings of the plan's review |
-| doc/synthesis.md, doc/circuits.md | layout synthesis and the dynamic cells as built |
+| doc/synthesis.md, doc/circuits.md, doc/characterisation.md | layout synthesis, the dynamic cells as built, and how char measures each figure |
+| scripts/ | report writers and the writer of the planted internal_power fault |
 | reports/ | synthesis figures and the dynamic-block benches |

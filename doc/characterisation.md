@@ -1,0 +1,42 @@
+# Characterisation
+
+`ulpmemtest char --corner tt --corner ss` measures every cell of cells/char.toml on the netlist that `signoff extract` writes (build/extracted/CELL.spice) and writes one Liberty file per corner into build/lib. Each corner runs in a process of its own, which loads the ngspice shared library once, on one thread, and keeps one circuit per cell. Sources and the load capacitor are changed with `alter` between runs, so a cell's models are read only once. The command then writes the Verilog models with their specify blocks into build/verilog from the typical file. `make views` copies both into lib/ and verilog/ for commit and writes the planted internal_power fault again, and signoff rebuilt holds the committed files to the rebuilt ones.
+
+| Corner | Models | VDD (V) | Temperature (C) | File |
+| --- | --- | --- | --- | --- |
+| tt_1p20V_25C | mos_tt | 1.20 | 25 | lib/ulm_tt_1p20V_25C.lib |
+| ss_1p08V_125C | mos_ss | 1.08 | 125 | lib/ulm_ss_1p08V_125C.lib |
+
+## Conventions
+
+Every input is a straight ramp. Slews are 20% to 80% times, so a slew s is a rail-to-rail ramp of s / 0.6, and delays run from 50% to 50%. The output load is a capacitor to ground. Times are in ns, capacitances in pF, energies in pJ and leakage in pW. The transient runs use gear integration with a truncation tolerance of 0.15, as signoff's own decks do, and a step limit of 5 ps for the tables and 20 ps for constraints, energy and leakage. The trapezoidal rule with a step limit of 1 to 2 ps stopped on "timestep too small" at source corners. A run that still stops that way is repeated once on a reloaded circuit with half the step limit, and then fails the corner.
+
+| Grid | Points | Reason |
+| --- | --- | --- |
+| data slew | 0.01, 0.04, 0.1, 0.2, 0.5 ns | the f10 nets stay below 0.5 ns, the data max_transition |
+| load | 0.5, 2, 5, 10, 20 fF | two to three inputs and a wire in f10, with room |
+| clock slew | 0.01, 0.1, 0.225 ns | stops at the CLK max_transition, 300 ps from 10% to 90% (reports/clk_max_transition.md) |
+| constraint slews | 0.01, 0.1, 0.225 ns | data and clock |
+
+## Combinational cells
+
+For each input and each state of the other inputs in which the output follows it, one run gives a rising and a falling input edge at each grid point. The table takes the slowest such state. Internal energy is the supply energy over the edge, less leakage over the same time and less C V2 of the load when the output rises. Pin capacitance is the charge that the input source delivers over an edge, divided by VDD. Leakage is the static power from VDD and every input source at the operating point of each input state.
+
+## Registers and dynamic blocks
+
+ulm_tspc_dff_x1, ulm_orp8_x1 and ulm_andp4_x1 are all ff groups on their opening edge, as the timing convention of the pipeline sets out. The clock runs three cycles, and the data move so that the output changes at the second and third opening edges. Each grid point takes one run. The inputs of a dynamic block move on its closing edge, the earliest move that the pipeline allows, and the measured input is the slowest one, found at the middle grid point. The flip-flop's data move halfway through the closed phase.
+
+| Figure | Run | Pass |
+| --- | --- | --- |
+| setup | data moves a time s before the opening edge | output correct, delay at most 1.1 times that with s = half a clock phase |
+| hold, ulm_tspc_dff_x1 | data moves a time h after the opening edge | the captured value reaches the output within 1.1 times the delay and stays until the next edge |
+| hold, dynamic blocks | the discharging move (rise for the N-block, fall for the P-block) a time h after the closing edge | output stays within 10% of its rail through the closed phase |
+| min_pulse_width | open or closed clock level of width w, every legal data move | the next output is correct, within 1.1 times the delay |
+
+Each figure is found by bisection to 1 ps. A pulse width that still passes at the narrowest full-swing pulse (the clock ramp plus 2 ps) is given as that width. Pulse widths then carry 3% over the bisected edge, because the second bench below, in another simulator setting, failed a closed level of ulm_orp8_x1 at the bare edge and passed it 5 ps wider. Setup and hold of the dynamic blocks are floored at zero, because their inputs must be settled before the block opens and may make the discharging move only after it closes. The measured value, often tens of picoseconds below zero, is not used. They are measured on the slowest input and given to every input.
+
+signoff does not simulate setup, hold and pulse width of the dynamic blocks, because they run on their own vectors (doc/circuits.md). benches/dynamic/constraints.py stands in at tt and ss as a signoff bench. It reads each figure from that corner's Liberty file and runs the extracted cell in plain ngspice decks at the figure, and each pulse width also 30% short, which must fail.
+
+The output energy of a flip-flop runs from the opening edge to the data move, so it holds the closing edge, on which the second stage of the TSPC flip-flop precharges after a capture. That of a dynamic block is the open phase only, because its precharge belongs to its CLK pin. Energy of the CLK pin with the output steady is given for both held data states, on the clock slew grid. For a dynamic block the state with an active input is one-sided: the precharge edge pays for the discharged node, and the opening edge costs little. The data pin energy of a dynamic block is taken with the input moving on the closing edge, each window running through the closed phase, so it holds the precharge that the move leads to. That of the flip-flop is taken with the clock held at each level.
+
+Leakage of a register is the static power at the DC operating point of each clock, data and output state, as signoff compares it. Held nodes sit there at their leakage equilibrium, and a latch node between the rails draws the crossing current of the next inverter, so some states read far above what the cell leaks within a 50 ns phase (ulm_andp4_x1 at ss averages 29.6 nW, char run of 2026-12-20). Where the operating point settles to the other output, the figure is the mean static power over the last 5 ns of a held 50 ns phase, the half period at 10 MHz. That held figure has no second route yet (signoff/pending).
