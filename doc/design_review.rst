@@ -29,7 +29,7 @@ Findings on the plan
      - A latch model lets OpenSTA borrow time up to the closing edge. A complemented literal reaching a P-block 140 ps after the rising edge at a 180 ps period evaluates wrongly in ngspice while OpenSTA reports the path met.
      - high
      - Dynamic blocks are modelled as flip-flops on their opening edge, setup to that edge and hold to the closing edge on the discharging data edge only.
-     - The Verilog models of ulm_orp8_x1 and ulm_andp4_x1 are registers on their opening edges, and signoff logic passes on them at tt and ss. Still pending: signoff arcs on their setup and hold once ulpmemtest char writes Liberty, and the OpenSTA period of f10 against ngspice on the extracted critical path in the block f10 command.
+     - The Verilog models and the Liberty files model ulm_orp8_x1 and ulm_andp4_x1 as ff groups on their opening edges, and signoff logic, liberty and arcs pass on them at tt and ss. signoff does not simulate their setup, hold and pulse width, because they run on our own vectors, so a second bench of those is pending (unbuilt:check:dynamic_constraints), as is the OpenSTA period of f10 against ngspice on the extracted critical path.
    * - 4
      - Energy counted from VDD alone misses the precharge charge that the clock source delivers, and activity 0 with one held state hides the discharge of a node every cycle.
      - medium
@@ -54,12 +54,12 @@ Findings on the plan
      - A chain of TSPC flip-flops mis-shifts with slow clock edges at the fast corners (1 ns at ff and -40 C), which tt and ss Liberty never show.
      - medium
      - max_transition on every CLK pin from a chain simulated at ff at -40 C and 125 C, slew grids capped there, every block clocked through ulm_clkbuf_x8.
-     - Chain bench at ff at the stated limit (pending).
+     - The limit is 300 ps from 10% to 90% (225 ps from 20% to 80% in Liberty), with the chain first failing at a 575 ps ramp at ff and 125 C (reports/clk_max_transition.md). benches/flop/chain_extracted.sp clocked at the limit holds rows chain_shift and chain_level of signoff/ulm_corners.toml at ff, -40 C and 125 C in every CI run, and every CLK pin of the Liberty files carries the limit.
    * - 9
      - Halving one of two equal internal_power entries scales the pin's rise plus fall energy by 0.75, inside the factor of 1.35 that arcs allows.
      - low
      - The planted entry is the precharge edge of a one-sided CLK pin, so the halving moves the sum past 1.35.
-     - [[fault]] internal_power halved, failing arcs (pending).
+     - [[fault]] internal_power_halved on the precharge edge of the CLK pin of ulm_orp8_x1 with an input held active, failing signoff arcs.
 
 Cases of the second review
 --------------------------
@@ -89,7 +89,7 @@ None of these parts is built yet. Each rule below is recorded here for the part'
      - An N-block whose loaded CLK to Y delay is longer than the high time is reported with positive slack by the flip-flop model, but its latch closes first and the register downstream captures a partial level.
      - high
      - min_pulse_width for both CLK levels of every dynamic cell, measured at ss with the largest load, requiring complete evaluation and complete precharge.
-     - Liberty of the dynamic cells and signoff arcs on pulse width (pending).
+     - min_pulse_width of both CLK levels in the Liberty files, bisected at each corner. signoff does not simulate it on the dynamic cells, which run on own vectors, so a second bench is pending (unbuilt:check:dynamic_constraints). The load is 2 fF, because l stays inside the cell and the load on Y does not change when the latch has settled.
    * - R4
      - An input source returns on the falling edge the charge it gave on the rising edge, so its net charge over whole cycles is zero. ngspice on a pulse source into 5 fF gave -3.9e-26 C over four cycles against 6.0 fC on one rising edge (benches/review/source_charge.sp).
      - medium
@@ -169,7 +169,7 @@ The second review's fixes changed the circuits, the timing convention, character
      - A min_pulse_width bisected at ss and written into the tt Liberty is still 1.09 times the tt threshold when shortened by 30%, so the tt check cannot fail. A CLK max_transition taken from ff runs is never simulated again in CI.
      - medium
      - min_pulse_width is bisected at each corner in that corner's own run. The CLK max_transition is written once as a stated limit, and a chain of ulm_tspc_dff_x1 at ff, -40 C and 125 C is clocked with exactly that slew in every CI run.
-     - signoff arcs on pulse width at both corners and the ff chain bench (flip-flop and Liberty issue, pending).
+     - ulpmemtest char bisects min_pulse_width in each corner's own session, and signoff arcs runs ulm_tspc_dff_x1 at it and 30% short at tt and ss. The ff chain bench runs in every CI run (rows chain_shift and chain_level of signoff/ulm_corners.toml).
    * - C4
      - At activity 0.5 a free random draw of 32 cycles misses the expected count of output rises by more than 25% for about one seed in nine, so the inverter hand check passes or fails with the seed.
      - low
@@ -179,7 +179,7 @@ The second review's fixes changed the circuits, the timing convention, character
      - A held 0 on the P-latch node rises to 0.62 to 0.84 V at every falling CLK edge, through the latch PMOS that opens while X is still low, above the 0.54 V trip of the next inverter. At ff and 125 C with a 300 ps clock ramp the first inverter dipped to 0.88 V of 1.32 V.
      - low
      - The P-latch pull-up returns to the header node instead of VDD, the dual of the N-block's dip-removal device, so a held 0 cannot rise while X is still charging.
-     - Spec row andp4_rise on the extracted cell with a 300 ps clock edge, at tt and ss in signoff/ulm.toml and at ff, -40 C and 125 C in signoff/ulm_corners.toml. The 300 ps edge stands until the flip-flop issue states the CLK max_transition.
+     - Spec row andp4_rise on the extracted cell clocked with a 380 ps ramp, a little slower than the slowest allowed edge (the CLK max_transition, a 375 ps ramp or 300 ps from 10% to 90%), at tt and ss in signoff/ulm.toml and at ff, -40 C and 125 C in signoff/ulm_corners.toml.
 
 Review of the changed synthesis note
 ------------------------------------
@@ -225,3 +225,38 @@ Folding, long gates, the Boolean placement model and MaxSAT routing in z3 change
      - low
      - Already drawn one step off centre, and now in the note.
      - tests/test_synth.py, test_odd_length_stays_on_the_grid.
+
+Review of the dynamic cells note
+--------------------------------
+
+The note on the dynamic cells as built (doc/circuits.md) went to a fresh reviewer with the specification alone, who worked its cases on schematic cells of the note's sizes with real next-stage loads at tt, ss and ff. The dip and rise removal, the held outputs over the edges, charge sharing and the hold rows held in every case run. Three findings stand, and a fourth came from characterisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - A P-block output rises 203 ps after the falling edge (ff, -40 C, 1.32 V). An N-block whose clock arrives 275 ps late is still evaluating and latches 1 instead of 0. The register model puts every check on the opening edge, so timing reports about 50 ns of slack.
+     - medium
+     - Each input of a dynamic cell carries a hold check against the closing edge in Liberty, for its discharging move only (hold_falling on ulm_orp8_x1, hold_rising on ulm_andp4_x1), never below zero. OpenSTA then checks the hand-off against the clock skew of the block. The Verilog X on a forbidden move and a bench with a late receiving clock come with block f10.
+     - Liberty of both cells, checked present by signoff liberty. The skew bench and the X rule are pending (unbuilt:review:closing_edge_skew, unbuilt:review:same_edge_launch).
+   * - D2
+     - At ff, 125 C and 1.32 V a P-block evaluating with every input high gives the wrong Y after 190 ns of CLK low, so the lowest clock rate there is about 2.6 MHz, four times below 10 MHz. The end-of-evaluation rows run only at tt and ss.
+     - medium
+     - The droop of every dynamic node and the lowest clock rate are the energy issue's figures. The end-of-evaluation rows at ff come with them.
+     - Pending as unbuilt:figure:min_clock_rate and unbuilt:check:droop_integral.
+   * - D3
+     - The note placed MP6 (CLK) and MP5 (gate x) "in series from head to l" without saying which device sits next to l. With MP5 next to l, l jumps by 0.22 V instead of 0.02 V over the falling edge.
+     - low
+     - The note now says that MP6 sits next to l, as the CDL has it.
+     - doc/circuits.md; signoff lvs holds the layout to the CDL.
+   * - D4
+     - An input of ulm_orp8_x1 that stays high for the first part of precharge leaves the foot node charged, so l falls later at the next opening edge. CLK to Y fall then took 242 ps against 208 ps with the input falling on the closing edge (tt, 100 ps clock slew, 0.5 fF), and ulm_andp4_x1 behaves likewise on its head node.
+     - low
+     - None in the cells, because the delay comes from the return to foot that removes the dip. Liberty takes the move on the closing edge, as signoff arcs does, so a block whose inputs fall late in precharge runs up to 16% slower on that arc than the table says.
+     - The OpenSTA period of f10 against ngspice on the extracted critical path (pending as unbuilt:check:f10_period).

@@ -1,5 +1,7 @@
 * ulm_orp8_x1 evaluation, hold, dip and foot charge sharing at 10 MHz
-.param tedge=300p
+* 380 ps ramps, a little slower than the CLK max_transition of a 375 ps ramp, because
+* ngspice stopped on "timestep too small" in the P-block bench at exactly 375 ps
+.param tedge=380p
 Vdd vdd 0 {vdd}
 Vclk clk 0 PULSE(0 {vdd} 50n {tedge} {tedge} {50n-tedge} 100n)
 

@@ -1,6 +1,6 @@
 # Dynamic cells
 
-The two dynamic cells are the N-block OR ulm_orp8_x1 and the P-block AND ulm_andp4_x1 of the pipeline-structured gate array paper (A Gate Array Architecture For Pipeline Structures, Sections 2 and 3), built from sg13_lv devices at 1.2 V. Every device is 0.30 um wide with L = 0.13 um, except the output PMOS at 0.42 um. At the sensor node's 10 MHz clock every delay is far inside the 50 ns half period, so the widths are the least that work (cdl/ulm_orp8_x1.md and cdl/ulm_andp4_x1.md give the sweeps).
+The two dynamic cells are the N-block OR ulm_orp8_x1 and the P-block AND ulm_andp4_x1 of the pipeline-structured gate array paper (A Gate Array Architecture For Pipeline Structures, Sections 2 and 3), built from sg13_lv devices at 1.2 V. Every device is 0.30 um wide with L = 0.13 um, except the output PMOS at 0.42 um. At the 10 MHz clock that the plan takes for the sensor node every delay is far inside the 50 ns half period, so the widths are the least that work (cdl/ulm_orp8_x1.md and cdl/ulm_andp4_x1.md give the sweeps).
 
 ## N-block
 
@@ -17,15 +17,15 @@ The latch pull-down returns to foot instead of VSS. This is our form of the pape
 
 ## P-block
 
-The dual. MP0 (CLK) is a header from VDD to head, MP1 to MP4 (A0 to A3) pull x up from head while CLK = 0, and MN0 (CLK) pre-discharges x while CLK = 1, so x = NAND during evaluation. The P-latch sets l = AND while CLK = 0 and holds it while CLK = 1, with MN1 (gate x) pulling down and MP6 (CLK) and MP5 (gate x) in series pulling up from head instead of VDD. A held 0 on l therefore cannot rise at the falling edge while x is still charging (design review, row C5).
+The dual. MP0 (CLK) is a header from VDD to head, MP1 to MP4 (A0 to A3) pull x up from head while CLK = 0, and MN0 (CLK) pre-discharges x while CLK = 1, so x = NAND during evaluation. The P-latch sets l = AND while CLK = 0 and holds it while CLK = 1, with MN1 (gate x) pulling down and MP6 (CLK) and MP5 (gate x) in series pulling up from head instead of VDD. MP6 sits next to l, the dual of MN10. A held 0 on l therefore cannot rise at the falling edge while x is still charging (design review, row C5).
 
 ## Timing model
 
-Each cell is modelled as a register on its opening edge, the rising edge for the N-block and the falling edge for the P-block, both in Verilog and later in Liberty. Inputs may move only while the block precharges. signoff logic runs each cell with precharge = "!CLK" or "CLK" on our own vectors, which move the inputs only in that phase and make each input active alone once and then all together, at tt and ss.
+Each cell is modelled as a register on its opening edge, the rising edge for the N-block and the falling edge for the P-block, both in Verilog and in Liberty. Liberty adds a hold check against the closing edge for the discharging move of each input, so that a late clock on the receiving block shows as a hold violation (design review, row D1). doc/characterisation.md gives how each figure is measured. Inputs may move only while the block precharges. signoff logic runs each cell with precharge = "!CLK" or "CLK" on our own vectors, which move the inputs only in that phase and make each input active alone once and then all together, at tt and ss.
 
 ## Benches
 
-The benches run the extracted cells at 10 MHz with a 300 ps clock edge, each input driven by an ideal 100 ps edge, the N-block loaded by two P-block inputs and 2 fF and the P-block by three N-block inputs and 2 fF. Every limit is a share of VDD.
+The benches run the extracted cells at 10 MHz with clock ramps of 380 ps, a little slower than the CLK max_transition of a 375 ps ramp (300 ps from 10% to 90%, reports/clk_max_transition.md), each input driven by an ideal 100 ps edge, the N-block loaded by two P-block inputs and 2 fF and the P-block by three N-block inputs and 2 fF. Every limit is a share of VDD.
 
 | Row | Case | Limit |
 | --- | --- | --- |
@@ -38,7 +38,7 @@ The benches run the extracted cells at 10 MHz with a 300 ps clock edge, each inp
 | andp4_hold0 | Y held low through pre-discharge while the inputs rise | at most 0.1 |
 | andp4_rise, andp4_rise_latch | Y and l held low over the falling edge | Y at most 0.1, l at most 0.4 |
 
-All rows run at tt and ss in signoff/ulm.toml. The dip and rise rows also run at ff, 1.32 V, -40 C and 125 C in signoff/ulm_corners.toml. The 300 ps clock edge stands until the flip-flop work states the CLK max_transition.
+All rows run at tt and ss in signoff/ulm.toml. The dip and rise rows also run at ff, 1.32 V, -40 C and 125 C in signoff/ulm_corners.toml. The sizing notes used ramps of 300 ps, before the limit was stated.
 
 ## Departures from the plan
 
