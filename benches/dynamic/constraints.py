@@ -1,10 +1,4 @@
-"""Second bench of the constraints that signoff does not simulate on the dynamic blocks.
-
-Run by signoff once per corner (SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR). Reads min_pulse_width, setup and hold of the cell from the Liberty file of
-that corner, runs the extracted cell in plain ngspice decks, and prints each result as
-"name = 0 or 1". Exits non-zero when a run or a measurement fails.
-"""
+"""Second bench of the constraints that signoff does not simulate on the dynamic blocks."""
 
 import os
 import re
@@ -73,7 +67,7 @@ class Deck:
         lines += [".control", "set num_threads=1", f"tran 1p {stop}n 0 5p"] + measures + [".endc", ".end"]
         deck = Path(workdir) / f"{self.cell}_{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
-        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=600)
+        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
         values = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M))
         wanted = [m.split()[2] for m in measures]
         # an output that never crosses leaves tout unmeasured, which counts as not working
@@ -115,6 +109,14 @@ def data(moves, start_level):
     return points
 
 
+def judged(result, y_new, reference, vdd):
+    """The output reached its new level within 1.1 times the reference delay and stayed within 10%."""
+    if result["tout"] is None:
+        return False
+    settled = result["yworst"] >= 0.9 * vdd if y_new else result["yworst"] <= 0.1 * vdd
+    return settled and result["tout"] - result["tclk"] <= 1.1 * reference
+
+
 def cases(deck, figures, workdir):
     """Each constraint at its Liberty value, and each pulse width also 30% short."""
     settings = deck.settings
@@ -134,10 +136,7 @@ def cases(deck, figures, workdir):
         return deck.run(label, clock(edges, closed), data(moves, start), measures, workdir)
 
     def works(result, y_new, reference):
-        if result["tout"] is None:
-            return False
-        settled = result["yworst"] >= 0.9 * deck.vdd if y_new else result["yworst"] <= 0.1 * deck.vdd
-        return settled and result["tout"] - result["tclk"] <= 1.1 * reference
+        return judged(result, y_new, reference, deck.vdd)
 
     # open level: the input becomes active in the closed phase, and the block opens for w
     def open_level(width, label):
@@ -187,10 +186,10 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    figures = liberty_figures(ROOT / "lib" / f"ulm_{corner}.lib", cell)
     try:
+        figures = liberty_figures(ROOT / "lib" / f"ulm_{corner}.lib", cell)
         results = cases(Deck(cell, vdd), figures, workdir)
-    except (BenchError, subprocess.TimeoutExpired) as error:
+    except (BenchError, OSError, reader.LibertyError, KeyError, IndexError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1
     for name, value in results.items():

@@ -358,27 +358,18 @@ class Register:
         return powers, capacitance["rise"], capacitance["fall"]
 
     # CONSTRAINTS
-    def _bisect(self, passes, good, bad):
-        try:
-            return measure.bisect(passes, good, bad, RESOLUTION)
-        except measure.MeasureError as error:
-            raise CharError(f"{self.cell.name}: {error}") from error
-
     def _search(self, passes, good, bad, hint):
         """Bisection between good and bad, first narrowed to 50 ps either side of a hint."""
         if not passes(good):
             raise CharError(f"{self.cell.name}: the passing end {good / NS:.4g} ns fails")
+        bad_checked = False
         if hint is not None:
             near_good, near_bad = min(good, hint + HINT_SPAN), max(bad, hint - HINT_SPAN)
             if near_good > near_bad and passes(near_good):
                 good = near_good
             if near_bad < good and not passes(near_bad):
-                bad = near_bad
-                try:
-                    return measure.bisect(passes, good, bad, RESOLUTION, known=True)
-                except measure.MeasureError as error:
-                    raise CharError(f"{self.cell.name}: {error}") from error
-        if passes(bad):
+                bad, bad_checked = near_bad, True
+        if not bad_checked and passes(bad):
             raise CharError(f"{self.cell.name}: the failing end {bad / NS:.4g} ns passes")
         try:
             return measure.bisect(passes, good, bad, RESOLUTION, known=True)
@@ -395,13 +386,16 @@ class Register:
         t_settled = t_open + 1.5 * delay + 0.1 * NS
         return result.holds(self.cell.output, value, t_settled, hold_until), delay
 
-    def setup(self, pin, rising, clock_slew, data_slew, hint=None):
+    def _frame(self, clock_slew, data_slew):
+        """Load, clock level, first opening, both openings and stop of a constraint run."""
         load = self.grid.load[1]
         half = settle_time(load, max(clock_slew, data_slew))
         ramp = full_ramp(max(clock_slew, data_slew)) * NS
         first = START + ramp
-        openings = [first, first + 2 * half]
-        stop = first + 4 * half - ramp
+        return load, half, first, [first, first + 2 * half], first + 4 * half - ramp
+
+    def setup(self, pin, rising, clock_slew, data_slew, hint=None):
+        load, half, first, openings, stop = self._frame(clock_slew, data_slew)
         new = 1 if rising else 0
         expected = self.out(self.state(pin, new))
         if expected == self.out(self.state(pin, 1 - new)):
@@ -420,12 +414,7 @@ class Register:
 
     def hold(self, pin, rising, clock_slew, data_slew, hint=None):
         """Least time after the edge (the closing edge for a dynamic cell) at which data may move."""
-        load = self.grid.load[1]
-        half = settle_time(load, max(clock_slew, data_slew))
-        ramp = full_ramp(max(clock_slew, data_slew)) * NS
-        first = START + ramp
-        openings = [first, first + 2 * half]
-        stop = first + 4 * half - ramp
+        load, half, first, openings, stop = self._frame(clock_slew, data_slew)
         moved = 1 if rising else 0
         kept = 1 - moved
         expected = self.out(self.state(pin, kept))
@@ -479,7 +468,7 @@ class Register:
                 raise CharError(f"{self.cell.name}: fails with a clock level of {half / NS:.3g} ns")
             if passes(floor):
                 continue
-            worst = max(worst, self._bisect(passes, half, floor))
+            worst = max(worst, self._search(passes, half, floor, None))
         return worst / NS
 
     # LEAKAGE
