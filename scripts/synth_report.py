@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 KIT = {"ulm_inv_x1": "sg13g2_inv_1", "ulm_nor2_x1": "sg13g2_nor2_1", "ulm_orp8_x1": "sg13g2_or4_1",
-       "ulm_andp4_x1": "sg13g2_and4_1", "ulm_fill1": "sg13g2_fill_1",
+       "ulm_andp4_x1": "sg13g2_and4_1", "ulm_tspc_dff_x1": "sg13g2_dfrbpq_1", "ulm_fill1": "sg13g2_fill_1",
        "ulm_fill2": "sg13g2_fill_2", "ulm_fill4": "sg13g2_fill_4"}
 SITE_UM = 0.48
 HEIGHT_UM = 5.04
