@@ -171,6 +171,7 @@ def test_missing_netlist_fails_the_corner(char_project, capsys):
     assert char(["tt"], char_project, out, ["ulm_inv_x1"]) == 1
     assert "ulm_inv_x1.spice: no extracted netlist" in capsys.readouterr().err
     assert not (out / "lib/ulm_tt_1p20V_25C.lib").exists()
+    assert not (out / "char/partial/ulm_tt_1p20V_25C.lib").exists()
 
 
 # WORST AND SLOWEST

@@ -38,7 +38,8 @@ def characterise_corner(key, root, out, only=None):
             bench = Bench(session, cell, corner, root / "build/extracted" / f"{cell.name}.spice")
         measured.append(measure_cell(bench, cell, grid))
         print(f"char {key}: {cell.name:16} {time.process_time() - started:6.1f} s", flush=True)
-    lib = out / "lib" / f"{library_name(corner)}.lib"
+    # a run over some cells only writes beside the library, never over it
+    lib = out / ("char/partial" if only else "lib") / f"{library_name(corner)}.lib"
     lib.parent.mkdir(parents=True, exist_ok=True)
     lib.write_text(render(library_name(corner), corner, grid, measured))
     figures = out / "char" / f"{corner.name}.json"
@@ -87,7 +88,7 @@ def char(corners, root=".", out="build", only=None):
             print(f"wrote {path}")
     if failed:
         return 1
-    if "tt" in corners:
+    if "tt" in corners and not only:
         typical = library_name(CORNERS["tt"])
         try:
             grid, cells = cell_table.load(root)

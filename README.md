@@ -45,7 +45,7 @@ Every solve is single-threaded, seeded and bounded by a count (z3 resource limit
 
 ## Characterisation
 
-`make char` runs `signoff extract` and then `ulpmemtest char --corner tt --corner ss`, which measures every cell of cells/char.toml on its extracted netlist in one ngspice session per corner, both corners at once, and prints each cell as it finishes. It writes build/lib/ulm_tt_1p20V_25C.lib and build/lib/ulm_ss_1p08V_125C.lib and the Verilog models with their specify blocks in build/verilog. A failed simulation or measurement fails the corner with the cell named, and no file of that corner is written. doc/characterisation.md gives the measurements.
+`make char` runs `signoff extract` and then `ulpmemtest char --corner tt --corner ss`, which measures every cell of cells/char.toml on its extracted netlist in one ngspice session per corner, both corners at once, and prints each cell as it finishes. It writes build/lib/ulm_tt_1p20V_25C.lib and build/lib/ulm_ss_1p08V_125C.lib and the Verilog models with their specify blocks in build/verilog. A failed simulation or measurement fails the corner with the cell named, and no file of that corner is written. `--cell NAME` measures some cells only and writes their Liberty into build/char/partial, never over the library. doc/characterisation.md gives the measurements.
 
 ## Files
 
