@@ -29,7 +29,7 @@ Findings on the plan
      - A latch model lets OpenSTA borrow time up to the closing edge. A complemented literal reaching a P-block 140 ps after the rising edge at a 180 ps period evaluates wrongly in ngspice while OpenSTA reports the path met.
      - high
      - Dynamic blocks are modelled as flip-flops on their opening edge, setup to that edge and hold to the closing edge on the discharging data edge only.
-     - The Verilog models and the Liberty files model ulm_orp8_x1 and ulm_andp4_x1 as ff groups on their opening edges, and signoff logic, liberty and arcs pass on them at tt and ss. signoff does not simulate their setup, hold and pulse width, because they run on our own vectors, so a second bench of those is pending (unbuilt:check:dynamic_constraints), as is the OpenSTA period of f10 against ngspice on the extracted critical path.
+     - The Verilog models and the Liberty files model ulm_orp8_x1 and ulm_andp4_x1 as ff groups on their opening edges, and signoff logic, liberty and arcs pass on them at tt and ss. signoff does not simulate their setup, hold and pulse width, because they run on our own vectors, so benches/dynamic/constraints.py runs each at its Liberty value, and each pulse width 30% short, as spec rows orp8_*_works and andp4_*_works at tt and ss. The OpenSTA period of f10 against ngspice on the extracted critical path is pending (unbuilt:check:f10_period).
    * - 4
      - Energy counted from VDD alone misses the precharge charge that the clock source delivers, and activity 0 with one held state hides the discharge of a node every cycle.
      - medium
@@ -89,7 +89,7 @@ None of these parts is built yet. Each rule below is recorded here for the part'
      - An N-block whose loaded CLK to Y delay is longer than the high time is reported with positive slack by the flip-flop model, but its latch closes first and the register downstream captures a partial level.
      - high
      - min_pulse_width for both CLK levels of every dynamic cell, measured at ss with the largest load, requiring complete evaluation and complete precharge.
-     - min_pulse_width of both CLK levels in the Liberty files, bisected at each corner. signoff does not simulate it on the dynamic cells, which run on own vectors, so a second bench is pending (unbuilt:check:dynamic_constraints). The load is 2 fF, because l stays inside the cell and the load on Y does not change when the latch has settled.
+     - min_pulse_width of both CLK levels in the Liberty files, bisected at each corner. signoff does not simulate it on the dynamic cells, which run on own vectors, so benches/dynamic/constraints.py runs both levels at the width and 30% short at tt and ss (spec rows orp8_open_pulse_works to andp4_closed_pulse_short_disturbed). The load is 2 fF, because l stays inside the cell and the load on Y does not change when the latch has settled.
    * - R4
      - An input source returns on the falling edge the charge it gave on the rising edge, so its net charge over whole cycles is zero. ngspice on a pulse source into 5 fF gave -3.9e-26 C over four cycles against 6.0 fC on one rising edge (benches/review/source_charge.sp).
      - medium
