@@ -203,7 +203,7 @@ class Register:
         return result.cross(self.cell.output, 0.5, bool(value), t_clock - 0.2 * NS) - t_clock
 
     def slowest_pin(self, slew, load):
-        """Data pin whose output change is slowest; every pin when the cell is not dynamic."""
+        """Data pin whose output change is slowest at one grid point."""
         if len(self.cell.data) == 1:
             return self.cell.data[0]
         delays = {}
