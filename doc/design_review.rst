@@ -260,3 +260,53 @@ The note on the dynamic cells as built (doc/circuits.md) went to a fresh reviewe
      - low
      - None in the cells, because the delay comes from the return to foot that removes the dip. Liberty takes the move on the closing edge, as signoff arcs does, so a block whose inputs fall late in precharge runs up to 16% slower on that arc than the table says.
      - The OpenSTA period of f10 against ngspice on the extracted critical path (pending as unbuilt:check:f10_period).
+
+Review of the characterisation note
+-----------------------------------
+
+The characterisation note (doc/characterisation.md) and the two Liberty files went to a fresh reviewer with the specification alone, who read the files in OpenSTA and checked the methods on a flip-flop of its own in ngspice. Unit conversions, templates, areas and the max_transition values held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - ulm_tspc_dff_x1 drives A0 of ulm_orp8_x1 on the same clock at a 2 ns period. OpenSTA checks the hold against the previous falling edge and reports 1.09 ns of slack, while Q rises 0.09 ns after the rising edge, inside the open phase.
+     - high
+     - None in Liberty, which cannot tie a hold to the launching edge of a register model. This is row R2, and the launch-edge rule of the block command refuses such a netlist.
+     - Block f10 (pending as unbuilt:review:same_edge_launch).
+   * - K2
+     - The CLK pin energy of a dynamic block names the state of its slowest input only, so OpenSTA gives 0 W of precharge with A0 held high and 181.7 nW with A5. The data-pin energy has a group for the closed clock level only, so OpenSTA halves it at a 50% duty (47.2 nW against 94.3 nW).
+     - high
+     - Open. The when-strings are rewritten on the output state and both clock levels together with the energy bench, whose report_power check must catch a factor of 2.
+     - Pending as unbuilt:review:power_when.
+   * - K3
+     - Register states that the DC operating point loses read negative leakage (ulm_orp8_x1 with CLK high and no input, -387.7 pW at tt), and three tt states of the flip-flop read about 3.35 nW because a node sits between the rails, so the flip-flop leaks more at tt than at ss.
+     - medium
+     - Open. Leakage of held states is redefined with the energy bench, as mean power over a held phase with the clock stopped and the nodes settled, and a negative entry then fails the corner.
+     - Pending as miss:char:negative_leakage and unbuilt:check:held_state_leakage.
+   * - K4
+     - Several pulse widths equal the narrowest full-swing pulse, not a bisected edge. 30% short of them is a triangle that a working cell may still pass.
+     - medium
+     - None needed in the tables, which the note now calls bounds at those points. signoff arcs and the dynamic constraint bench still run them, and every such run passed at tt and ss.
+     - signoff arcs; benches/dynamic/constraints.py.
+   * - K5
+     - The constraint tables stopped at a data slew of 0.225 ns while data pins allow 0.5 ns, and the reviewer's flip-flop held 13.8 ps longer at 0.5 ns than linear extrapolation gives.
+     - medium
+     - Fixed. The data axis of every constraint table now runs to 0.5 ns.
+     - tests/test_char.py, test_bad_cell_table_fails; signoff liberty and arcs.
+   * - K6
+     - A margin of 3% on a pulse width of 137 ps is 4.1 ps, below the 5 ps that the second bench needed on ulm_orp8_x1.
+     - low
+     - Fixed. Pulse widths carry 3% or 6 ps over the bisected edge, whichever is more.
+     - tests/test_char.py, test_pulse_margin_is_three_percent_or_six_picoseconds; spec rows of the dynamic constraint bench.
+   * - K7
+     - The note said the precharge edge carries a dynamic block's clock energy. That holds for ulm_orp8_x1 (15.79 fJ against 2.19 fJ) but ulm_andp4_x1 pays on its opening edge (9.96 fJ against 0.93 fJ), because it charges its node during evaluation.
+     - low
+     - Fixed in the note. The planted internal_power fault stays on ulm_orp8_x1, whose halved edge is the large one.
+     - [[fault]] internal_power_halved.

@@ -35,6 +35,7 @@ def test_every_library_cell_is_described(char_project):
     ('outputs = { Y = "!A" }', 'outputs = { Y = "!C" }', "not an input"),
     ('opens = "rise"', 'opens = "both"', "opens"),
     ("data_max_transition = 0.5", "", "needs exactly"),
+    ("constraint_data_slew = [0.01, 0.1, 0.5]", "constraint_data_slew = [0.01, 0.1, 0.51]", "max_transition"),
     ("[cell.ulm_inv_x1]", "[cell.ulm_inv_x1]\ndrive = 1", "unknown setting"),
     ("[cell.ulm_fill1]", "[cell.ulm_fill1", "char.toml"),
 ])
@@ -197,3 +198,8 @@ def test_nothing_to_choose_from_fails():
         slowest({})
     with pytest.raises(CharError):
         worst_of([])
+
+
+@pytest.mark.parametrize("width, expected", [(0.1, 0.106), (0.2, 0.206), (0.2001, 0.206103)])
+def test_pulse_margin_is_three_percent_or_six_picoseconds(width, expected):
+    assert liberty.margin(width) == pytest.approx(expected)

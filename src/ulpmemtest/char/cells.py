@@ -19,6 +19,7 @@ class Grid:
     load: list
     clock_slew: list
     constraint_slew: list
+    constraint_data_slew: list
     clock_max_transition: float
     data_max_transition: float
 
@@ -47,7 +48,8 @@ class Cell:
 
 
 KEYS = {"outputs", "clock", "opens", "output", "next_state", "dynamic", "physical"}
-GRID_KEYS = {"slew", "load", "clock_slew", "constraint_slew", "clock_max_transition", "data_max_transition"}
+GRID_KEYS = {"slew", "load", "clock_slew", "constraint_slew", "constraint_data_slew", "clock_max_transition",
+             "data_max_transition"}
 
 
 def _area(lef):
@@ -80,7 +82,8 @@ def load(root="."):
         raise CellError(f"{path}: [grid] needs exactly {', '.join(sorted(GRID_KEYS))}")
     grid = Grid(**{key: _ascending(key, raw[key]) if isinstance(raw[key], list) else float(raw[key])
                    for key in raw})
-    if grid.clock_slew[-1] > grid.clock_max_transition or grid.slew[-1] > grid.data_max_transition:
+    if (max(grid.clock_slew[-1], grid.constraint_slew[-1]) > grid.clock_max_transition
+            or max(grid.slew[-1], grid.constraint_data_slew[-1]) > grid.data_max_transition):
         raise CellError(f"{path}: a slew grid runs past its max_transition")
 
     cells = []

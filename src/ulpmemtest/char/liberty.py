@@ -7,7 +7,12 @@ import jinja2
 from .characterise import (Register, combinational, combinational_leakage, CharError)
 
 TEMPLATES = Path(__file__).parent / "templates"
-PULSE_MARGIN = 1.03
+PULSE_MARGIN, PULSE_MARGIN_NS = 0.03, 0.006
+
+
+def margin(width):
+    """A pulse width with its margin over the bisected edge."""
+    return width + max(PULSE_MARGIN * width, PULSE_MARGIN_NS)
 
 
 def fmt(value):
@@ -85,9 +90,9 @@ def _register(bench, cell, grid):
     # clock pin
     clock_powers, clock_rise, clock_fall = register.clock_power(slowest)
     high_is_open = cell.opens == "rise"
-    # widths carry 3% over the bisected edge, so that a second simulator still passes them
-    open_width = [PULSE_MARGIN * register.pulse_width(slowest, True, s) for s in grid.clock_slew]
-    closed_width = [PULSE_MARGIN * register.pulse_width(slowest, False, s) for s in grid.clock_slew]
+    # widths carry 3% and at least 6 ps over the bisected edge, so that a second bench passes them
+    open_width = [margin(register.pulse_width(slowest, True, s)) for s in grid.clock_slew]
+    closed_width = [margin(register.pulse_width(slowest, False, s)) for s in grid.clock_slew]
     width = {"rise_constraint": {"index_1": list(grid.clock_slew),
                                  "values": [open_width if high_is_open else closed_width]},
              "fall_constraint": {"index_1": list(grid.clock_slew),
@@ -100,20 +105,20 @@ def _register(bench, cell, grid):
              "powers": clock_powers}
 
     # constraints on the slowest data pin
-    slews = grid.constraint_slew
+    data_slews, clock_slews = grid.constraint_data_slew, grid.constraint_slew
     opening = "rising" if cell.opens == "rise" else "falling"
     closing = "falling" if cell.opens == "rise" else "rising"
 
     def table(measure, rising):
         rows, hint = [], None
-        for data_slew in slews:
+        for data_slew in data_slews:
             row = []
-            for clock_slew in slews:
+            for clock_slew in clock_slews:
                 hint = measure(slowest, rising, clock_slew, data_slew, hint)
                 row.append(hint)
             rows.append(row)
             hint = row[0]
-        return {"index_1": list(slews), "index_2": list(slews), "values": rows}
+        return {"index_1": list(data_slews), "index_2": list(clock_slews), "values": rows}
 
     setup = {"rise_constraint": table(register.setup, True), "fall_constraint": table(register.setup, False)}
     if cell.dynamic:

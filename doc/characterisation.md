@@ -16,7 +16,7 @@ Every input is a straight ramp. Slews are 20% to 80% times, so a slew s is a rai
 | data slew | 0.01, 0.04, 0.1, 0.2, 0.5 ns | the f10 nets stay below 0.5 ns, the data max_transition |
 | load | 0.5, 2, 5, 10, 20 fF | two to three inputs and a wire in f10, with room |
 | clock slew | 0.01, 0.1, 0.225 ns | stops at the CLK max_transition, 300 ps from 10% to 90% (reports/clk_max_transition.md) |
-| constraint slews | 0.01, 0.1, 0.225 ns | data and clock |
+| constraint slews | data 0.01, 0.1, 0.5 ns and clock 0.01, 0.1, 0.225 ns | each axis to its max_transition (design review, row K5) |
 
 ## Combinational cells
 
@@ -33,10 +33,10 @@ ulm_tspc_dff_x1, ulm_orp8_x1 and ulm_andp4_x1 are all ff groups on their opening
 | hold, dynamic blocks | the discharging move (rise for the N-block, fall for the P-block) a time h after the closing edge | output stays within 10% of its rail through the closed phase |
 | min_pulse_width | open or closed clock level of width w, every legal data move | the next output is correct, within 1.1 times the delay |
 
-Each figure is found by bisection to 1 ps. A pulse width that still passes at the narrowest full-swing pulse (the clock ramp plus 2 ps) is given as that width. Pulse widths then carry 3% over the bisected edge, because the second bench below, in another simulator setting, failed a closed level of ulm_orp8_x1 at the bare edge and passed it 5 ps wider. Setup and hold of the dynamic blocks are floored at zero, because their inputs must be settled before the block opens and may make the discharging move only after it closes. The measured value, often tens of picoseconds below zero, is not used. They are measured on the slowest input and given to every input.
+Each figure is found by bisection to 1 ps. A pulse width that still passes at the narrowest full-swing pulse (the clock ramp plus 2 ps) is given as that width, which is then a bound and not an edge, so 30% short of it is a triangle that a working cell may pass. Pulse widths carry 3% or 6 ps over the bisected edge, whichever is more, because the second bench below, in another simulator setting, failed a closed level of ulm_orp8_x1 at the bare edge and passed it 5 ps wider. Setup and hold of the dynamic blocks are floored at zero, because their inputs must be settled before the block opens and may make the discharging move only after it closes. The measured value, often tens of picoseconds below zero, is not used. They are measured on the slowest input and given to every input.
 
 signoff does not simulate setup, hold and pulse width of the dynamic blocks, because they run on their own vectors (doc/circuits.md). benches/dynamic/constraints.py stands in at tt and ss as a signoff bench. It reads each figure from that corner's Liberty file and runs the extracted cell in plain ngspice decks at the figure, and each pulse width also 30% short, which must fail.
 
-The output energy of a flip-flop runs from the opening edge to the data move, so it holds the closing edge, on which the second stage of the TSPC flip-flop precharges after a capture. That of a dynamic block is the open phase only, because its precharge belongs to its CLK pin. Energy of the CLK pin with the output steady is given for both held data states, on the clock slew grid. For a dynamic block the state with an active input is one-sided: the precharge edge pays for the discharged node, and the opening edge costs little. The data pin energy of a dynamic block is taken with the input moving on the closing edge, each window running through the closed phase, so it holds the precharge that the move leads to. That of the flip-flop is taken with the clock held at each level.
+The output energy of a flip-flop runs from the opening edge to the data move, so it holds the closing edge, on which the second stage of the TSPC flip-flop precharges after a capture. That of a dynamic block is the open phase only, because its precharge belongs to its CLK pin. Energy of the CLK pin with the output steady is given for both held data states, on the clock slew grid. For a dynamic block the state with an active input is one-sided. ulm_orp8_x1 pays on its precharge edge for the node that its input discharged, and ulm_andp4_x1 pays on its opening edge, on which its header charges the node. Both states name the slowest input only, so a timer that sees another input held active finds no group (design review, row K2). The data pin energy of a dynamic block is taken with the input moving on the closing edge, each window running through the closed phase, so it holds the precharge that the move leads to. That of the flip-flop is taken with the clock held at each level.
 
-Leakage of a register is the static power at the DC operating point of each clock, data and output state, as signoff compares it. Held nodes sit there at their leakage equilibrium, and a latch node between the rails draws the crossing current of the next inverter, so some states read far above what the cell leaks within a 50 ns phase (ulm_andp4_x1 at ss averages 29.6 nW, char run of 2026-12-20). Where the operating point settles to the other output, the figure is the mean static power over the last 5 ns of a held 50 ns phase, the half period at 10 MHz. That held figure has no second route yet (signoff/pending).
+Leakage of a register is the static power at the DC operating point of each clock, data and output state, as signoff compares it. Held nodes sit there at their leakage equilibrium, and a latch node between the rails draws the crossing current of the next inverter, so some states read far above what the cell leaks within a 50 ns phase (ulm_andp4_x1 at ss averages 29.6 nW, char run of 2026-12-20). Where the operating point settles to the other output, the figure is the mean static power over the last 5 ns of a held 50 ns phase, the half period at 10 MHz. That held figure has no second route yet, and some such states read below zero because the nodes still move at the end of the hold (signoff/pending).
