@@ -104,7 +104,6 @@ def combinational(bench, cell, grid, progress=None):
                 continue
             sense = states[0][1]
             if any(s != sense for _, s in states):
-                sense = "non_unate"
                 raise CharError(f"{cell.name}: {pin} to {output} is non-unate, not handled yet")
             grid_figures = {}
             for i, slew in enumerate(grid.slew):

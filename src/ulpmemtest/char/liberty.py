@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from .characterise import (Register, combinational, combinational_leakage, CharError)
+from .characterise import Register, combinational, combinational_leakage
 
 TEMPLATES = Path(__file__).parent / "templates"
 PULSE_MARGIN, PULSE_MARGIN_NS = 0.03, 0.006

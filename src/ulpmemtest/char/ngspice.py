@@ -1,7 +1,6 @@
 """One ngspice session in this process, through the shared library."""
 
 import ctypes
-import ctypes.util
 import os
 from pathlib import Path
 
