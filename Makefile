@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 
 need = $(if $(shell command -v $(1) 2>/dev/null),,$(error $(1) is not on PATH, see Tools in README.md))
 
-.PHONY: library test extract char block signoff stress check lef views clean
+.PHONY: library stress-layouts test extract char corners block signoff stress check lef views clean
 
 # Stress cases that synthesise; t_latbit and t_dffr stand in signoff/pending as misses.
 STRESS := t_buf_x8 t_dff t_inv_x4 t_keeper t_or8 t_orp8
@@ -18,8 +18,9 @@ library: $(BIN)/ulpmemtest
 	$(BIN)/ulpmemtest synth --all --solver cpsat --stats build/synth_cpsat.json
 	$(BIN)/ulpmemtest synth --all --solver z3 --stats build/synth_z3.json
 
-# The char tests run the energy bench on extracted netlists, so they follow extraction.
-test: extract
+# The tests judge what the build wrote (layouts of both solvers, energy and droop of char)
+# rather than solving or simulating again.
+test: char stress-layouts
 	$(BIN)/pytest -q tests
 
 # EXTRACTION
@@ -38,6 +39,12 @@ extract: library
 char: extract
 	$(BIN)/ulpmemtest char --corner tt --corner ss
 
+# OTHER CORNERS
+# Liberty, energy and droop at ff, sf and fs, never part of make check, which runs only
+# the spec rows of those corners.
+corners: extract
+	$(BIN)/ulpmemtest char --corner ff --corner sf --corner fs --out build/corners
+
 # BLOCK F10
 # The routed block of signoff/ulm.toml, placed and routed on the library just built.
 block: char
@@ -50,10 +57,14 @@ signoff: block
 	signoff run signoff/ulm.toml -D solver=z3 -D lefdir=build/lef/z3 --only drc,lvs,abutment
 	signoff run signoff/ulm_corners.toml --only spec
 
-stress: library
+stress-layouts: $(BIN)/ulpmemtest
+	$(BIN)/ulpmemtest synth $(STRESS) --root tests/cases/stress --out build/stress --solver cpsat \
+	  --stats build/stress/synth_cpsat.json
+	$(BIN)/ulpmemtest synth $(STRESS) --root tests/cases/stress --out build/stress --solver z3 \
+	  --stats build/stress/synth_z3.json
+
+stress: stress-layouts
 	$(call need,signoff)
-	$(BIN)/ulpmemtest synth $(STRESS) --root tests/cases/stress --out build/stress --solver cpsat
-	$(BIN)/ulpmemtest synth $(STRESS) --root tests/cases/stress --out build/stress --solver z3
 	signoff run signoff/ulm_stress.toml --only drc,lvs,lef,abutment
 	signoff run signoff/ulm_stress.toml -D solver=z3 -D lefdir=build/stress/lef/z3 --only drc,lvs,abutment
 

@@ -6,9 +6,9 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from ulpmemtest.char import cells, liberty, reader, specify
+from ulpmemtest.char import cells, liberty, reader, run, specify
 from ulpmemtest.char.bench import CORNERS, Result, Wave
-from ulpmemtest.char.characterise import _arc_point, side_states
+from ulpmemtest.char.characterise import CharError, Register, _arc_point, side_states
 
 
 @pytest.fixture
@@ -311,3 +311,71 @@ def test_nothing_to_choose_from_fails():
 @pytest.mark.parametrize("width, expected", [(0.1, 0.106), (0.2, 0.206), (0.2001, 0.206103)])
 def test_pulse_margin_is_three_percent_or_six_picoseconds(width, expected):
     assert liberty.margin(width) == pytest.approx(expected)
+
+
+# CONSTRAINT SEARCH
+def register(dynamic, edge):
+    """A register whose runs pass exactly when the data move lies on the passing side of edge (ns)."""
+    cell = cells.Cell("ulm_reg", ["D", "CLK", "Q", "VDD", "VSS"], 1.0, inputs=["D", "CLK"], clock="CLK",
+                      opens="rise", output="Q", next_state="D", dynamic=dynamic)
+    reg = Register.__new__(Register)
+    reg.cell, reg.vdd, reg.open_level, reg.sides = cell, 1.2, 1, {"D": {}}
+    reg.grid = cells.Grid([0.1], [0.0005, 0.002], [0.1], [0.1], [0.1], 0.225, 0.5)
+    reg.runs = []
+
+    def simulate(openings, widths, data, initial, clock_slew, load, stop, max_step=None):
+        move = data[-1][0]
+        reg.runs.append(move)
+        return {"setup": openings[1] - move}
+
+    def judge(result, t_open, value, reference, hold_until):
+        return (edge is not None and result["setup"] >= edge * 1e-9), 1e-10
+
+    reg.simulate, reg._judge = simulate, judge
+    return reg
+
+
+@pytest.mark.parametrize("dynamic", [False, True])
+@pytest.mark.parametrize("hint", [None, 0.031, 0.0, 0.06, -0.2, 0.3])
+def test_setup_search_finds_the_edge_from_any_start(dynamic, hint):
+    reg = register(dynamic, 0.03)
+    found = reg.setup("D", True, 0.1, 0.1, hint)
+    assert 0.03 - 1e-9 <= found <= 0.03 + 0.0011
+
+
+def test_close_start_takes_fewer_runs_than_the_full_range():
+    close, full = register(False, 0.03), register(False, 0.03)
+    close.setup("D", True, 0.1, 0.1, 0.031)
+    full.setup("D", True, 0.1, 0.1)
+    assert len(close.runs) <= 6 < len(full.runs)
+
+
+def test_dynamic_constraint_passing_at_zero_is_zero_after_two_runs():
+    reg = register(True, -0.05)
+    assert reg.setup("D", True, 0.1, 0.1, 0.02) == 0.0
+    assert len(reg.runs) == 2
+
+
+@pytest.mark.parametrize("dynamic", [False, True])
+@pytest.mark.parametrize("edge, message", [(None, "passing end"), (-5.0, "failing end")])
+def test_grid_point_with_no_edge_in_range_names_cell_pin_and_point(dynamic, edge, message):
+    reg = register(dynamic, edge)
+    if dynamic and edge is not None:
+        assert reg.setup("D", True, 0.1, 0.1) == 0.0  # an edge below zero is floored there
+        return
+    with pytest.raises(CharError, match=f"ulm_reg: D setup rise at clock slew 0.1 ns, data slew 0.1 ns: .*{message}"):
+        reg.setup("D", True, 0.1, 0.1, 0.02)
+
+
+def test_predicted_start_from_the_neighbours():
+    rows = [[1.0, 2.0], [4.0]]
+    assert liberty.predicted(rows, 0, 0) == (None, None)
+    assert liberty.predicted(rows, 0, 1) == (1.0, liberty.FAR_STEP)
+    assert liberty.predicted([[1.0]], 1, 0) == (1.0, liberty.FAR_STEP)
+    assert liberty.predicted(rows, 1, 1) == (5.0, liberty.NEAR_STEP)
+
+
+@pytest.mark.parametrize("key, name", [("tt", "energy_tt_1p20V_25C.md"), ("ss", "energy_ss_1p20V_125C.md"),
+                                       ("ff", "energy_ff_1p20V_m40C.md"), ("fs", "energy_fs_1p20V_25C.md")])
+def test_energy_report_names_its_corner_at_one_point_two_volts(key, name):
+    assert run.energy_report_name(key) == name

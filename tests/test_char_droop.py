@@ -1,7 +1,5 @@
 import json
 import math
-import multiprocessing
-from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 import pytest
@@ -9,7 +7,7 @@ import pytest
 from conftest import ROOT
 from ulpmemtest.char import droop, run
 from ulpmemtest.char.measure import MeasureError
-from ulpmemtest.char.ngspice import Session, SimulationError
+from ulpmemtest.char.ngspice import SimulationError
 
 VDD = 1.08
 STOP = 1e-3
@@ -249,16 +247,15 @@ def test_state_not_reached_fails():
         run_fake(dff_vectors(x1=0.3))
 
 
-# INTEGRAL CHECK IN NGSPICE
-def integral_worker(netlist):
-    return droop.integral_check(Session(), droop.CORNERS["ss"], netlist)
-
-
+# INTEGRAL CHECK
 @pytest.fixture(scope="module")
 def orp8_x_at_ss():
-    # libngspice holds one session per process, so the check runs in a process of its own
-    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
-        return pool.submit(integral_worker, str(ROOT / "cdl/ulm_orp8_x1.cdl")).result()
+    """The check of node x of ulm_orp8_x1 at ss that make char ran on the extracted cell."""
+    path = ROOT / "build/char/droop_ss.json"
+    assert path.is_file(), f"{path}: not built (make char)"
+    check = json.loads(path.read_text())["integral"]
+    assert check, f"{path}: no integral check"
+    return check
 
 
 def test_droop_time_against_the_integral(orp8_x_at_ss):

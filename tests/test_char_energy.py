@@ -1,7 +1,5 @@
 import json
 import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -299,17 +297,13 @@ def test_report_without_rows_or_with_a_missing_figure_fails():
 
 @pytest.fixture(scope="module")
 def measured():
-    """ulm_inv_x1, ulm_tspc_dff_x1 and sg13g2_dfrbpq_1 at tt, in a process of their own,
-    because libngspice allows one session per process."""
-    code = ("import json, sys\n"
-            "from ulpmemtest.char.ngspice import Session\n"
-            "from ulpmemtest.char.energy import energy_table\n"
-            f"rows = energy_table(Session(), 'tt', {str(ROOT)!r}, only=['ulm_inv_x1', 'ulm_tspc_dff_x1'])\n"
-            "print(json.dumps(rows))\n")
-    done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT)
-    assert done.returncode == 0, done.stderr[-2000:]
-    rows = json.loads(done.stdout.strip().splitlines()[-1])
-    return {item["cell"]: item for item in rows}
+    """Rows of the energy bench at tt as make char wrote them, which the hand checks judge."""
+    path = ROOT / "build/char/energy_tt.json"
+    assert path.is_file(), f"{path}: not built (make char)"
+    rows = {item["cell"]: item for item in json.loads(path.read_text())}
+    for cell in ("ulm_inv_x1", "ulm_tspc_dff_x1", "sg13g2_dfrbpq_1"):
+        assert cell in rows, f"{path}: no row of {cell}"
+    return rows
 
 
 def ulm_liberty():

@@ -126,3 +126,58 @@ def test_bisection_with_known_ends_runs_neither_end():
 
     measure.bisect(passes, 10.0, 0.0, 1.0, known=True)
     assert 10.0 not in calls and 0.0 not in calls
+
+
+# SEARCH FROM A HINT
+@pytest.mark.parametrize("good, bad", [(10.0, -10.0), (-10.0, 10.0)])
+@pytest.mark.parametrize("hint", [3.31, 2.0, 4.5, -9.0, 9.9, 25.0, -25.0])
+def test_search_from_a_hint_on_either_side_finds_the_edge(good, bad, hint):
+    edge = 3.3
+    passes = (lambda x: x >= edge) if good > bad else (lambda x: x <= edge)
+    found = measure.bracketed(passes, good, bad, hint, 0.05, 0.01)
+    assert abs(found - edge) <= 0.01
+    assert passes(found)
+
+
+def test_search_from_a_close_hint_takes_few_runs():
+    calls = []
+
+    def passes(x):
+        calls.append(x)
+        return x >= 3.3
+
+    measure.bracketed(passes, 10.0, -10.0, 3.32, 0.04, 0.01)
+    assert len(calls) <= 4
+
+
+def test_search_with_a_passing_failing_end_fails():
+    with pytest.raises(measure.MeasureError, match="failing end"):
+        measure.bracketed(lambda x: True, 10.0, 0.0, 5.0, 0.1, 0.01)
+
+
+def test_search_stops_at_its_run_limit():
+    with pytest.raises(measure.MeasureError, match="within 6 runs"):
+        measure.bracketed(lambda x: x >= 3.3, 10.0, 0.0, 9.0, 0.001, 1e-6, limit=6)
+
+
+def test_search_never_runs_a_known_failing_end():
+    calls = []
+
+    def passes(x):
+        calls.append(x)
+        return x >= 0.5
+
+    found = measure.bracketed(passes, 10.0, 0.0, -3.0, 0.1, 0.01, bad_known=True)
+    assert 0.0 not in calls and -3.0 not in calls
+    assert 0.5 <= found <= 0.51
+
+
+def test_search_stays_inside_the_range():
+    calls = []
+
+    def passes(x):
+        calls.append(x)
+        return x >= 7.0
+
+    measure.bracketed(passes, 8.0, 0.0, 2.0, 0.5, 0.01)
+    assert all(0.0 <= x <= 8.0 for x in calls)

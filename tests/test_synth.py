@@ -10,11 +10,10 @@ from ulpmemtest.synth import template
 from ulpmemtest.synth.netlist import Device, NetlistError, read_cdl
 from ulpmemtest.synth.place import fingers_of, fold, least_slots, place
 from ulpmemtest.synth.solvers import Budget, SolveError
-from ulpmemtest.synth.cell import outputs, synth_cell
+from ulpmemtest.synth.cell import all_cells, outputs, synth_cell
 
 from conftest import CASES, ROOT
 
-LOGIC = ["ulm_inv_x1", "ulm_inv_x4", "ulm_nor2_x1", "ulm_clkbuf_x8", "ulm_orp8_x1", "ulm_andp4_x1", "ulm_tie"]
 CELLS = ["ulm_inv_x1", "ulm_nor2_x1", "ulm_tap", "ulm_fill1", "ulm_fill2", "ulm_fill4"]
 
 
@@ -122,14 +121,30 @@ def test_reordered_cdl_gives_the_same_layout(project, tmp_path):
 STRESS = ["t_dff", "t_or8", "t_inv_x4", "t_buf_x8", "t_orp8", "t_keeper"]
 
 
-@pytest.mark.parametrize("root, name", [(ROOT, name) for name in LOGIC]
-                         + [(CASES / "stress", name) for name in STRESS])
-def test_both_solvers_find_the_same_optimum(tmp_path, root, name):
-    synth_cell(name, "cpsat", root, tmp_path)
-    synth_cell(name, "z3", root, tmp_path)
-    gds_cpsat, _ = outputs(name, "cpsat", tmp_path)
-    gds_z3, _ = outputs(name, "z3", tmp_path)
-    assert gds_cpsat.read_bytes() == gds_z3.read_bytes()
+# make library solves every cell with both solvers and make stress-layouts every
+# stress case, so these compare what the build wrote rather than solving again.
+BUILD = ROOT / "build"
+
+
+def built_gds(folder, solver, name):
+    path = folder / "gds" / solver / f"{name}.gds"
+    assert path.is_file(), f"{path}: not built (make library, make stress-layouts)"
+    return path.read_bytes()
+
+
+@pytest.mark.parametrize("folder, name", [(BUILD, name) for name in all_cells(ROOT)]
+                         + [(BUILD / "stress", name) for name in STRESS])
+def test_both_solvers_found_the_same_optimum(folder, name):
+    assert built_gds(folder, "cpsat", name) == built_gds(folder, "z3", name)
+
+
+def test_solver_comparison_fails_on_a_differing_layout(tmp_path):
+    for solver, text in (("cpsat", "one"), ("z3", "two")):
+        (tmp_path / "gds" / solver).mkdir(parents=True)
+        (tmp_path / "gds" / solver / "x.gds").write_text(text)
+    assert built_gds(tmp_path, "cpsat", "x") != built_gds(tmp_path, "z3", "x")
+    with pytest.raises(AssertionError, match="not built"):
+        built_gds(tmp_path, "cpsat", "y")
 
 
 def test_latch_routing_is_a_listed_miss(tmp_path):
@@ -281,8 +296,11 @@ def test_two_separate_diffusions_need_a_gap(tmp_path, length, least):
     assert least_slots(fingers_of(read_cdl(path))) == least
 
 
-def test_placement_reaches_the_width_bound(tmp_path):
-    result = synth_cell("t_orp8", "cpsat", CASES / "stress", tmp_path)
+def test_placement_reaches_the_width_bound():
+    # from the statistics of make stress-layouts
+    path = BUILD / "stress" / "synth_cpsat.json"
+    assert path.is_file(), f"{path}: not built (make stress-layouts)"
+    result = next(entry for entry in json.loads(path.read_text()) if entry["cell"] == "t_orp8")
     assert result["placement"]["slots"] == 15
 
 

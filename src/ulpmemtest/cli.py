@@ -50,7 +50,7 @@ def main(argv=None):
     synth.add_argument("--out", default="build")
     synth.add_argument("--stats", help="write solver counts and times as JSON")
     char = commands.add_parser("char", help="characterise every cell into Liberty, one process per corner")
-    char.add_argument("--corner", action="append", required=True, help="tt or ss, once per corner")
+    char.add_argument("--corner", action="append", required=True, help="tt, ss, ff, sf or fs, once per corner")
     char.add_argument("--cell", action="append", help="only these cells (while designing)")
     char.add_argument("--root", default=".")
     char.add_argument("--out", default="build")

@@ -25,6 +25,9 @@ class Corner:
 CORNERS = {
     "tt": Corner("tt_1p20V_25C", "tt", 1.20, 25),
     "ss": Corner("ss_1p08V_125C", "ss", 1.08, 125),
+    "ff": Corner("ff_1p32V_m40C", "ff", 1.32, -40),
+    "sf": Corner("sf_1p20V_25C", "sf", 1.20, 25),
+    "fs": Corner("fs_1p20V_25C", "fs", 1.20, 25),
 }
 
 

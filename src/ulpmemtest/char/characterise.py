@@ -14,7 +14,7 @@ START = 0.3e-9
 HELD_PHASE = 50e-9     # half period at 10 MHz
 CAPTURE = 3e-9         # open phase that sets the state
 LEAKAGE_WINDOW = 5e-9
-HINT_SPAN = 50e-12
+HINT_STEP = 4e-12       # first step out from a neighbouring grid point's edge, unless given
 EDGE_GUARD = 0.05e-9
 
 
@@ -27,6 +27,11 @@ def _table(index_1, index_2, values, scale):
     if index_2 is not None:
         table["index_2"] = list(index_2)
     return table
+
+
+def _where(pin, kind, rising, clock_slew, data_slew):
+    return (f"{pin} {kind} {'rise' if rising else 'fall'} at clock slew {clock_slew:g} ns, "
+            f"data slew {data_slew:g} ns")
 
 
 def settle_time(load_pf, slew_ns):
@@ -361,23 +366,31 @@ class Register:
         return powers, capacitance["rise"], capacitance["fall"]
 
     # CONSTRAINTS
-    def _search(self, passes, good, bad, hint):
-        """Bisection between good and bad, first narrowed to 50 ps either side of a hint."""
+    def _search(self, passes, good, bad, hint, step, where, floor=None):
+        """Edge between the range ends good and bad at one grid point, on the passing side.
+
+        hint and step (ns) start the search near a neighbouring grid point's edge. The passing
+        end runs first, so that the reference delay comes from data far from the edge. A
+        dynamic cell's constraints are floored at zero, so a pass at the floor ends the search.
+        """
+        name = f"{self.cell.name}: {where}"
         if not passes(good):
-            raise CharError(f"{self.cell.name}: the passing end {good / NS:.4g} ns fails")
-        bad_checked = False
-        if hint is not None:
-            near_good, near_bad = min(good, hint + HINT_SPAN), max(bad, hint - HINT_SPAN)
-            if near_good > near_bad and passes(near_good):
-                good = near_good
-            if near_bad < good and not passes(near_bad):
-                bad, bad_checked = near_bad, True
-        if not bad_checked and passes(bad):
-            raise CharError(f"{self.cell.name}: the failing end {bad / NS:.4g} ns passes")
+            raise CharError(f"{name}: no edge in range, the passing end {good / NS:.4g} ns fails")
+        bad_known = False
+        if floor is not None:
+            if passes(floor):
+                return floor
+            bad, bad_known = floor, True
         try:
+            # a neighbour at the floor says nothing of where an edge above it lies
+            if hint is not None and (floor is None or hint * NS > floor):
+                first_step = HINT_STEP if step is None else step * NS
+                return measure.bracketed(passes, good, bad, hint * NS, first_step, RESOLUTION, bad_known=bad_known)
+            if not bad_known and passes(bad):
+                raise CharError(f"{name}: no edge in range, the failing end {bad / NS:.4g} ns passes")
             return measure.bisect(passes, good, bad, RESOLUTION, known=True)
         except measure.MeasureError as error:
-            raise CharError(f"{self.cell.name}: {error}") from error
+            raise CharError(f"{name}: {error}") from error
 
     def _judge(self, result, t_open, value, reference, hold_until):
         try:
@@ -397,7 +410,7 @@ class Register:
         first = START + ramp
         return load, half, first, [first, first + 2 * half], first + 4 * half - ramp
 
-    def setup(self, pin, rising, clock_slew, data_slew, hint=None):
+    def setup(self, pin, rising, clock_slew, data_slew, hint=None, step=None):
         load, half, first, openings, stop = self._frame(clock_slew, data_slew)
         new = 1 if rising else 0
         expected = self.out(self.state(pin, new))
@@ -413,9 +426,10 @@ class Register:
                 reference[0] = delay
             return ok
 
-        return self._search(passes, 0.45 * half, -0.4 * half, None if hint is None else hint * NS) / NS
+        where = _where(pin, "setup", rising, clock_slew, data_slew)
+        return self._search(passes, 0.45 * half, -0.4 * half, hint, step, where, self._floor()) / NS
 
-    def hold(self, pin, rising, clock_slew, data_slew, hint=None):
+    def hold(self, pin, rising, clock_slew, data_slew, hint=None, step=None):
         """Least time after the edge (the closing edge for a dynamic cell) at which data may move."""
         load, half, first, openings, stop = self._frame(clock_slew, data_slew)
         moved = 1 if rising else 0
@@ -432,10 +446,17 @@ class Register:
                 reference[0] = delay
             return ok
 
-        return self._search(passes, 0.45 * half, -0.4 * half, None if hint is None else hint * NS) / NS
+        where = _where(pin, "hold", rising, clock_slew, data_slew)
+        return self._search(passes, 0.45 * half, -0.4 * half, hint, step, where, self._floor()) / NS
 
-    def pulse_width(self, pin, open_phase, clock_slew):
-        """Least width of the open (or closed) clock level, 50% to 50%, over every legal data move."""
+    def _floor(self):
+        return 0.0 if self.cell.dynamic else None
+
+    def pulse_width(self, pin, open_phase, clock_slew, hint=None, step=None):
+        """Least width of the open (or closed) clock level, 50% to 50%, over every legal data move.
+
+        hint and step (ns) start the search near a neighbouring clock slew's width.
+        """
         load = self.grid.load[1]
         half = settle_time(load, clock_slew)
         ramp = full_ramp(clock_slew) * NS
@@ -469,9 +490,21 @@ class Register:
 
             if not passes(half):
                 raise CharError(f"{self.cell.name}: fails with a clock level of {half / NS:.3g} ns")
-            if passes(floor):
+            # a width that passes the worst so far leaves that worst standing
+            if passes(worst):
                 continue
-            worst = max(worst, self._search(passes, half, floor, None))
+            level = "open" if open_phase else "closed"
+            where = f"{pin} from {start_value}, {level} level at clock slew {clock_slew:g} ns"
+            try:
+                if hint is None:
+                    found = measure.bisect(passes, half, worst, RESOLUTION, known=True)
+                else:
+                    first_step = HINT_STEP if step is None else step * NS
+                    found = measure.bracketed(passes, half, worst, hint * NS, first_step, RESOLUTION,
+                                              bad_known=True)
+            except measure.MeasureError as error:
+                raise CharError(f"{self.cell.name}: {where}: {error}") from error
+            worst = max(worst, found)
         return worst / NS
 
     # LEAKAGE

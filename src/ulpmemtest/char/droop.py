@@ -7,10 +7,13 @@ from .bench import Corner, Wave
 from .measure import MeasureError, checked, crossing
 from .ngspice import SimulationError
 
-# Droop is a 125 C figure at both process corners, each at its own supply.
+# Droop is a 125 C figure at every process corner, each at its own supply.
 CORNERS = {
     "tt": Corner("tt_1p20V_125C", "tt", 1.20, 125),
     "ss": Corner("ss_1p08V_125C", "ss", 1.08, 125),
+    "ff": Corner("ff_1p32V_125C", "ff", 1.32, 125),
+    "sf": Corner("sf_1p20V_125C", "sf", 1.20, 125),
+    "fs": Corner("fs_1p20V_125C", "fs", 1.20, 125),
 }
 
 SHARE = 0.1            # move of the next stage's output, share of VDD

@@ -9,6 +9,7 @@ from .characterise import Register, combinational, combinational_leakage
 
 TEMPLATES = Path(__file__).parent / "templates"
 PULSE_MARGIN, PULSE_MARGIN_NS = 0.03, 0.006
+NEAR_STEP, FAR_STEP = 0.004, 0.016
 
 
 def margin(width):
@@ -52,6 +53,27 @@ def render(library, corner, grid, cells):
 def _constraint(name, timing_type, tables):
     return {"related_pin": name, "timing_type": timing_type, "timing_sense": None,
             "template": "constraint", "tables": tables}
+
+
+def predicted(rows, i, j):
+    """Start and first step (ns) of the search at point (i, j) of a table filled row by row.
+
+    Four known corners of a square predict to a few picoseconds, one neighbour only to tens.
+    """
+    if i and j:
+        return rows[i - 1][j] + rows[i][j - 1] - rows[i - 1][j - 1], NEAR_STEP
+    if j:
+        return rows[i][j - 1], FAR_STEP
+    if i:
+        return rows[i - 1][j], FAR_STEP
+    return None, None
+
+
+def pulse_widths(register, pin, open_phase, clock_slews):
+    widths = []
+    for slew in clock_slews:
+        widths.append(register.pulse_width(pin, open_phase, slew, widths[-1] if widths else None, FAR_STEP))
+    return widths
 
 
 def measure_cell(bench, cell, grid, log=None):
@@ -98,8 +120,8 @@ def _register(bench, cell, grid):
     clock_powers, clock_rise, clock_fall = register.clock_power(slowest)
     high_is_open = cell.opens == "rise"
     # widths carry 3% and at least 6 ps over the bisected edge, so that a second bench passes them
-    open_width = [margin(register.pulse_width(slowest, True, s)) for s in grid.clock_slew]
-    closed_width = [margin(register.pulse_width(slowest, False, s)) for s in grid.clock_slew]
+    open_width = [margin(w) for w in pulse_widths(register, slowest, True, grid.clock_slew)]
+    closed_width = [margin(w) for w in pulse_widths(register, slowest, False, grid.clock_slew)]
     width = {"rise_constraint": {"index_1": list(grid.clock_slew),
                                  "values": [open_width if high_is_open else closed_width]},
              "fall_constraint": {"index_1": list(grid.clock_slew),
@@ -117,14 +139,12 @@ def _register(bench, cell, grid):
     closing = "falling" if cell.opens == "rise" else "rising"
 
     def table(measure, rising):
-        rows, hint = [], None
-        for data_slew in data_slews:
-            row = []
-            for clock_slew in clock_slews:
-                hint = measure(slowest, rising, clock_slew, data_slew, hint)
-                row.append(hint)
-            rows.append(row)
-            hint = row[0]
+        rows = []
+        for i, data_slew in enumerate(data_slews):
+            rows.append([])
+            for j, clock_slew in enumerate(clock_slews):
+                hint, step = predicted(rows, i, j)
+                rows[i].append(measure(slowest, rising, clock_slew, data_slew, hint, step))
         return {"index_1": list(data_slews), "index_2": list(clock_slews), "values": rows}
 
     setup = {"rise_constraint": table(register.setup, True), "fall_constraint": table(register.setup, False)}

@@ -93,3 +93,57 @@ def bisect(passes, good, bad, resolution, limit=40, known=False):
         else:
             bad = middle
     raise MeasureError(f"bisection did not reach {resolution:.3g} in {limit} steps")
+
+
+def bracketed(passes, good, bad, hint, step, resolution, limit=40, bad_known=False):
+    """Boundary found from a hint, returned on the passing side.
+
+    good has already been run and passes. The search steps away from the hint by step,
+    doubling each time, towards the side where the hint's own result puts the edge, and
+    bisects once the edge is held. It never leaves the range from good to bad, and bad is
+    run only when the steps reach it (not at all when bad_known).
+    """
+    toward_good = 1.0 if good > bad else -1.0
+    low, high = min(good, bad), max(good, bad)
+    point = min(max(hint, low), high)
+    runs = 0
+
+    def run(value):
+        nonlocal runs
+        runs += 1
+        if runs > limit:
+            raise MeasureError(f"no edge held within {limit} runs of the hint {hint:.4g}")
+        return passes(value)
+
+    if point == good:
+        point_passes = True
+    elif point == bad and bad_known:
+        point_passes = False
+    else:
+        point_passes = run(point)
+
+    if point_passes:
+        near_good = point
+        while True:
+            far = near_good - toward_good * step
+            if (far - bad) * toward_good <= 0:
+                if not bad_known and run(bad):
+                    raise MeasureError(f"no edge in range: the failing end {bad:.4g} passes")
+                near_bad = bad
+                break
+            if not run(far):
+                near_bad = far
+                break
+            near_good, step = far, 2 * step
+    else:
+        near_bad = point
+        while True:
+            far = near_bad + toward_good * step
+            if (far - good) * toward_good >= 0:
+                near_good = good
+                break
+            if run(far):
+                near_good = far
+                break
+            near_bad, step = far, 2 * step
+    return bisect(run, near_good, near_bad, resolution, limit, known=True)

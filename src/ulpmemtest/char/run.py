@@ -130,7 +130,8 @@ def char(corners, root=".", out="build", only=None):
 def energy_report_name(key):
     # every energy run is at 1.2 V, whatever the corner's Liberty supply
     corner = energy.CORNERS[key]
-    return f"energy_{corner.process}_1p20V_{corner.temp:g}C.md"
+    temperature = f"{corner.temp:g}".replace("-", "m")
+    return f"energy_{corner.process}_1p20V_{temperature}C.md"
 
 
 def write_energy_reports(corners, out):

@@ -9,7 +9,8 @@ Both commands do the whole set-up on a fresh machine (a Python virtual environme
 | Command | What it does |
 | --- | --- |
 | `make library` | builds every cell with both solvers into build/ (GDS and LEF) |
-| `make check` | runs the tests, builds and characterises the library, routes block f10, runs the sign-off and the stress cases, then prints signoff/pending |
+| `make check` | builds and characterises the library, runs the tests on what was built, routes block f10, runs the sign-off and the stress cases, then prints signoff/pending |
+| `make corners` | Liberty, energy and droop at ff_1p32V_m40C, sf_1p20V_25C and fs_1p20V_25C into build/corners (not part of `make check`) |
 
 .ci/run installs the Debian packages first and then runs `make check`. After a change to a layout, `make lef` copies the rebuilt abstracts into lef/ for commit, and after a change to a cell, `make views` copies the rebuilt Liberty files and Verilog models into lib/ and verilog/.
 
@@ -46,7 +47,7 @@ Every solve is single-threaded, seeded and bounded by a count (z3 resource limit
 
 ## Characterisation
 
-`make char` runs `signoff extract` and then `ulpmemtest char --corner tt --corner ss`, which measures every cell of cells/char.toml on its extracted netlist in one ngspice session per corner, both corners at once, and prints each cell as it finishes. It writes build/lib/ulm_tt_1p20V_25C.lib and build/lib/ulm_ss_1p08V_125C.lib and the Verilog models with their specify blocks in build/verilog. A failed simulation or measurement fails the corner with the cell named, and no file of that corner is written. A full run also writes the energy per cycle of every cell beside its kit cell at 1.2 V and 10 MHz (build/reports/energy_tt_1p20V_25C.md and energy_ss_1p20V_125C.md) and the lowest clock rate from dynamic-node droop at 125 C (build/reports/droop.md), which `make views` copies to reports/. `--cell NAME` measures some cells only and writes their Liberty into build/char/partial, never over the library, and leaves energy and droop out. doc/characterisation.md gives the measurements.
+`make char` runs `signoff extract` and then `ulpmemtest char --corner tt --corner ss`, which measures every cell of cells/char.toml on its extracted netlist in one ngspice session per corner, both corners at once, and prints each cell as it finishes. It writes build/lib/ulm_tt_1p20V_25C.lib and build/lib/ulm_ss_1p08V_125C.lib and the Verilog models with their specify blocks in build/verilog. A failed simulation or measurement fails the corner with the cell named, and no file of that corner is written. A full run also writes the energy per cycle of every cell beside its kit cell at 1.2 V and 10 MHz (build/reports/energy_tt_1p20V_25C.md and energy_ss_1p20V_125C.md) and the lowest clock rate from dynamic-node droop at 125 C (build/reports/droop.md), which `make views` copies to reports/. `make corners` runs the same command at ff, sf and fs into build/corners. CI never makes Liberty at those corners, and runs only their spec rows (signoff/ulm_corners.toml). `--cell NAME` measures some cells only and writes their Liberty into build/char/partial, never over the library, and leaves energy and droop out. doc/characterisation.md gives the measurements.
 
 ## Block f10
 
@@ -63,7 +64,7 @@ Every solve is single-threaded, seeded and bounded by a count (z3 resource limit
 | lib/ | Liberty at tt_1p20V_25C and ss_1p08V_125C from `ulpmemtest char`, held equal to the rebuilt files within 1% |
 | verilog/ | Verilog models, each cell with arcs carrying a specify block generated from the typical Liberty file |
 | signoff/ | sign-off configurations (ulm.toml for the library, ulm_corners.toml for the fast-corner bench rows, ulm_stress.toml for the stress cases), locked limits and the pending list |
-| tests/ | unit tests, with their inputs in tests/cases/ (tests/cases/stress holds the synthesis stress netlists, signed off by signoff/ulm_stress.toml) |
+| tests/ | unit tests, with their inputs in tests/cases/ (tests/cases/stress holds the synthesis stress netlists, signed off by signoff/ulm_stress.toml). Some tests judge what the build wrote (both solvers' layouts, the energy and droop figures of char), so they run after `make char` and `make stress-layouts` |
 | blocks/, flow/ | block definitions, and the OpenROAD and KLayout scripts of block f10 |
 | benches/ | SPICE decks: sizing (schematic), dynamic (the dynamic cells, schematic and extracted), flop (the flip-flop and its clock slew limit), clock (ulm_clkbuf_x8 on the f10 clock net), tie (ulm_tie after a supply ramp), f10 (the clock period of block f10), review |
 | cells/char.toml | what char measures on each cell: function, clock and grids |
