@@ -249,7 +249,7 @@ The note on the dynamic cells as built (doc/circuits.md) went to a fresh reviewe
      - At ff, 125 C and 1.32 V a P-block evaluating with every input high gives the wrong Y after 190 ns of CLK low, so the lowest clock rate there is about 2.6 MHz, four times below 10 MHz. The end-of-evaluation rows run only at tt and ss.
      - medium
      - The droop of every dynamic node and the lowest clock rate are the energy issue's figures. The end-of-evaluation rows at ff come with them.
-     - The droop table of char at 125 C with the tt and ss models (reports/droop.md). char never runs ff, so the rows at ff are pending (unbuilt:review:droop_ff).
+     - The droop table of char at 125 C with the tt and ss models (reports/droop.md), and at ff, sf and fs from `make corners`, which CI does not run. The end-of-evaluation rows at ff are pending (unbuilt:review:droop_ff).
    * - D3
      - The note placed MP6 (CLK) and MP5 (gate x) "in series from head to l" without saying which device sits next to l. With MP5 next to l, l jumps by 0.22 V instead of 0.02 V over the falling edge.
      - low
@@ -310,3 +310,38 @@ The characterisation note (doc/characterisation.md) and the two Liberty files we
      - low
      - Fixed in the note. The planted internal_power fault stays on ulm_orp8_x1, whose halved edge is the large one.
      - [[fault]] internal_power_halved.
+
+Review of the memory plan
+-------------------------
+
+Before the memory cells were started, the plan's arrays, sense, ROM coding, sign-off of the memory configuration and CI budget were read against the specification, the plan and the built library. M1 and M2 were worked in schematic ngspice with the kit's lv models and widths chosen for the case, since the plan gives none. M3 to M5 follow from `signoff help`, the project's own reports and arithmetic. None of the memory parts is built yet, so M1 to M4 name the part that will carry the test, and that part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - A 0.30/0.13 keeper on a line with one 0.30 um ROM bit and one 0.30 um CAM pair, 5 fF to ground and 2 fF to each falling neighbour, holds 0.905 VDD at ss and ff but falls to 0.876 VDD at fs. At sf one CAM mismatch leaves the line at 0.66 VDD with MATCH high, a false match.
+     - high
+     - The keeper is sized at all five corners against the weakest single pull-down. The hold and single pull-down rows run at ss, ff, sf and fs in every CI run.
+     - Array line spec rows with ulm_mlsense_x1, pending as unbuilt:cell:ulm_mlsense_x1 and unbuilt:review:array_line_keeper.
+   * - M2
+     - A line precharged while CLK = 0 holds its result only late in CLK = 1. A rising-edge register samples the precharged 1, and ulm_andp4_x1 opening on the falling edge latches a false match when its clock lags the sense's by about one ulm_clkbuf_x8 stage (150 ps at ff).
+     - high
+     - ulm_mlsense_x1 gets an N-latch set while CLK = 1 and held while CLK = 0, with a static MATCH that the next rising-edge register takes, as after ulm_orp8_x1.
+     - signoff logic and arcs on ulm_mlsense_x1 and an extracted array bench through a register at ss and ff, pending as unbuilt:cell:ulm_mlsense_x1.
+   * - M3
+     - One drawn ulm_rombit4 carries one contact pattern, while rom_a.hex needs many four-bit codes. Editing contacts per instance breaks the routed rule, and a block LVS against the tiler's own netlist would pass a wrong nibble.
+     - high
+     - 16 code variants from one recipe, each a listed cell, and the ROM array listed as a cell whose schematic comes from the hex file by code apart from the tiler.
+     - signoff lvs of the ROM array cell and [[fault]] rom_contact, pending as unbuilt:chip:rom_16x8 and unbuilt:fault:rom_contact.
+   * - M4
+     - Stress case t_latbit, a latch with a three-state read port, does not route with either solver, because placement ignores the tracks left for the RE gates. ulm_cambit_x1 repeats the latch and adds two gate nets.
+     - high
+     - Placement bounds each column's trunk demand by the free tracks, or a failed route cuts that placement and placement is solved again. t_latbit and a cambit-shaped case must synthesise before either cell is drawn.
+     - The stress cases in signoff/ulm_stress.toml, pending as miss:stress:t_latbit.

@@ -369,7 +369,7 @@ def test_grid_point_with_no_edge_in_range_names_cell_pin_and_point(dynamic, edge
 
 def test_predicted_start_from_the_neighbours():
     rows = [[1.0, 2.0], [4.0]]
-    assert liberty.predicted(rows, 0, 0) == (None, None)
+    assert liberty.predicted(rows, 0, 0) == (0.0, liberty.FAR_STEP)
     assert liberty.predicted(rows, 0, 1) == (1.0, liberty.FAR_STEP)
     assert liberty.predicted([[1.0]], 1, 0) == (1.0, liberty.FAR_STEP)
     assert liberty.predicted(rows, 1, 1) == (5.0, liberty.NEAR_STEP)

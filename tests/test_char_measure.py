@@ -181,3 +181,30 @@ def test_search_stays_inside_the_range():
 
     measure.bracketed(passes, 8.0, 0.0, 2.0, 0.5, 0.01)
     assert all(0.0 <= x <= 8.0 for x in calls)
+
+
+@pytest.mark.parametrize("edge", [50.0, -50.0])
+def test_relative_resolution_stops_within_its_share_of_the_edge(edge):
+    calls = []
+
+    def passes(x):
+        calls.append(x)
+        return x >= edge
+
+    found = measure.bisect(passes, 100.0, -100.0, 0.01, known=True, relative=0.02)
+    assert edge <= found <= edge + 0.02 * abs(edge) + 1e-9
+    absolute = len(calls)
+    calls.clear()
+    measure.bisect(passes, 100.0, -100.0, 0.01, known=True)
+    assert absolute < len(calls)
+
+
+def test_absolute_resolution_stands_where_the_relative_one_is_finer():
+    runs = {}
+    for relative in (0.0, 0.02):
+        calls = []
+        found = measure.bisect(lambda x: calls.append(x) or x >= 0.3, 10.0, -10.0, 0.01, known=True,
+                               relative=relative)
+        assert 0.3 <= found <= 0.31
+        runs[relative] = len(calls)
+    assert runs[0.0] == runs[0.02]

@@ -24,7 +24,7 @@ module ulm_andp4_x1 (
   specify
     (CLK => Y) = (0.281, 0.338);
     $width(posedge CLK, 0.175);
-    $width(negedge CLK, 0.268);
+    $width(negedge CLK, 0.269);
     $setup(A0, negedge CLK, 0.000);
     $hold(posedge CLK, negedge A0, 0.000);
     $setup(A1, negedge CLK, 0.000);

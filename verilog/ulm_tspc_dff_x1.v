@@ -12,8 +12,8 @@ module ulm_tspc_dff_x1 (
     (CLK => Q) = (0.142, 0.186);
     $width(posedge CLK, 0.175);
     $width(negedge CLK, 0.175);
-    $setup(D, posedge CLK, 0.159);
-    $hold(posedge CLK, D, 0.060);
+    $setup(D, posedge CLK, 0.160);
+    $hold(posedge CLK, D, 0.059);
   endspecify
   // END SPECIFY
 endmodule

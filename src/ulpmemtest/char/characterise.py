@@ -8,7 +8,8 @@ from .ngspice import SimulationError
 
 NS, PF = 1e-9, 1e-12
 PUSHOUT = 1.1           # a constraint holds while the delay grows by at most 10%
-RESOLUTION = 1e-12      # bisection step
+RESOLUTION = 1e-12      # bisection step, or RELATIVE of the edge where that is more
+RELATIVE = 0.02
 DATA_SLEW = 0.04        # ns, data edges that are not the variable
 START = 0.3e-9
 HELD_PHASE = 50e-9     # half period at 10 MHz
@@ -385,10 +386,11 @@ class Register:
             # a neighbour at the floor says nothing of where an edge above it lies
             if hint is not None and (floor is None or hint * NS > floor):
                 first_step = HINT_STEP if step is None else step * NS
-                return measure.bracketed(passes, good, bad, hint * NS, first_step, RESOLUTION, bad_known=bad_known)
+                return measure.bracketed(passes, good, bad, hint * NS, first_step, RESOLUTION, bad_known=bad_known,
+                                         relative=RELATIVE)
             if not bad_known and passes(bad):
                 raise CharError(f"{name}: no edge in range, the failing end {bad / NS:.4g} ns passes")
-            return measure.bisect(passes, good, bad, RESOLUTION, known=True)
+            return measure.bisect(passes, good, bad, RESOLUTION, known=True, relative=RELATIVE)
         except measure.MeasureError as error:
             raise CharError(f"{name}: {error}") from error
 
@@ -495,13 +497,18 @@ class Register:
                 continue
             level = "open" if open_phase else "closed"
             where = f"{pin} from {start_value}, {level} level at clock slew {clock_slew:g} ns"
+            # the other data move's edge at this slew is the closest start there is
+            if worst > floor:
+                start, first_step = worst, HINT_STEP
+            else:
+                start = None if hint is None else hint * NS
+                first_step = HINT_STEP if step is None else step * NS
             try:
-                if hint is None:
-                    found = measure.bisect(passes, half, worst, RESOLUTION, known=True)
+                if start is None:
+                    found = measure.bisect(passes, half, worst, RESOLUTION, known=True, relative=RELATIVE)
                 else:
-                    first_step = HINT_STEP if step is None else step * NS
-                    found = measure.bracketed(passes, half, worst, hint * NS, first_step, RESOLUTION,
-                                              bad_known=True)
+                    found = measure.bracketed(passes, half, worst, start, first_step, RESOLUTION,
+                                              bad_known=True, relative=RELATIVE)
             except measure.MeasureError as error:
                 raise CharError(f"{self.cell.name}: {where}: {error}") from error
             worst = max(worst, found)

@@ -9,7 +9,7 @@ from .characterise import Register, combinational, combinational_leakage
 
 TEMPLATES = Path(__file__).parent / "templates"
 PULSE_MARGIN, PULSE_MARGIN_NS = 0.03, 0.006
-NEAR_STEP, FAR_STEP = 0.004, 0.016
+NEAR_STEP, FAR_STEP = 0.004, 0.032
 
 
 def margin(width):
@@ -58,7 +58,8 @@ def _constraint(name, timing_type, tables):
 def predicted(rows, i, j):
     """Start and first step (ns) of the search at point (i, j) of a table filled row by row.
 
-    Four known corners of a square predict to a few picoseconds, one neighbour only to tens.
+    Four known corners of a square predict to a few picoseconds, one neighbour only to tens,
+    and the first point starts at zero.
     """
     if i and j:
         return rows[i - 1][j] + rows[i][j - 1] - rows[i - 1][j - 1], NEAR_STEP
@@ -66,7 +67,7 @@ def predicted(rows, i, j):
         return rows[i][j - 1], FAR_STEP
     if i:
         return rows[i - 1][j], FAR_STEP
-    return None, None
+    return 0.0, FAR_STEP
 
 
 def pulse_widths(register, pin, open_phase, clock_slews):

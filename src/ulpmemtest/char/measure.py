@@ -75,17 +75,18 @@ def settled(time, values, target, tolerance, start, end):
     return bool(np.all(np.abs(values[inside] - target) <= tolerance))
 
 
-def bisect(passes, good, bad, resolution, limit=40, known=False):
+def bisect(passes, good, bad, resolution, limit=40, known=False, relative=0.0):
     """Boundary between a passing and a failing value, returned on the passing side.
 
-    known: both ends have already been run and found as named.
+    The ends close to within resolution, or to within relative of the smaller end where that
+    is more. known: both ends have already been run and found as named.
     """
     if not known and not passes(good):
         raise MeasureError(f"the passing end {good:.4g} fails")
     if not known and passes(bad):
         raise MeasureError(f"the failing end {bad:.4g} passes")
     for _ in range(limit):
-        if abs(good - bad) <= resolution:
+        if abs(good - bad) <= max(resolution, relative * min(abs(good), abs(bad))):
             return good
         middle = 0.5 * (good + bad)
         if passes(middle):
@@ -95,7 +96,7 @@ def bisect(passes, good, bad, resolution, limit=40, known=False):
     raise MeasureError(f"bisection did not reach {resolution:.3g} in {limit} steps")
 
 
-def bracketed(passes, good, bad, hint, step, resolution, limit=40, bad_known=False):
+def bracketed(passes, good, bad, hint, step, resolution, limit=40, bad_known=False, relative=0.0):
     """Boundary found from a hint, returned on the passing side.
 
     good has already been run and passes. The search steps away from the hint by step,
@@ -146,4 +147,4 @@ def bracketed(passes, good, bad, hint, step, resolution, limit=40, bad_known=Fal
                 near_good = far
                 break
             near_bad, step = far, 2 * step
-    return bisect(run, near_good, near_bad, resolution, limit, known=True)
+    return bisect(run, near_good, near_bad, resolution, limit, known=True, relative=relative)

@@ -39,7 +39,7 @@ ulm_tspc_dff_x1, ulm_orp8_x1 and ulm_andp4_x1 are all ff groups on their opening
 | hold, dynamic blocks | the discharging move (rise for the N-block, fall for the P-block) a time h after the closing edge | output stays within 10% of its rail through the closed phase |
 | min_pulse_width | open or closed clock level of width w, every legal data move | the next output is correct, within 1.1 times the delay |
 
-Each figure is found to 1 ps on its passing side. The first point of a table is bisected over its whole range, which runs from half a clock phase before the edge to half a phase after it. Every later point starts from its neighbours. A point with four known corners of a square starts at their bilinear prediction with a first step of 4 ps, and a point with one known neighbour starts there with a first step of 16 ps. The step doubles away from the start until the edge is held, and bisection follows. Each search first runs the passing end of the range, which gives the reference delay and fails the grid point, named with its cell, pin and slews, when no edge lies in range. A pulse width starts from the width at the next smaller clock slew, and a data move that passes at the worst width found so far needs no search of its own. This search took about 300 runs for the 36 constraint points of ulm_tspc_dff_x1, where a fixed 100 ps bracket took about 380.
+Each figure is found on its passing side to 1 ps, or to 2% of its value where that is more, which stays inside the 5% or 2 ps to which signoff arcs holds a table and leaves 30% short of every edge clearly outside it. The first point of a table is bisected over its whole range, which runs from half a clock phase before the edge to half a phase after it. Every later point starts from its neighbours. A point with four known corners of a square starts at their bilinear prediction with a first step of 4 ps, and a point with one known neighbour starts there with a first step of 16 ps. The step doubles away from the start until the edge is held, and bisection follows. Each search first runs the passing end of the range, which gives the reference delay and fails the grid point, named with its cell, pin and slews, when no edge lies in range. A pulse width starts from the width at the next smaller clock slew, and a data move that passes at the worst width found so far needs no search of its own. At tt the 36 constraint points of ulm_tspc_dff_x1 took 274 runs this way, against 381 when every point was bisected within 50 ps of its neighbour's edge (profile runs of 2026-12-20), and every entry of the Liberty files stayed within 7 ps and 5% of the earlier files.
 
 A pulse width that still passes at the narrowest full-swing pulse (the clock ramp plus 2 ps) is given as that width, which is then a bound and not an edge, so 30% short of it is a triangle that a working cell may pass. Pulse widths carry 3% or 6 ps over the bisected edge, whichever is more, because the second bench below, in another simulator setting, failed a closed level of ulm_orp8_x1 at the bare edge and passed it 5 ps wider. Setup and hold of the dynamic blocks are floored at zero, because their inputs must be settled before the block opens and may make the discharging move only after it closes. A run at zero that passes therefore ends the search, and the edge below zero is not measured. They are measured on the slowest input and given to every input.
 
