@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 
 need = $(if $(shell command -v $(1) 2>/dev/null),,$(error $(1) is not on PATH, see Tools in README.md))
 
-.PHONY: library stress-layouts test extract char corners block signoff stress check lef views clean
+.PHONY: library stress-layouts test extract char corners block power signoff stress check lef views clean
 
 # Stress cases that synthesise; t_latbit and t_dffr stand in signoff/pending as misses.
 STRESS := t_buf_x8 t_dff t_inv_x4 t_keeper t_or8 t_orp8
@@ -18,9 +18,9 @@ library: $(BIN)/ulpmemtest
 	$(BIN)/ulpmemtest synth --all --solver cpsat --stats build/synth_cpsat.json
 	$(BIN)/ulpmemtest synth --all --solver z3 --stats build/synth_z3.json
 
-# The tests judge what the build wrote (layouts of both solvers, energy and droop of char)
-# rather than solving or simulating again.
-test: char stress-layouts
+# The tests judge what the build wrote (layouts of both solvers, energy and droop of char,
+# the energy of block f10) rather than solving or simulating again.
+test: char stress-layouts power
 	$(BIN)/pytest -q tests
 
 # EXTRACTION
@@ -49,6 +49,11 @@ corners: extract
 # The routed block of signoff/ulm.toml, placed and routed on the library just built.
 block: char
 	$(BIN)/ulpmemtest block f10
+
+# Energy per cycle of block f10 by OpenSTA's report_power and by ngspice, about three minutes
+# of one core; tests/test_f10_power.py judges the two.
+power: block
+	$(BIN)/python benches/f10/power.py tt
 
 # Only a last line of SIGNOFF PASS signs the library off.
 signoff: block

@@ -58,8 +58,8 @@ Findings on the plan
    * - 9
      - Halving one of two equal internal_power entries scales the pin's rise plus fall energy by 0.75, inside the factor of 1.35 that arcs allows.
      - low
-     - The planted entry is the precharge edge of a one-sided CLK pin, so the halving moves the sum past 1.35.
-     - [[fault]] internal_power_halved on the precharge edge of the CLK pin of ulm_orp8_x1 with an input held active, failing signoff arcs.
+     - The planted entry is the precharge edge of a one-sided CLK pin, so the halving moves the sum past 1.35. Since the CLK groups name the block's function (row K2), arcs takes any input state that the when allows and passes the halved entry within 1.35 of the state with the least energy (13.27 to 18.2 fJ at tt), so the fault is caught by the project's own test of the group against the energy bench.
+     - [[fault]] internal_power_halved on the precharge edge of the CLK pin of ulm_orp8_x1 with an input held active, failing tests/test_char_energy.py, test_dynamic_block_clock_group_against_its_held_run (27.4 fJ held, less 10.0 fJ of clock share, against 16.3 fJ in the group, 8.8 fJ halved). arcs alone is pending as open:fault:internal_power_arcs, whose reason starts with 'tool:'.
 
 Cases of the second review
 --------------------------
@@ -258,8 +258,8 @@ The note on the dynamic cells as built (doc/circuits.md) went to a fresh reviewe
    * - D4
      - An input of ulm_orp8_x1 that stays high for the first part of precharge leaves the foot node charged, so l falls later at the next opening edge. CLK to Y fall then took 242 ps against 208 ps with the input falling on the closing edge (tt, 100 ps clock slew, 0.5 fF), and ulm_andp4_x1 behaves likewise on its head node.
      - low
-     - None in the cells, because the delay comes from the return to foot that removes the dip. Liberty takes the move on the closing edge, as signoff arcs does, so a block whose inputs fall late in precharge runs up to 16% slower on that arc than the table says.
-     - Not reached by the f10 period check, whose slice has its inputs fall on the closing edge as Liberty assumes. Open.
+     - None in the cells, because the delay comes from the return to foot that removes the dip. Liberty keeps the move on the closing edge, because signoff arcs moves the input only there and cannot be set to a later move, so a table of the late case would fail arcs by more than its 5%. A block whose inputs fall late in precharge is timed with CLK to Y of the dynamic blocks derated by the late ratio, which a spec row bounds at 1.2.
+     - Spec rows orp8_late_ratio and andp4_late_ratio (benches/dynamic/orp8_late.sp and andp4_late.sp, the input moving 0.5, 1.5 and 2.5 ns after the closing edge) at tt and ss: 1.136 and 1.156 for ulm_orp8_x1, 1.113 and 1.121 for ulm_andp4_x1 (signoff sim of 2026-12-20). The Liberty side stays open as open:review:late_input, whose reason starts with 'tool:'.
 
 Review of the characterisation note
 -----------------------------------
@@ -283,13 +283,13 @@ The characterisation note (doc/characterisation.md) and the two Liberty files we
    * - K2
      - The CLK pin energy of a dynamic block names the state of its slowest input only, so OpenSTA gives 0 W of precharge with A0 held high and 181.7 nW with A5. The data-pin energy has a group for the closed clock level only, so OpenSTA halves it at a 50% duty (47.2 nW against 94.3 nW).
      - high
-     - Open. The when-strings are rewritten on the output state and both clock levels together with the energy bench, whose report_power check must catch a factor of 2.
-     - Pending as unbuilt:review:power_when.
+     - Fixed. The CLK groups of a dynamic block name its function and output (`(A0|...|A7)&Y` and its complement), and its data pins carry one group without a condition, because they move only while the block is closed.
+     - tests/test_f10_power.py: OpenSTA's report_power on the routed block f10 at 10 MHz with activity 0.5 on every input against ngspice on the extracted cells and SPEF wire loads with the same stimulus (benches/f10/power.py, make power), within 25%, and a factor of 2 either way outside it.
    * - K3
      - Register states that the DC operating point loses read negative leakage (ulm_orp8_x1 with CLK high and no input, -387.7 pW at tt), and three tt states of the flip-flop read about 3.35 nW because a node sits between the rails, so the flip-flop leaks more at tt than at ss.
      - medium
-     - Open. Leakage of held states is redefined with the energy bench, as mean power over a held phase with the clock stopped and the nodes settled, and a negative entry then fails the corner.
-     - Pending as miss:char:negative_leakage and unbuilt:check:held_state_leakage.
+     - Fixed for the lost states. Each held inner node named in cells/char.toml is pinned to the rail it holds after capture, and the figure is the power of every source at that operating point, which a passive state cannot give below zero; a negative figure or a held node off both rails fails the corner. The states that the operating point keeps stay as signoff compares them, so the 3.35 nW states remain.
+     - tests/test_char.py: settling, rail and sign limits just inside and past, and every lost state of make char against a transient of the same pinned state settled from zero node voltages within 25%.
    * - K4
      - Several pulse widths equal the narrowest full-swing pulse, not a bisected edge. 30% short of them is a triangle that a working cell may still pass.
      - medium

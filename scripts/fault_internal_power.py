@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 HEADER = """Deliberate test bug, written by scripts/fault_internal_power.py from {lib}.
-It halves the precharge-edge energy of one CLK internal_power group, which signoff arcs must catch.
+It halves the precharge-edge energy of one CLK internal_power group, which the clock group test of the energy bench must catch.
 """
 
 

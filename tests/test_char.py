@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 import tomllib
@@ -6,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from ulpmemtest.char import cells, liberty, reader, run, specify
+from ulpmemtest.char import cells, characterise, liberty, reader, run, specify
 from ulpmemtest.char.bench import CORNERS, Result, Wave
 from ulpmemtest.char.characterise import CharError, Register, _arc_point, side_states
 
@@ -379,3 +380,89 @@ def test_predicted_start_from_the_neighbours():
                                        ("ff", "energy_ff_1p20V_m40C.md"), ("fs", "energy_fs_1p20V_25C.md")])
 def test_energy_report_names_its_corner_at_one_point_two_volts(key, name):
     assert run.energy_report_name(key) == name
+
+
+# HELD-STATE LEAKAGE
+def test_settled_power_takes_the_first_run_whose_tenths_agree():
+    runs = []
+
+    def run(stop):
+        runs.append(stop)
+        return (1e-10, 1.5e-10) if len(runs) < 3 else (1e-10, 1.0099e-10)
+
+    assert characterise.settled_power("ulm_reg: state CLK", run) == 1e-10
+    assert runs == list(characterise.SETTLE_STOPS[:3])
+
+
+@pytest.mark.parametrize("last, previous, message", [
+    (1e-10, 1.0102e-10, "static power has not settled"),
+    (float("nan"), 1e-10, "settling run gave"),
+    (1e-10, float("inf"), "settling run gave"),
+])
+def test_unsettled_or_garbled_power_names_cell_and_state(last, previous, message):
+    with pytest.raises(CharError, match=f"ulm_reg: state CLK&Q: {message}"):
+        characterise.settled_power("ulm_reg: state CLK&Q", lambda stop: (last, previous))
+
+
+class InnerBench:
+    vdd = 1.2
+
+    def __init__(self, levels):
+        self.levels = levels
+
+    def inner_level(self, node, at):
+        return self.levels[node]
+
+
+@pytest.mark.parametrize("volts, rail", [(0.299, 0.0), (-0.299, 0.0), (0.901, 1.2), (1.499, 1.2)])
+def test_held_node_within_a_quarter_of_a_rail_is_pinned_there(volts, rail):
+    reg = register(False, 0.0)
+    reg.cell.held, reg.bench = ["x1"], InnerBench({"x1": volts})
+    assert reg.held_rails("ulm_reg: state CLK", 1e-9) == {"x1": rail}
+
+
+@pytest.mark.parametrize("volts", [0.301, 0.899, -0.301, 1.501, float("nan")])
+def test_held_node_off_both_rails_names_cell_state_and_node(volts):
+    reg = register(False, 0.0)
+    reg.cell.held, reg.bench = ["x1"], InnerBench({"x1": volts})
+    with pytest.raises(CharError, match="ulm_reg: state CLK: held node x1"):
+        reg.held_rails("ulm_reg: state CLK", 1e-9)
+
+
+@pytest.mark.parametrize("power", [-1e-16, float("nan")])
+def test_negative_or_garbled_static_power_fails_with_the_state(power):
+    with pytest.raises(CharError, match="ulm_reg: state CLK&D&Q: static power reads"):
+        characterise.picowatts("ulm_reg: state CLK&D&Q", power)
+
+
+def test_zero_static_power_stands():
+    assert characterise.picowatts("ulm_reg: state CLK&D&Q", 0.0) == 0.0
+
+
+def lost_states():
+    """Leakage states of make char's registers that carry the second figure, at both corners."""
+    found = []
+    for corner in ("tt_1p20V_25C", "ss_1p08V_125C"):
+        path = ROOT / f"build/char/{corner}.json"
+        assert path.is_file(), f"{path}: not built (make char)"
+        for cell in json.loads(path.read_text()):
+            found += [(corner, cell["name"], state) for state in cell.get("leakage") or [] if "second" in state]
+    return found
+
+
+def test_every_register_state_the_operating_point_loses_has_its_second_figure():
+    names = {name for _, name, _ in lost_states()}
+    assert names == {"ulm_tspc_dff_x1", "ulm_orp8_x1", "ulm_andp4_x1"}
+
+
+def test_held_state_leakage_against_its_settled_transient():
+    for corner, name, state in lost_states():
+        assert state["value"] >= 0, (corner, name, state)
+        assert abs(state["second"] - state["value"]) <= 0.25 * state["value"], (corner, name, state)
+        assert abs(2 * state["second"] - state["value"]) > 0.25 * state["value"]
+        assert abs(state["second"] / 2 - state["value"]) > 0.25 * state["value"]
+
+
+@pytest.mark.parametrize("edge, expected", [(-0.05, 0.0), (0.0, 0.0), (0.1, 0.106), (0.2, 0.206), (0.3, 0.309)])
+def test_dynamic_constraint_is_floored_or_carries_the_margin(edge, expected):
+    assert liberty.floored(edge) == pytest.approx(expected)

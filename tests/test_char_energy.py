@@ -301,7 +301,7 @@ def measured():
     path = ROOT / "build/char/energy_tt.json"
     assert path.is_file(), f"{path}: not built (make char)"
     rows = {item["cell"]: item for item in json.loads(path.read_text())}
-    for cell in ("ulm_inv_x1", "ulm_tspc_dff_x1", "sg13g2_dfrbpq_1"):
+    for cell in ("ulm_inv_x1", "ulm_tspc_dff_x1", "sg13g2_dfrbpq_1", "ulm_orp8_x1", "ulm_andp4_x1"):
         assert cell in rows, f"{path}: no row of {cell}"
     return rows
 
@@ -364,6 +364,45 @@ def test_flop_clock_check_would_catch_both_clock_edges_counted(measured):
 
     assert not within(2 * share, clock_hand_value())
     assert not within(share / 2, clock_hand_value())
+
+
+# The held run of a dynamic block with its function true (ulm_orp8_x1) or false (ulm_andp4_x1)
+# discharges and precharges its node in every cycle. Less the clock share, which is the CLK pin
+# capacitance times V2, its energy per cycle is the CLK group of Liberty whose when holds it.
+CLOCK_GROUPS = [("ulm_orp8_x1", "held_1", 1), ("ulm_andp4_x1", "held_0", 0)]
+
+
+def clock_group_energy(cell_name, steady):
+    """rise_power plus fall_power in fJ of the CLK group whose when holds the steady output, at the
+    bench's clock slew, and the CLK pin capacitance times V2 in fJ."""
+    cell = ulm_liberty().find("cell", cell_name)[0]
+    clock = cell.find("pin", "CLK")[0]
+    groups = [group for group in clock.find("internal_power")
+              if energy.functions.evaluate(group.attributes["when"], held_state(cell_name, steady))]
+    assert len(groups) == 1, f"{cell_name}: {len(groups)} CLK groups hold the state with Y = {steady}"
+    internal = sum(power_value(groups[0].find(edge)[0], SETTINGS.clock_slew) for edge in ("rise_power", "fall_power"))
+    return internal * 1e3, float(clock.attributes["capacitance"]) * 1e3 * VDD ** 2
+
+
+def held_state(cell_name, steady):
+    _, cells = load(ROOT)
+    cell = next(c for c in cells if c.name == cell_name)
+    own = energy.own_subject(cell, ROOT)
+    return {**energy.held_inputs(own, steady), "Y": steady}
+
+
+@pytest.mark.parametrize("cell_name, key, steady", CLOCK_GROUPS)
+def test_dynamic_block_clock_group_against_its_held_run(measured, cell_name, key, steady):
+    internal, clock = clock_group_energy(cell_name, steady)
+    assert within(measured[cell_name][key] - clock, internal)
+
+
+@pytest.mark.parametrize("cell_name, key, steady", CLOCK_GROUPS)
+def test_dynamic_block_clock_check_would_catch_a_factor_of_two(measured, cell_name, key, steady):
+    internal, clock = clock_group_energy(cell_name, steady)
+    held = measured[cell_name][key] - clock
+    assert not within(2 * held, internal)
+    assert not within(held / 2, internal)
 
 
 def kit_flop_states(row):

@@ -45,3 +45,48 @@ def test_garbled_liberty_fails(tmp_path):
     broken.write_text((ROOT / "lib/ulm_tt_1p20V_25C.lib").read_text()[:5000])
     with pytest.raises(reader.LibertyError):
         constraints.liberty_figures(broken, "ulm_orp8_x1")
+
+
+INDEX = {"index_1": [0.01, 0.5], "index_2": [0.01, 0.2]}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_table_takes_each_largest_entry_in_either_order(order):
+    tables = [(INDEX, [[0.0, 0.0], [0.2, 0.1]]), (INDEX, [[0.0, 0.05], [0.3, 0.05]])]
+    index, rows = constraints.worst_table([tables[k] for k in order])
+    assert index == INDEX
+    assert rows == [[0.0, 0.05], [0.3, 0.1]]
+    assert constraints.entries((index, rows)) == [(0.0, 0.01, 0.01), (0.05, 0.01, 0.2), (0.3, 0.5, 0.01),
+                                                  (0.1, 0.5, 0.2)]
+
+
+def test_tables_on_different_indexes_or_none_fail():
+    other = {"index_1": [0.01, 0.4], "index_2": [0.01, 0.2]}
+    with pytest.raises(constraints.BenchError, match="different indexes"):
+        constraints.worst_table([(INDEX, [[0.0, 0.0], [0.2, 0.1]]), (other, [[0.0, 0.0], [0.2, 0.1]])])
+    with pytest.raises(constraints.BenchError, match="no data pin"):
+        constraints.worst_table([])
+
+
+@pytest.mark.parametrize("entry", [6, 7, 8])
+def test_a_raised_entry_on_any_pin_reaches_the_bench(tmp_path, entry):
+    lib = ROOT / "lib/ulm_tt_1p20V_25C.lib"
+    text = lib.read_text()
+    before = constraints.liberty_figures(lib, "ulm_orp8_x1")["setup"]
+    value = before[entry][0]
+    assert value > 0
+    cell = text.index("cell (ulm_orp8_x1)")
+    pin = text.index("pin (A4)", cell)
+    written = next(f"{value:.{digits}g}" for digits in range(6, 0, -1) if float(f"{value:.{digits}g}") == value)
+    at = text.index(written, pin)
+    path = tmp_path / "raised.lib"
+    path.write_text(text[:at] + f"{1.5 * value:.6g}" + text[at + len(written):])
+    after = constraints.liberty_figures(path, "ulm_orp8_x1")["setup"]
+    assert after[entry][0] == pytest.approx(1.5 * value, rel=1e-5)
+    assert [e for k, e in enumerate(after) if k != entry] == [e for k, e in enumerate(before) if k != entry]
+
+
+def test_frame_follows_the_char_clock_level():
+    frame = constraints.frame_at(0.1, 0.04)
+    assert frame.half == pytest.approx(constraints.HALF, abs=1e-4)
+    assert frame.data_ramp == pytest.approx(0.04 / 0.6)

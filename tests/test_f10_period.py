@@ -7,6 +7,7 @@ from conftest import ROOT
 
 sys.path.insert(0, str(ROOT / "benches/f10"))
 import period  # noqa: E402
+from ulpmemtest.block.spef import SpefError, read_spef  # noqa: E402
 
 PATH = {"startpoint": "and_0/Y", "endpoint": "or_0/A0",
         "source_path": [{"instance": "and_0", "pin": "and_0/CLK"}, {"instance": "and_0", "pin": "and_0/Y"}]}
@@ -75,7 +76,7 @@ def test_bad_sta_output_fails(text, message):
 def test_spef_caps_in_farads(tmp_path):
     path = tmp_path / "f10.spef"
     path.write_text("*C_UNIT 1 FF\n*NAME_MAP\n*1 clock\n*2 A_q\n\n*D_NET *1 45.5\n*END\n*D_NET *2 2.25\n*END\n")
-    assert period.read_spef(path) == {"clock": pytest.approx(45.5e-15), "A_q": pytest.approx(2.25e-15)}
+    assert read_spef(path) == {"clock": pytest.approx(45.5e-15), "A_q": pytest.approx(2.25e-15)}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -86,8 +87,8 @@ def test_spef_caps_in_farads(tmp_path):
 def test_bad_spef_fails(tmp_path, text, message):
     path = tmp_path / "f10.spef"
     path.write_text(text)
-    with pytest.raises(period.PeriodError, match=message):
-        period.read_spef(path)
+    with pytest.raises(SpefError, match=message):
+        read_spef(path)
 
 
 # SLICE

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 
 from ulpmemtest.block import launch  # noqa: E402
+from ulpmemtest.block.spef import SpefError, read_spef  # noqa: E402
 from ulpmemtest.char import reader  # noqa: E402
 
 BLOCK = ROOT / "build/block/f10"
@@ -155,24 +156,6 @@ def pin_table(liberty):
             if "capacitance" in pin.attributes:
                 capacitance[key] = float(pin.attributes["capacitance"]) * 1e-12
     return directions, capacitance
-
-
-def read_spef(path):
-    """Total wire capacitance of each net in F."""
-    text = Path(path).read_text()
-    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\w+)", text, re.M)
-    if not unit:
-        raise PeriodError(f"{path}: no *C_UNIT")
-    scale = float(unit.group(1)) * {"FF": 1e-15, "PF": 1e-12}.get(unit.group(2).upper(), 0.0)
-    if not scale:
-        raise PeriodError(f"{path}: unknown capacitance unit {unit.group(2)}")
-    names = dict(re.findall(r"^\*(\d+)\s+(\S+)$", text[:text.find("*D_NET")], re.M))
-    caps = {}
-    for key, value in re.findall(r"^\*D_NET\s+\*?(\S+)\s+(\S+)", text, re.M):
-        caps[names.get(key, key).replace("\\", "")] = float(value) * scale
-    if not caps:
-        raise PeriodError(f"{path}: no *D_NET")
-    return caps
 
 
 @dataclass
@@ -424,6 +407,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (PeriodError, reader.LibertyError, OSError) as error:
+    except (PeriodError, SpefError, reader.LibertyError, OSError) as error:
         print(f"period: {error}", file=sys.stderr)
         sys.exit(1)

@@ -133,6 +133,49 @@ class Bench:
         return power, level
 
 
+    def inner_level(self, node, at):
+        """Volts on an inner node of the cell at a time of the last run."""
+        time = self.session.vector("time")
+        return float(np.interp(at, time, self.session.vector(f"xdut.{node.lower()}")))
+
+    def forced_point(self, levels, forced):
+        """Static power in W from every source, inner nodes held at their volts by sources of their own."""
+        self._load_forced(levels, forced)
+        try:
+            self.session.run("op")
+            return float(self._source_power(forced)[0])
+        finally:
+            self.session.load(self.deck)
+
+    def forced_settling(self, levels, forced, stop, max_step):
+        """Mean static power in W over the last and the previous tenth of a run from zero node volts."""
+        self._load_forced(levels, forced)
+        try:
+            self.session.run(f"tran {max_step / 10:g} {stop:g} 0 {max_step:g} uic")
+            time = self.session.vector("time")
+            if time[-1] < stop * 0.999:
+                raise SimulationError(f"run stopped at {time[-1]:.4g} s of {stop:.4g} s")
+            power = self._source_power(forced)
+            return (measure.mean(time, power, 0.9 * stop, stop),
+                    measure.mean(time, power, 0.8 * stop, 0.9 * stop))
+        finally:
+            self.session.load(self.deck)
+
+    def _load_forced(self, levels, forced):
+        lines = self.deck.splitlines()[:-1]
+        lines += [f"vforce_{node.lower()} xdut.{node.lower()} 0 {volts:.6g}" for node, volts in forced.items()]
+        self.session.load("\n".join(lines + [".end"]))
+        self._set({pin: Wave(self.vdd if levels.get(pin) else 0.0) for pin in self.cell.inputs}, {})
+
+    def _source_power(self, forced):
+        power = -self.vdd * self.session.vector("vvdd#branch")
+        for pin in self.cell.inputs:
+            power -= self.session.vector(pin.lower()) * self.session.vector(f"v{pin.lower()}#branch")
+        for node, volts in forced.items():
+            power -= volts * self.session.vector(f"vforce_{node.lower()}#branch")
+        return power
+
+
 class Result:
     def __init__(self, bench, stop):
         self.vdd = bench.vdd
@@ -159,13 +202,6 @@ class Result:
 
     def supply_current(self, start, end):
         return measure.mean(self.time, self.supply, start, end)
-
-    def static_power(self, start, end):
-        """Mean power from the supply and every input source over [start, end], in W."""
-        power = self.vdd * self.supply_current(start, end)
-        for pin, current in self.sources.items():
-            power += measure.mean(self.time, self.nodes[pin] * current, start, end)
-        return power
 
     def level(self, pin, at):
         return float(np.interp(at, self.time, self.nodes[pin])) / self.vdd

@@ -41,6 +41,7 @@ class Cell:
     load: list = field(default_factory=list)
     energy_load: dict = field(default_factory=dict)
     kit: list = field(default_factory=list)
+    held: list = field(default_factory=list)   # inner nodes that hold the state
 
     @property
     def sequential(self):
@@ -56,7 +57,8 @@ class Cell:
         return [pin for pin in self.inputs if pin != self.clock]
 
 
-KEYS = {"outputs", "clock", "opens", "output", "next_state", "dynamic", "physical", "load", "energy_load", "kit"}
+KEYS = {"outputs", "clock", "opens", "output", "next_state", "dynamic", "physical", "load", "energy_load", "kit",
+        "held"}
 GRID_KEYS = {"slew", "load", "clock_slew", "constraint_slew", "constraint_data_slew", "clock_max_transition",
              "data_max_transition"}
 
@@ -167,7 +169,12 @@ def _check(cell, path):
             raise CellError(f"{where}: next_state uses {used}, the data pins are {cell.data}")
         if cell.load:
             raise CellError(f"{where}: a load grid of its own is for combinational cells only")
+        if (not isinstance(cell.held, list) or not cell.held
+                or any(not isinstance(node, str) or not node.isidentifier() for node in cell.held)):
+            raise CellError(f"{where}: a register needs held, the names of its inner state nodes")
         return
+    if cell.held:
+        raise CellError(f"{where}: held is for registers only")
     if not cell.outputs:
         raise CellError(f"{where}: no outputs, clock or physical setting")
     for pin, function in cell.outputs.items():

@@ -1,6 +1,7 @@
 """Measurements of one cell at one corner, in Liberty units (ns, pF, pJ, pW)."""
 
 import itertools
+import math
 
 from . import functions, measure
 from .bench import COARSE_STEP, MAX_STEP, Wave, full_ramp
@@ -12,9 +13,15 @@ RESOLUTION = 1e-12      # bisection step, or RELATIVE of the edge where that is 
 RELATIVE = 0.02
 DATA_SLEW = 0.04        # ns, data edges that are not the variable
 START = 0.3e-9
-HELD_PHASE = 50e-9     # half period at 10 MHz
 CAPTURE = 3e-9         # open phase that sets the state
-LEAKAGE_WINDOW = 5e-9
+DATA_MOVE = 2e-9       # data move after the capture, into the held state
+HELD_SETTLE = 5e-9     # held nodes are read this long after the data move
+LEAKAGE_WINDOW = 1e-9
+RAIL_SHARE = 0.25      # a held node lies within this share of VDD of its rail
+SETTLE_STOPS = tuple(100e-9 * 2 ** k for k in range(9))   # to 25.6 us
+SETTLE_STEPS = 200
+SETTLED = 0.01         # the last two tenths of a settled run agree within this share
+SETTLED_FLOOR = 1e-14  # or within this many watts
 HINT_STEP = 4e-12       # first step out from a neighbouring grid point's edge, unless given
 EDGE_GUARD = 0.05e-9
 
@@ -28,6 +35,27 @@ def _table(index_1, index_2, values, scale):
     if index_2 is not None:
         table["index_2"] = list(index_2)
     return table
+
+
+def picowatts(name, power):
+    """A static power in pW, which no passive state can give below zero."""
+    if not power >= 0:
+        raise CharError(f"{name}: static power reads {power / 1e-12:.4g} pW")
+    return power / 1e-12
+
+
+def settled_power(name, run):
+    """Mean static power of the longest run needed, stop times doubling until two tenths agree.
+
+    run(stop) gives the mean power over the last and the previous tenth of a run to stop.
+    """
+    for stop in SETTLE_STOPS:
+        last, previous = run(stop)
+        if not (math.isfinite(last) and math.isfinite(previous)):
+            raise CharError(f"{name}: settling run gave {last}, {previous}")
+        if abs(last - previous) <= max(SETTLED * abs(last), SETTLED_FLOOR):
+            return last
+    raise CharError(f"{name}: static power has not settled within {SETTLE_STOPS[-1] / NS:g} ns")
 
 
 def _where(pin, kind, rising, clock_slew, data_slew):
@@ -304,11 +332,22 @@ class Register:
                 falling_phase = "close" if cell.opens == "rise" else "open"
                 rise.append(energy[rising_phase])
                 fall.append(energy[falling_phase])
-            when = functions.minterm({**levels, cell.output: steady})
-            powers.append({"when": when, "template": "clock_power", "tables": {
+            powers.append({"when": self.steady_when(levels, steady), "template": "clock_power", "tables": {
                 "rise_power": {"index_1": list(grid.clock_slew), "values": [rise]},
                 "fall_power": {"index_1": list(grid.clock_slew), "values": [fall]}}})
         return powers, max(capacitance["rise"]), max(capacitance["fall"])
+
+    def steady_when(self, levels, steady):
+        """when-string of a clock pin group with the output steady.
+
+        A flip-flop's state is its data and output. A dynamic block pays its precharge whenever
+        its function is true, whichever input makes it so, so its groups name the function and
+        the output rather than the one input that was measured.
+        """
+        if not self.cell.dynamic:
+            return functions.minterm({**levels, self.cell.output: steady})
+        function = f"({self.cell.next_state})" if steady else f"!({self.cell.next_state})"
+        return f"{function}&{self.cell.output if steady else '!' + self.cell.output}"
 
     # DATA PINS
     def data_power(self, pin):
@@ -361,8 +400,8 @@ class Register:
             key = "rise" if value else "fall"
             energy[key] = vdd * (result.supply_charge(begin, end) - leak * (end - begin)) / PF
             capacitance[key] = abs(result.source_charge(pin, begin, begin + ramp + 0.2 * NS)) / vdd / PF
-        closed = f"!{cell.clock}" if cell.opens == "rise" else cell.clock
-        powers = [{"when": closed, "template": None, "tables": {
+        # inputs move only while the block is closed, so the one group holds every legal move
+        powers = [{"when": None, "template": None, "tables": {
             "rise_power": {"values": [[energy["rise"]]]}, "fall_power": {"values": [[energy["fall"]]]}}}]
         return powers, capacitance["rise"], capacitance["fall"]
 
@@ -518,14 +557,15 @@ class Register:
     def leakage(self, pin):
         """Static power at the DC operating point of each clock, data and output state.
 
-        Where the operating point settles to the other output, the state lives only as a held
-        dynamic node, and the figure is the mean static power over the last 5 ns of a held
-        50 ns phase, the half period at 10 MHz. Held nodes droop through that time and their
-        current falls with it, so a shorter hold overstates it many times over.
+        Where the operating point settles to the other output, the state lives only on held
+        inner nodes. The state is then captured in a transient, each held node is pinned to the
+        rail it holds by a source of its own, and the figure is the power of every source at
+        the operating point. Held nodes that still move would otherwise add their displacement
+        current, which read below zero. A transient of the pinned state settled from zero node
+        volts gives the second figure of each such state.
         """
         vdd, cell = self.vdd, self.cell
         load = self.grid.load[1]
-        half = HELD_PHASE
         first = START + full_ramp(0.1) * NS
         states = []
         for clock_level in (0, 1):
@@ -538,23 +578,40 @@ class Register:
                     else:
                         captured = self.state(pin, output)
                         held = self.state(pin, data_value)
-                    change = 2 * NS
                     if clock_level == self.open_level:
-                        stop = first + half
-                        openings, widths = [first], [2 * half]
+                        moved_at = first + DATA_MOVE
+                        openings, widths = [first], [2 * HELD_SETTLE + CAPTURE]
                     else:
-                        stop = first + CAPTURE + half
+                        moved_at = first + CAPTURE + DATA_MOVE
                         openings, widths = [first], [CAPTURE]
-                    changes = ([(first + CAPTURE + change if clock_level != self.open_level else first + change,
-                                 pin, held[pin], DATA_SLEW)] if held != captured else [])
+                    stop = moved_at + HELD_SETTLE
+                    changes = [(moved_at, pin, held[pin], DATA_SLEW)] if held != captured else []
                     levels = {cell.clock: clock_level, **held}
+                    when = functions.minterm({cell.clock: clock_level, **held, cell.output: output})
+                    entry = {"when": when}
                     power, kept = self.bench.operating_point(levels, cell.output)
                     if kept != output:
-                        # the operating point loses the held state, so the end of a held phase stands
                         result = self.simulate(openings, widths, changes, captured, 0.1, load, stop)
+                        name = f"{cell.name}: state {when}"
                         if not result.holds(cell.output, output, stop - LEAKAGE_WINDOW, stop):
-                            raise CharError(f"{cell.name}: output does not hold {output} for leakage")
-                        power = result.static_power(stop - LEAKAGE_WINDOW, stop)
-                    when = functions.minterm({cell.clock: clock_level, **held, cell.output: output})
-                    states.append({"when": when, "value": power / 1e-12})
+                            raise CharError(f"{name}: output does not hold {output}")
+                        forced = self.held_rails(name, stop)
+                        power = self.bench.forced_point(levels, forced)
+                        entry["second"] = settled_power(name, lambda run_stop: self.bench.forced_settling(
+                            levels, forced, run_stop, run_stop / SETTLE_STEPS)) / 1e-12
+                    entry["value"] = picowatts(f"{cell.name}: state {when}", power)
+                    states.append(entry)
         return states
+
+    def held_rails(self, name, at):
+        """Rail (volts) of each held inner node at a time of the last run, a node off both rails failing."""
+        forced = {}
+        for node in self.cell.held:
+            volts = self.bench.inner_level(node, at)
+            if not math.isfinite(volts):
+                raise CharError(f"{name}: held node {node} reads {volts}")
+            share = volts / self.vdd
+            if abs(share) > RAIL_SHARE and abs(share - 1) > RAIL_SHARE:
+                raise CharError(f"{name}: held node {node} at {volts:.3f} V is near neither rail")
+            forced[node] = self.vdd if share > 0.5 else 0.0
+        return forced

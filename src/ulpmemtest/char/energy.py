@@ -67,6 +67,7 @@ class Subject:
     function: str = ""
     move: str = "low"
     beside: str = ""
+    wires: dict = field(default_factory=dict)   # net to lumped capacitance in F, for blocks
 
     @property
     def data(self):
@@ -309,12 +310,14 @@ class EnergyBench:
             f".temp {corner.temp}",
             ".options method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16",
         ]
-        lines += [f".include {part.netlist.resolve()}" for part in subject.parts]
+        lines += [f".include {netlist}" for netlist in dict.fromkeys(part.netlist.resolve() for part in subject.parts)]
         for index, part in enumerate(subject.parts):
             nodes = [self._node(port, part.tied) for port in part.ports]
             lines.append(f"xdut{index} {' '.join(nodes)} {part.name}")
         lines.append(f"vvdd vdd 0 {settings.vdd}")
         lines += [f"cload{pin.lower()} {pin.lower()} 0 {subject.loads[pin] * PF:.6g}" for pin in subject.outputs]
+        lines += [f"cwire{index} {self._node(net, {})} 0 {value:.6g}"
+                  for index, (net, value) in enumerate(sorted(subject.wires.items()))]
         self.head = lines
 
     @staticmethod

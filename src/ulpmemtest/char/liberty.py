@@ -55,6 +55,11 @@ def _constraint(name, timing_type, tables):
             "template": "constraint", "tables": tables}
 
 
+def floored(edge):
+    """A dynamic block's constraint: zero for an edge at or below zero, else the edge with its margin."""
+    return margin(edge) if edge > 0 else 0.0
+
+
 def predicted(rows, i, j):
     """Start and first step (ns) of the search at point (i, j) of a table filled row by row.
 
@@ -151,13 +156,15 @@ def _register(bench, cell, grid):
     setup = {"rise_constraint": table(register.setup, True), "fall_constraint": table(register.setup, False)}
     if cell.dynamic:
         # inputs of a dynamic cell settle before it opens and make their discharging move only
-        # after it closes, so neither constraint goes below zero whatever the circuit allows
+        # after it closes, so neither constraint goes below zero whatever the circuit allows;
+        # an edge above zero carries the pulse widths' margin, because the second bench of
+        # these constraints failed a setup of ulm_orp8_x1 at the bare edge (delay 1.1005 times)
         for key in setup:
-            setup[key]["values"] = [[max(v, 0.0) for v in row] for row in setup[key]["values"]]
+            setup[key]["values"] = [[floored(v) for v in row] for row in setup[key]["values"]]
         moving_rises = register.quiet(slowest) == 0
         key = "rise_constraint" if moving_rises else "fall_constraint"
         hold_table = table(register.hold, moving_rises)
-        hold_table["values"] = [[max(v, 0.0) for v in row] for row in hold_table["values"]]
+        hold_table["values"] = [[floored(v) for v in row] for row in hold_table["values"]]
         hold = _constraint(cell.clock, f"hold_{closing}", {key: hold_table})
     else:
         hold = _constraint(cell.clock, f"hold_{opening}",

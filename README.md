@@ -9,7 +9,7 @@ Both commands do the whole set-up on a fresh machine (a Python virtual environme
 | Command | What it does |
 | --- | --- |
 | `make library` | builds every cell with both solvers into build/ (GDS and LEF) |
-| `make check` | builds and characterises the library, runs the tests on what was built, routes block f10, runs the sign-off and the stress cases, then prints signoff/pending |
+| `make check` | builds and characterises the library, routes block f10 and measures its energy, runs the tests on what was built, runs the sign-off and the stress cases, then prints signoff/pending |
 | `make corners` | Liberty, energy and droop at ff_1p32V_m40C, sf_1p20V_25C and fs_1p20V_25C into build/corners (not part of `make check`) |
 
 .ci/run installs the Debian packages first and then runs `make check`. After a change to a layout, `make lef` copies the rebuilt abstracts into lef/ for commit, and after a change to a cell, `make views` copies the rebuilt Liberty files and Verilog models into lib/ and verilog/.
@@ -51,7 +51,7 @@ Every solve is single-threaded, seeded and bounded by a count (z3 resource limit
 
 ## Block f10
 
-`make block` runs `ulpmemtest block f10` after characterisation. It reads the minterm list of blocks/f10.toml, covers the off-set of F exactly with CP-SAT (one worker, fixed seed, a count limit) and writes the structural netlist build/block/f10/f10.v. It then checks the launch-edge rule of the timing convention on that netlist, has OpenROAD place and route it by flow/f10.tcl on one thread, streams the DEF with our cell GDS into build/block/f10/final.gds with KLayout (flow/stream.py), and runs all 1024 input vectors through the routed netlist in Icarus. Any step that fails stops the command with the step named. signoff/ulm.toml signs off the result as its routed block, and its f10_period bench compares the OpenSTA period of the block with ngspice on one extracted path. reports/f10.md gives the figures.
+`make block` runs `ulpmemtest block f10` after characterisation. It reads the minterm list of blocks/f10.toml, covers the off-set of F exactly with CP-SAT (one worker, fixed seed, a count limit) and writes the structural netlist build/block/f10/f10.v. It then checks the launch-edge rule of the timing convention on that netlist, has OpenROAD place and route it by flow/f10.tcl on one thread, streams the DEF with our cell GDS into build/block/f10/final.gds with KLayout (flow/stream.py), and runs all 1024 input vectors through the routed netlist in Icarus. Any step that fails stops the command with the step named. signoff/ulm.toml signs off the result as its routed block, and its f10_period bench compares the OpenSTA period of the block with ngspice on one extracted path. `make power` then runs benches/f10/power.py, which compares OpenSTA's report_power of the block at 10 MHz with ngspice on the extracted cells, and tests/test_f10_power.py holds the two within 25%. reports/f10.md gives the figures.
 
 ## Files
 
@@ -66,7 +66,7 @@ Every solve is single-threaded, seeded and bounded by a count (z3 resource limit
 | signoff/ | sign-off configurations (ulm.toml for the library, ulm_corners.toml for the fast-corner bench rows, ulm_stress.toml for the stress cases), locked limits and the pending list |
 | tests/ | unit tests, with their inputs in tests/cases/ (tests/cases/stress holds the synthesis stress netlists, signed off by signoff/ulm_stress.toml). Some tests judge what the build wrote (both solvers' layouts, the energy and droop figures of char), so they run after `make char` and `make stress-layouts` |
 | blocks/, flow/ | block definitions, and the OpenROAD and KLayout scripts of block f10 |
-| benches/ | SPICE decks: sizing (schematic), dynamic (the dynamic cells, schematic and extracted), flop (the flip-flop and its clock slew limit), clock (ulm_clkbuf_x8 on the f10 clock net), tie (ulm_tie after a supply ramp), f10 (the clock period of block f10), review |
+| benches/ | SPICE decks: sizing (schematic), dynamic (the dynamic cells, schematic and extracted, their constraints and late inputs), flop (the flip-flop and its clock slew limit), clock (ulm_clkbuf_x8 on the f10 clock net), tie (ulm_tie after a supply ramp), f10 (the clock period and the energy per cycle of block f10), review |
 | cells/char.toml | what char measures on each cell: function, clock and grids |
 | doc/design_review.rst | findings of the plan's review |
 | doc/synthesis.md, doc/circuits.md, doc/characterisation.md | layout synthesis, the dynamic cells as built, and how char measures each figure |

@@ -41,13 +41,15 @@ ulm_tspc_dff_x1, ulm_orp8_x1 and ulm_andp4_x1 are all ff groups on their opening
 
 Each figure is found on its passing side to 1 ps, or to 2% of its value where that is more, which stays inside the 5% or 2 ps to which signoff arcs holds a table and leaves 30% short of every edge clearly outside it. The first point of a table is bisected over its whole range, which runs from half a clock phase before the edge to half a phase after it. Every later point starts from its neighbours. A point with four known corners of a square starts at their bilinear prediction with a first step of 4 ps, and a point with one known neighbour starts there with a first step of 16 ps. The step doubles away from the start until the edge is held, and bisection follows. Each search first runs the passing end of the range, which gives the reference delay and fails the grid point, named with its cell, pin and slews, when no edge lies in range. A pulse width starts from the width at the next smaller clock slew, and a data move that passes at the worst width found so far needs no search of its own. At tt the 36 constraint points of ulm_tspc_dff_x1 took 274 runs this way, against 381 when every point was bisected within 50 ps of its neighbour's edge (profile runs of 2026-12-20), and every entry of the Liberty files stayed within 7 ps and 5% of the earlier files.
 
-A pulse width that still passes at the narrowest full-swing pulse (the clock ramp plus 2 ps) is given as that width, which is then a bound and not an edge, so 30% short of it is a triangle that a working cell may pass. Pulse widths carry 3% or 6 ps over the bisected edge, whichever is more, because the second bench below, in another simulator setting, failed a closed level of ulm_orp8_x1 at the bare edge and passed it 5 ps wider. Setup and hold of the dynamic blocks are floored at zero, because their inputs must be settled before the block opens and may make the discharging move only after it closes. A run at zero that passes therefore ends the search, and the edge below zero is not measured. They are measured on the slowest input and given to every input.
+A pulse width that still passes at the narrowest full-swing pulse (the clock ramp plus 2 ps) is given as that width, which is then a bound and not an edge, so 30% short of it is a triangle that a working cell may pass. Pulse widths carry 3% or 6 ps over the bisected edge, whichever is more, because the second bench below, in another simulator setting, failed a closed level of ulm_orp8_x1 at the bare edge and passed it 5 ps wider. Setup and hold of the dynamic blocks are floored at zero, because their inputs must be settled before the block opens and may make the discharging move only after it closes. A run at zero that passes therefore ends the search, and the edge below zero is not measured. An edge above zero carries the same margin as the pulse widths, because the second bench below failed the setup of ulm_orp8_x1 at the bare edge (data slew 0.5 ns, clock slew 0.01 ns, delay 1.1005 times its reference at tt). The flip-flop's setup and hold stay at the bare edge, because signoff arcs runs them 30% short as well, which a margin of 6 ps on a setup of 4 ps would keep from disturbing the cell. They are measured on the slowest input and given to every input.
 
-signoff does not simulate setup, hold and pulse width of the dynamic blocks, because they run on their own vectors (doc/circuits.md). benches/dynamic/constraints.py stands in at tt and ss as a signoff bench. It reads each figure from that corner's Liberty file and runs the extracted cell in plain ngspice decks at the figure, and each pulse width also 30% short, which must fail.
+signoff does not simulate setup, hold and pulse width of the dynamic blocks, because they run on their own vectors (doc/circuits.md). benches/dynamic/constraints.py stands in at tt and ss as a signoff bench. It reads each figure from that corner's Liberty file and runs the extracted cell in plain ngspice decks at the figure, and each pulse width also 30% short, which must fail. Setup and hold are read from every data pin, and the bench runs every entry of the worst of those tables, entry by entry, at that entry's own slews. A setup entry above zero must also fail 30% short, so an entry raised on any one pin fails the bench, where the bench once read pin A0 alone and a mutation draw raised an entry of A4 unseen. A probe on a copy of the project raised the smallest positive setup entry of A4 of ulm_orp8_x1 by half (0.0999 to 0.150 ns at data slew 0.5 ns and clock slew 0.225 ns), and row orp8_setup_short_disturbed missed at tt (signoff sim of 2026-12-20).
 
-The output energy of a flip-flop runs from the opening edge to the data move, so it holds the closing edge, on which the second stage of the TSPC flip-flop precharges after a capture. That of a dynamic block is the open phase only, because its precharge belongs to its CLK pin. Energy of the CLK pin with the output steady is given for both held data states, on the clock slew grid. For a dynamic block the state with an active input is one-sided. ulm_orp8_x1 pays on its precharge edge for the node that its input discharged, and ulm_andp4_x1 pays on its opening edge, on which its header charges the node. Both states name the slowest input only, so a timer that sees another input held active finds no group (design review, row K2). The data pin energy of a dynamic block is taken with the input moving on the closing edge, each window running through the closed phase, so it holds the precharge that the move leads to. That of the flip-flop is taken with the clock held at each level.
+The output energy of a flip-flop runs from the opening edge to the data move, so it holds the closing edge, on which the second stage of the TSPC flip-flop precharges after a capture. That of a dynamic block is the open phase only, because its precharge belongs to its CLK pin. Energy of the CLK pin with the output steady is given for both held data states, on the clock slew grid. For a dynamic block the state with an active input is one-sided. ulm_orp8_x1 pays on its precharge edge for the node that its input discharged, and ulm_andp4_x1 pays on its opening edge, on which its header charges the node. The groups of a dynamic block name its function and output (`(A0|...|A7)&Y` and `!(A0|...|A7)&!Y` on ulm_orp8_x1) rather than the input that was measured, because the precharge is paid whichever input discharged the node, so a timer finds a group in every steady state (design review, row K2). The data pin energy of a dynamic block is taken with the input moving on the closing edge, each window running through the closed phase, so it holds the precharge that the move leads to. Its one group has no condition, because inputs move only while the block is closed, and a group for the closed level alone was halved by OpenSTA at a 50% duty. That of the flip-flop is taken with the clock held at each level.
 
-Leakage of a register is the static power at the DC operating point of each clock, data and output state, as signoff compares it. Held nodes sit there at their leakage equilibrium, and a latch node between the rails draws the crossing current of the next inverter, so some states read far above what the cell leaks within a 50 ns phase (ulm_andp4_x1 at ss averages 29.6 nW, char run of 2026-12-20). Where the operating point settles to the other output, the figure is the mean static power over the last 5 ns of a held 50 ns phase, the half period at 10 MHz. That held figure has no second route yet, and some such states read below zero because the nodes still move at the end of the hold (signoff/pending).
+Leakage of a register is the static power at the DC operating point of each clock, data and output state, as signoff compares it. Held nodes sit there at their leakage equilibrium, and a latch node between the rails draws the crossing current of the next inverter, so some states read far above what the cell leaks within a 50 ns phase (ulm_andp4_x1 at ss averages 29.6 nW, char run of 2026-12-20). Where the operating point settles to the other output, the state lives only on the held inner nodes that cells/char.toml names for the cell (x and l of the dynamic blocks, x1, x2 and qb of the flip-flop). The state is then captured in a transient, and 5 ns after the last data move each held node must lie within a quarter of VDD of a rail, or the corner fails with the cell, state and node named. Each held node is pinned to that rail by a voltage source of its own, and the figure is the power of every source, the pinning ones included, at the operating point. This is the static power of the settled state, and it cannot fall below zero, where the mean power at the end of a held phase carried the displacement current of nodes that still moved (-870 pW at ss before, design review, row K3). A negative figure fails the corner.
+
+The second figure of each such state comes from a transient of the same pinned state started from zero node voltages. The run is doubled from 100 ns until the mean power of its last tenth lies within 1% of the tenth before (at most 25.6 us, after which the corner fails with the cell and state named), and that last tenth is the figure. High-impedance nodes between off transistors settle there with time constants of about a microsecond, so the settled run approaches the operating point from above or below and stops within a few percent of it. tests/test_char.py holds the two figures of every such state in build/char within 25%. The two share the sum of source powers, so the check catches an operating point that ngspice solves to another state, not a wrong sum.
 
 ## Energy per cycle
 
@@ -55,15 +57,18 @@ A full char run also measures the energy per cycle per bit of every cell at 1.2 
 
 At activity 0 the inputs are held for 4 cycles, once with the output at 0 and once at 1, each state reached with the fewest inputs at 1. At activity 0.5 each data input toggles exactly 16 times in 32 cycles, in positions drawn with a fixed seed (design review, C4), and the output rises are counted. Data move in the middle of the low clock phase, and for ulm_andp4_x1 in the middle of the high phase, as the timing convention allows. Two warm-up cycles come first. ngspice chooses its own steps up to 2 ns, and halving that limit twice moved no total by more than 0.2%. Leakage is the static power just before both clock edges of the held runs, times the period.
 
-Three figures are checked a second way in tests/test_char_energy.py, each within 25% and each with a case showing that a factor of 2 falls outside.
+Four figures are checked a second way in tests/test_char_energy.py, each within 25% and each with a case showing that a factor of 2 falls outside.
 
 | Figure | Second route |
 | --- | --- |
 | VDD share of ulm_inv_x1 at activity 0.5 | rises times (C_load + C_out) V2 over the cycles, with C_out the rise plus fall internal energy of its Liberty arc at the smallest slew and load, over V2 |
 | clock share of ulm_tspc_dff_x1 | its Liberty CLK capacitance times V2 per cycle |
 | energy of sg13g2_dfrbpq_1 at activity 0.5 | the kit's own Liberty internal_power of CLK, D and the CLK to Q arc, with C V2 of the load and of the input pins per rise |
+| CLK groups of ulm_orp8_x1 (function true) and ulm_andp4_x1 (function false) | the held run that discharges and precharges the node in every cycle, less the CLK pin capacitance times V2 |
 
 char writes build/reports/energy_tt_1p20V_25C.md and energy_ss_1p20V_125C.md, named for the 1.2 V of the bench, and `make views` copies them to reports/.
+
+The internal_power groups are checked as a whole on block f10 (`make power`, benches/f10/power.py). The same energy bench runs the routed netlist on the extracted cells with the SPEF wire capacitance of each net lumped to ground, at tt, 10 MHz and 16 counted cycles, each input toggling in 8 of them (32 cycles moved the total by 0.2%). OpenSTA's report_power reads the same netlist and SPEF with the tt Liberty file, activity 0.5 and duty 0.5 on every input. tests/test_f10_power.py holds the two within 25%. The run of 2026-12-20 gave 477.6 fJ per cycle in ngspice and 526.1 fJ in OpenSTA (+10.1%), where the groups that named only the measured input gave 396.4 fJ (-16.8%). The ngspice run takes about three minutes of one core.
 
 ## Droop and the lowest clock rate
 
