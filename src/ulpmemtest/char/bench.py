@@ -138,26 +138,28 @@ class Bench:
         time = self.session.vector("time")
         return float(np.interp(at, time, self.session.vector(f"xdut.{node.lower()}")))
 
-    def forced_point(self, levels, forced):
-        """Static power in W from every source, inner nodes held at their volts by sources of their own."""
+    def forced_power(self, levels, forced, settle, steps):
+        """Static power in W from every source, inner nodes held at their volts by sources of their own,
+        and what settle makes of transients of the same circuit from zero node volts.
+
+        settle gets a function that runs such a transient to a stop time in steps of at most
+        stop / steps and gives its mean power over the last and the previous tenth.
+        """
         self._load_forced(levels, forced)
         try:
             self.session.run("op")
-            return float(self._source_power(forced)[0])
-        finally:
-            self.session.load(self.deck)
+            power = float(self._source_power(forced)[0])
 
-    def forced_settling(self, levels, forced, stop, max_step):
-        """Mean static power in W over the last and the previous tenth of a run from zero node volts."""
-        self._load_forced(levels, forced)
-        try:
-            self.session.run(f"tran {max_step / 10:g} {stop:g} 0 {max_step:g} uic")
-            time = self.session.vector("time")
-            if time[-1] < stop * 0.999:
-                raise SimulationError(f"run stopped at {time[-1]:.4g} s of {stop:.4g} s")
-            power = self._source_power(forced)
-            return (measure.mean(time, power, 0.9 * stop, stop),
-                    measure.mean(time, power, 0.8 * stop, 0.9 * stop))
+            def run(stop):
+                self.session.run(f"tran {stop / steps / 10:g} {stop:g} 0 {stop / steps:g} uic")
+                time = self.session.vector("time")
+                if time[-1] < stop * 0.999:
+                    raise SimulationError(f"run stopped at {time[-1]:.4g} s of {stop:.4g} s")
+                drawn = self._source_power(forced)
+                return (measure.mean(time, drawn, 0.9 * stop, stop),
+                        measure.mean(time, drawn, 0.8 * stop, 0.9 * stop))
+
+            return power, settle(run)
         finally:
             self.session.load(self.deck)
 

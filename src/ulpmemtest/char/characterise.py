@@ -18,7 +18,7 @@ DATA_MOVE = 2e-9       # data move after the capture, into the held state
 HELD_SETTLE = 5e-9     # held nodes are read this long after the data move
 LEAKAGE_WINDOW = 1e-9
 RAIL_SHARE = 0.25      # a held node lies within this share of VDD of its rail
-SETTLE_STOPS = tuple(100e-9 * 2 ** k for k in range(9))   # to 25.6 us
+SETTLE_STOPS = tuple(200e-9 * 4 ** k for k in range(5))   # to 51.2 us
 SETTLE_STEPS = 200
 SETTLED = 0.01         # the last two tenths of a settled run agree within this share
 SETTLED_FLOOR = 1e-14  # or within this many watts
@@ -596,9 +596,9 @@ class Register:
                         if not result.holds(cell.output, output, stop - LEAKAGE_WINDOW, stop):
                             raise CharError(f"{name}: output does not hold {output}")
                         forced = self.held_rails(name, stop)
-                        power = self.bench.forced_point(levels, forced)
-                        entry["second"] = settled_power(name, lambda run_stop: self.bench.forced_settling(
-                            levels, forced, run_stop, run_stop / SETTLE_STEPS)) / 1e-12
+                        power, second = self.bench.forced_power(levels, forced,
+                                                                lambda run: settled_power(name, run), SETTLE_STEPS)
+                        entry["second"] = second / 1e-12
                     entry["value"] = picowatts(f"{cell.name}: state {when}", power)
                     states.append(entry)
         return states

@@ -49,7 +49,7 @@ The output energy of a flip-flop runs from the opening edge to the data move, so
 
 Leakage of a register is the static power at the DC operating point of each clock, data and output state, as signoff compares it. Held nodes sit there at their leakage equilibrium, and a latch node between the rails draws the crossing current of the next inverter, so some states read far above what the cell leaks within a 50 ns phase (ulm_andp4_x1 at ss averages 29.6 nW, char run of 2026-12-20). Where the operating point settles to the other output, the state lives only on the held inner nodes that cells/char.toml names for the cell (x and l of the dynamic blocks, x1, x2 and qb of the flip-flop). The state is then captured in a transient, and 5 ns after the last data move each held node must lie within a quarter of VDD of a rail, or the corner fails with the cell, state and node named. Each held node is pinned to that rail by a voltage source of its own, and the figure is the power of every source, the pinning ones included, at the operating point. This is the static power of the settled state, and it cannot fall below zero, where the mean power at the end of a held phase carried the displacement current of nodes that still moved (-870 pW at ss before, design review, row K3). A negative figure fails the corner.
 
-The second figure of each such state comes from a transient of the same pinned state started from zero node voltages. The run is doubled from 100 ns until the mean power of its last tenth lies within 1% of the tenth before (at most 25.6 us, after which the corner fails with the cell and state named), and that last tenth is the figure. High-impedance nodes between off transistors settle there with time constants of about a microsecond, so the settled run approaches the operating point from above or below and stops within a few percent of it. tests/test_char.py holds the two figures of every such state in build/char within 25%. The two share the sum of source powers, so the check catches an operating point that ngspice solves to another state, not a wrong sum.
+The second figure of each such state comes from a transient of the same pinned state started from zero node voltages. The run is made four times longer from 200 ns until the mean power of its last tenth lies within 1% of the tenth before (at most 51.2 us, after which the corner fails with the cell and state named), and that last tenth is the figure. The pinned circuit is loaded once for the operating point and all its settling runs. High-impedance nodes between off transistors settle there with time constants of about a microsecond, so the settled run approaches the operating point from above or below and stops within a few percent of it. tests/test_char.py holds the two figures of every such state in build/char within 25%. The two share the sum of source powers, so the check catches an operating point that ngspice solves to another state, not a wrong sum.
 
 ## Energy per cycle
 
