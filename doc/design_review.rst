@@ -284,7 +284,7 @@ The characterisation note (doc/characterisation.md) and the two Liberty files we
      - The CLK pin energy of a dynamic block names the state of its slowest input only, so OpenSTA gives 0 W of precharge with A0 held high and 181.7 nW with A5. The data-pin energy has a group for the closed clock level only, so OpenSTA halves it at a 50% duty (47.2 nW against 94.3 nW).
      - high
      - Fixed. The CLK groups of a dynamic block name its function and output (`(A0|...|A7)&Y` and its complement), and its data pins carry one group without a condition, because they move only while the block is closed.
-     - tests/test_f10_power.py: OpenSTA's report_power on the routed block f10 at 10 MHz with activity 0.5 on every input against ngspice on the extracted cells and SPEF wire loads with the same stimulus (benches/f10/power.py, make power), within 25%, and a factor of 2 either way outside it.
+     - tests/test_f10_power.py: OpenSTA's report_power on the routed block f10 at 10 MHz with activity 0.5 on every input against ngspice on the extracted cells and SPEF wire loads with the same stimulus (benches/f10/power.py, make power), within 25%, and a factor of 2 either way outside it. 536.6 fJ against 477.6 fJ per cycle (+12.4%, run of 2026-12-20), where the old groups gave -16.8%. The check is loose (row N2).
    * - K3
      - Register states that the DC operating point loses read negative leakage (ulm_orp8_x1 with CLK high and no input, -387.7 pW at tt), and three tt states of the flip-flop read about 3.35 nW because a node sits between the rails, so the flip-flop leaks more at tt than at ss.
      - medium
@@ -345,3 +345,68 @@ Before the memory cells were started, the plan's arrays, sense, ROM coding, sign
      - high
      - Placement bounds each column's trunk demand by the free tracks, or a failed route cuts that placement and placement is solved again. t_latbit and a cambit-shaped case must synthesise before either cell is drawn.
      - The stress cases in signoff/ulm_stress.toml, pending as miss:stress:t_latbit.
+
+Review of the changed characterisation note
+-------------------------------------------
+
+The characterisation note changed in its constraint search, held-state leakage, clock groups, constraint margins, late inputs and the power check of block f10, so it went to one more fresh reviewer with the specification alone. The reviewer worked cases by hand, in Python, and in ngspice and OpenSTA on stand-in cells of its own, with widths of its own choosing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - OpenSTA weights a group whose when names the function and the output as if the two were independent. On a two-input stand-in with 10 fJ per edge when true and 1 fJ when false, report_power gave 55 nW at 10 MHz against 110 nW, and with both inputs at duty 0.05 it lost 52%.
+     - high
+     - Fixed. The CLK groups of a dynamic block name its function and the complement, whose weights add up to one.
+     - tests/test_f10_power.py on block f10; tests/test_char_energy.py, the clock group test, picks exactly one group for each held state.
+   * - N2
+     - The f10 power check cannot tell the library from the one before it. OpenSTA was +10.1% over ngspice with the function groups and -16.8% with the groups of the measured input, both inside the 25% that the check allows, although the two totals differ by 33%.
+     - medium
+     - Open. A check per instance, each cell on a supply of its own against report_power -instances, would leave a factor of 2 in one cell outside its band. The block check stays at the 25% that was asked for.
+     - Pending as open:review:power_per_instance.
+   * - N3
+     - The constraint bench ran the worst table across data pins, so an entry lowered on one pin (A4 at data slew 0.5 ns and clock slew 0.225 ns, 0.0999 to 0.050 ns) passed, and a timer would accept 45 ps less setup than the cell needs.
+     - medium
+     - Fixed. The bench fails unless every data pin carries the same tables, as char writes them, and the worst table is still run entry by entry.
+     - Spec rows orp8_pin_tables_agree and andp4_pin_tables_agree; tests/test_dynamic_constraints.py with an entry of A4 halved and raised by half.
+   * - N4
+     - A constraint edge e written as e + 6 ps passes 30% short for every e up to 14 ps, so the bench would call a working cell undisturbed.
+     - medium
+     - None yet. The smallest positive setup edge of the dynamic blocks is 94 ps at tt, far above 14 ps, and the flip-flop carries no margin on setup and hold. An edge that small would fail the bench's spec row, which then names it.
+     - Spec rows orp8_setup_short_disturbed and andp4_setup_short_disturbed.
+   * - N5
+     - A pulse width given as a bound (0.377 ns at clock slew 0.225 ns) is a triangle that peaks at 85% of VDD when shortened by 30%, which a working cell may pass.
+     - medium
+     - None needed now. This is row K4. The bench runs the pulse widths at 0.1 ns, where they are edges, and signoff arcs passed the flip-flop at its point.
+     - Row K4.
+   * - N6
+     - Two tenths of one short settling run agree within 1% while a node with a 1 us time constant is still far off. With 30% of excess power the 200 ns run stopped 24.8% high.
+     - medium
+     - Fixed. A run settles only when its last tenth agrees with that of the run before, each run four times longer.
+     - tests/test_char.py, a run whose own tenths agree does not end the search, and the lost states of make char against their operating point.
+   * - N7
+     - The lowest clock rate was taken at tt and ss only, and ss leaks least. Off-currents at 125 C of 0.15/0.13 um devices were 308 pA at tt, 23 pA at ss and 2.21 nA at ff (NMOS), so droop at ff is 7 to 12 times faster.
+     - medium
+     - The note now says that ff sets the lowest rate, and `make corners` gives the ff, sf and fs table. CI makes only tt and ss.
+     - Pending as unbuilt:review:droop_ff, with the ff figure of make corners.
+   * - N8
+     - No method gives the read pin of ulm_latbit_x1 its capacitance with the driver off, and the energy loads come from f10, where the memory cells have no load.
+     - medium
+     - Binds the memory cells, which are not built. Their benches state a driver-off capacitance and their own loads.
+     - Pending as unbuilt:cell:ulm_latbit_x1 and the other memory cells.
+   * - N9
+     - The energy bench takes leakage as the power just before the edges of held phases, the method that read -870 pW for Liberty.
+     - low
+     - Open. Every leakage figure of the energy reports is positive today (least 0.0004 fJ per cycle, ulm_tie).
+     - Pending as open:review:energy_leakage.
+   * - N10
+     - rise_power and fall_power of a CLK group swapped pass both checks, because OpenSTA adds the two edges and the clock group test compares their sum.
+     - low
+     - Open. Each edge against the matching window of the held run would catch it.
+     - Pending as open:review:clock_edges.

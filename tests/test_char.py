@@ -383,25 +383,32 @@ def test_energy_report_names_its_corner_at_one_point_two_volts(key, name):
 
 
 # HELD-STATE LEAKAGE
-def test_settled_power_takes_the_first_run_whose_tenths_agree():
+def test_settled_power_takes_the_first_run_that_agrees_with_the_one_before():
+    lasts = iter([1.5e-10, 1.2e-10, 1.0e-10, 1.0099e-10, 1.0e-10])
     runs = []
 
     def run(stop):
         runs.append(stop)
-        return (1e-10, 1.5e-10) if len(runs) < 3 else (1e-10, 1.0099e-10)
+        last = next(lasts)
+        return last, last  # each run's own tenths agree, which settles nothing
 
-    assert characterise.settled_power("ulm_reg: state CLK", run) == 1e-10
-    assert runs == list(characterise.SETTLE_STOPS[:3])
+    assert characterise.settled_power("ulm_reg: state CLK", run) == 1.0099e-10
+    assert runs == list(characterise.SETTLE_STOPS[:4])
 
 
-@pytest.mark.parametrize("last, previous, message", [
-    (1e-10, 1.0102e-10, "static power has not settled"),
-    (float("nan"), 1e-10, "settling run gave"),
-    (1e-10, float("inf"), "settling run gave"),
+@pytest.mark.parametrize("lasts, message", [
+    ([1e-10 * 1.0102 ** k for k in range(5)], "static power has not settled"),
+    ([1e-10, float("nan")], "settling run gave"),
 ])
-def test_unsettled_or_garbled_power_names_cell_and_state(last, previous, message):
+def test_unsettled_or_garbled_power_names_cell_and_state(lasts, message):
+    values = iter(lasts)
+
+    def run(stop):
+        last = next(values)
+        return last, 1e-10 if last == last else float("inf")
+
     with pytest.raises(CharError, match=f"ulm_reg: state CLK&Q: {message}"):
-        characterise.settled_power("ulm_reg: state CLK&Q", lambda stop: (last, previous))
+        characterise.settled_power("ulm_reg: state CLK&Q", run)
 
 
 class InnerBench:

@@ -36,7 +36,7 @@ def test_short_pulse_becomes_a_triangle_of_the_same_slope():
 
 def test_figures_come_from_the_liberty_file():
     figures = constraints.liberty_figures(ROOT / "lib/ulm_tt_1p20V_25C.lib", "ulm_orp8_x1")
-    assert set(figures) == {"high", "low", "setup", "hold"}
+    assert set(figures) == {"high", "low", "setup", "hold", "pins_agree"}
     assert figures["high"] > 0 and figures["low"] > 0
 
 
@@ -90,3 +90,25 @@ def test_frame_follows_the_char_clock_level():
     frame = constraints.frame_at(0.1, 0.04)
     assert frame.half == pytest.approx(constraints.HALF, abs=1e-4)
     assert frame.data_ramp == pytest.approx(0.04 / 0.6)
+
+
+def lowered(tmp_path, factor):
+    """The Liberty file with the largest setup entry of A4 of ulm_orp8_x1 scaled by factor."""
+    lib = ROOT / "lib/ulm_tt_1p20V_25C.lib"
+    text = lib.read_text()
+    value = constraints.liberty_figures(lib, "ulm_orp8_x1")["setup"][6][0]
+    written = next(f"{value:.{digits}g}" for digits in range(6, 0, -1) if float(f"{value:.{digits}g}") == value)
+    at = text.index(written, text.index("pin (A4)", text.index("cell (ulm_orp8_x1)")))
+    path = tmp_path / "changed.lib"
+    path.write_text(text[:at] + f"{factor * value:.6g}" + text[at + len(written):])
+    return path
+
+
+def test_pins_agree_in_the_library():
+    assert constraints.liberty_figures(ROOT / "lib/ulm_tt_1p20V_25C.lib", "ulm_orp8_x1")["pins_agree"]
+
+
+@pytest.mark.parametrize("factor", [0.5, 1.5])
+def test_an_entry_lowered_or_raised_on_one_pin_breaks_the_agreement(tmp_path, factor):
+    figures = constraints.liberty_figures(lowered(tmp_path, factor), "ulm_orp8_x1")
+    assert not figures["pins_agree"]

@@ -82,10 +82,14 @@ def liberty_figures(lib, cell):
             for key in ("rise_constraint", "fall_constraint"):
                 if kind == "hold" or key == active:
                     tables[kind] += [reader.table(group) for group in timing.find(key)]
+    figures["pins_agree"] = True
     for kind, found in tables.items():
         if len(found) != len(CELLS[cell]["inputs"]):
             raise BenchError(f"{cell}: {len(found)} {kind} tables for {len(CELLS[cell]['inputs'])} data pins")
         figures[kind] = entries(worst_table(found))
+        # char gives every input the tables of the measured one, so an entry lowered on one pin
+        # shows as a difference that the worst table alone would hide
+        figures["pins_agree"] &= all(table == found[0] for table in found)
     return figures
 
 
@@ -196,7 +200,7 @@ def cases(deck, figures, workdir):
         edges = [(t1, opened), (t1 + HALF, closed), (t2, opened)]
         return run(f"closed_{label}", edges, [(t1 + 0.5 * HALF, quiet)], active, quiet, 2, t2 + HALF)
 
-    results = {}
+    results = {"pin_tables_agree": int(figures["pins_agree"])}
     for name, bench, level in (("open", open_level, "high" if opened else "low"),
                                ("closed", closed_level, "low" if opened else "high")):
         reference = bench(HALF, "reference")

@@ -20,7 +20,7 @@ LEAKAGE_WINDOW = 1e-9
 RAIL_SHARE = 0.25      # a held node lies within this share of VDD of its rail
 SETTLE_STOPS = tuple(200e-9 * 4 ** k for k in range(5))   # to 51.2 us
 SETTLE_STEPS = 200
-SETTLED = 0.01         # the last two tenths of a settled run agree within this share
+SETTLED = 0.01         # the last tenths of two settled runs agree within this share
 SETTLED_FLOOR = 1e-14  # or within this many watts
 HINT_STEP = 4e-12       # first step out from a neighbouring grid point's edge, unless given
 EDGE_GUARD = 0.05e-9
@@ -45,16 +45,21 @@ def picowatts(name, power):
 
 
 def settled_power(name, run):
-    """Mean static power of the longest run needed, stop times doubling until two tenths agree.
+    """Mean static power over the last tenth of a run, the runs four times longer each until the
+    last tenths of two of them agree.
 
-    run(stop) gives the mean power over the last and the previous tenth of a run to stop.
+    run(stop) gives the mean power over the last and the previous tenth of a run to stop. Two
+    tenths of one short run can agree while a slow node is still far from settled, so only two
+    runs are compared.
     """
+    before = None
     for stop in SETTLE_STOPS:
         last, previous = run(stop)
         if not (math.isfinite(last) and math.isfinite(previous)):
             raise CharError(f"{name}: settling run gave {last}, {previous}")
-        if abs(last - previous) <= max(SETTLED * abs(last), SETTLED_FLOOR):
+        if before is not None and abs(last - before) <= max(SETTLED * abs(last), SETTLED_FLOOR):
             return last
+        before = last
     raise CharError(f"{name}: static power has not settled within {SETTLE_STOPS[-1] / NS:g} ns")
 
 
@@ -341,13 +346,13 @@ class Register:
         """when-string of a clock pin group with the output steady.
 
         A flip-flop's state is its data and output. A dynamic block pays its precharge whenever
-        its function is true, whichever input makes it so, so its groups name the function and
-        the output rather than the one input that was measured.
+        its function is true, whichever input makes it so, so its two groups name the function
+        and its complement. A group on the function and the output together was weighted by
+        OpenSTA with both probabilities multiplied, which halved the clock energy at a duty of 0.5.
         """
         if not self.cell.dynamic:
             return functions.minterm({**levels, self.cell.output: steady})
-        function = f"({self.cell.next_state})" if steady else f"!({self.cell.next_state})"
-        return f"{function}&{self.cell.output if steady else '!' + self.cell.output}"
+        return self.cell.next_state if steady else f"!({self.cell.next_state})"
 
     # DATA PINS
     def data_power(self, pin):

@@ -43,13 +43,13 @@ Each figure is found on its passing side to 1 ps, or to 2% of its value where th
 
 A pulse width that still passes at the narrowest full-swing pulse (the clock ramp plus 2 ps) is given as that width, which is then a bound and not an edge, so 30% short of it is a triangle that a working cell may pass. Pulse widths carry 3% or 6 ps over the bisected edge, whichever is more, because the second bench below, in another simulator setting, failed a closed level of ulm_orp8_x1 at the bare edge and passed it 5 ps wider. Setup and hold of the dynamic blocks are floored at zero, because their inputs must be settled before the block opens and may make the discharging move only after it closes. A run at zero that passes therefore ends the search, and the edge below zero is not measured. An edge above zero carries the same margin as the pulse widths, because the second bench below failed the setup of ulm_orp8_x1 at the bare edge (data slew 0.5 ns, clock slew 0.01 ns, delay 1.1005 times its reference at tt). The flip-flop's setup and hold stay at the bare edge, because signoff arcs runs them 30% short as well, which a margin of 6 ps on a setup of 4 ps would keep from disturbing the cell. They are measured on the slowest input and given to every input.
 
-signoff does not simulate setup, hold and pulse width of the dynamic blocks, because they run on their own vectors (doc/circuits.md). benches/dynamic/constraints.py stands in at tt and ss as a signoff bench. It reads each figure from that corner's Liberty file and runs the extracted cell in plain ngspice decks at the figure, and each pulse width also 30% short, which must fail. Setup and hold are read from every data pin, and the bench runs every entry of the worst of those tables, entry by entry, at that entry's own slews. A setup entry above zero must also fail 30% short, so an entry raised on any one pin fails the bench, where the bench once read pin A0 alone and a mutation draw raised an entry of A4 unseen. A probe on a copy of the project raised the smallest positive setup entry of A4 of ulm_orp8_x1 by half (0.0999 to 0.150 ns at data slew 0.5 ns and clock slew 0.225 ns), and row orp8_setup_short_disturbed missed at tt (signoff sim of 2026-12-20).
+signoff does not simulate setup, hold and pulse width of the dynamic blocks, because they run on their own vectors (doc/circuits.md). benches/dynamic/constraints.py stands in at tt and ss as a signoff bench. It reads each figure from that corner's Liberty file and runs the extracted cell in plain ngspice decks at the figure, and each pulse width also 30% short, which must fail. Setup and hold are read from every data pin, and the bench runs every entry of the worst of those tables, entry by entry, at that entry's own slews, and it fails unless every data pin carries the same tables, as char writes them. A setup entry above zero must also fail 30% short, so an entry raised on any one pin fails the bench, where the bench once read pin A0 alone and a mutation draw raised an entry of A4 unseen. A probe on a copy of the project raised the smallest positive setup entry of A4 of ulm_orp8_x1 by half (0.0999 to 0.150 ns at data slew 0.5 ns and clock slew 0.225 ns), and row orp8_setup_short_disturbed missed at tt (signoff sim of 2026-12-20).
 
-The output energy of a flip-flop runs from the opening edge to the data move, so it holds the closing edge, on which the second stage of the TSPC flip-flop precharges after a capture. That of a dynamic block is the open phase only, because its precharge belongs to its CLK pin. Energy of the CLK pin with the output steady is given for both held data states, on the clock slew grid. For a dynamic block the state with an active input is one-sided. ulm_orp8_x1 pays on its precharge edge for the node that its input discharged, and ulm_andp4_x1 pays on its opening edge, on which its header charges the node. The groups of a dynamic block name its function and output (`(A0|...|A7)&Y` and `!(A0|...|A7)&!Y` on ulm_orp8_x1) rather than the input that was measured, because the precharge is paid whichever input discharged the node, so a timer finds a group in every steady state (design review, row K2). The data pin energy of a dynamic block is taken with the input moving on the closing edge, each window running through the closed phase, so it holds the precharge that the move leads to. Its one group has no condition, because inputs move only while the block is closed, and a group for the closed level alone was halved by OpenSTA at a 50% duty. That of the flip-flop is taken with the clock held at each level.
+The output energy of a flip-flop runs from the opening edge to the data move, so it holds the closing edge, on which the second stage of the TSPC flip-flop precharges after a capture. That of a dynamic block is the open phase only, because its precharge belongs to its CLK pin. Energy of the CLK pin with the output steady is given for both held data states, on the clock slew grid. For a dynamic block the state with an active input is one-sided. ulm_orp8_x1 pays on its precharge edge for the node that its input discharged, and ulm_andp4_x1 pays on its opening edge, on which its header charges the node. The two groups of a dynamic block name its function and the complement (`A0|A1|...|A7` and `!(A0|...|A7)` on ulm_orp8_x1) rather than the input that was measured, because the precharge is paid whichever input discharged the node (design review, row K2). A group on the function and the output together was weighted by OpenSTA with the two probabilities multiplied, so the two groups covered half of the cycles at a duty of 0.5 (row N1). The data pin energy of a dynamic block is taken with the input moving on the closing edge, each window running through the closed phase, so it holds the precharge that the move leads to. Its one group has no condition, because inputs move only while the block is closed, and a group for the closed level alone was halved by OpenSTA at a 50% duty. That of the flip-flop is taken with the clock held at each level.
 
 Leakage of a register is the static power at the DC operating point of each clock, data and output state, as signoff compares it. Held nodes sit there at their leakage equilibrium, and a latch node between the rails draws the crossing current of the next inverter, so some states read far above what the cell leaks within a 50 ns phase (ulm_andp4_x1 at ss averages 29.6 nW, char run of 2026-12-20). Where the operating point settles to the other output, the state lives only on the held inner nodes that cells/char.toml names for the cell (x and l of the dynamic blocks, x1, x2 and qb of the flip-flop). The state is then captured in a transient, and 5 ns after the last data move each held node must lie within a quarter of VDD of a rail, or the corner fails with the cell, state and node named. Each held node is pinned to that rail by a voltage source of its own, and the figure is the power of every source, the pinning ones included, at the operating point. This is the static power of the settled state, and it cannot fall below zero, where the mean power at the end of a held phase carried the displacement current of nodes that still moved (-870 pW at ss before, design review, row K3). A negative figure fails the corner.
 
-The second figure of each such state comes from a transient of the same pinned state started from zero node voltages. The run is made four times longer from 200 ns until the mean power of its last tenth lies within 1% of the tenth before (at most 51.2 us, after which the corner fails with the cell and state named), and that last tenth is the figure. The pinned circuit is loaded once for the operating point and all its settling runs. High-impedance nodes between off transistors settle there with time constants of about a microsecond, so the settled run approaches the operating point from above or below and stops within a few percent of it. tests/test_char.py holds the two figures of every such state in build/char within 25%. The two share the sum of source powers, so the check catches an operating point that ngspice solves to another state, not a wrong sum.
+The second figure of each such state comes from a transient of the same pinned state started from zero node voltages. The run is made four times longer from 200 ns until the mean power over its last tenth lies within 1% of that of the run before (at most 51.2 us, after which the corner fails with the cell and state named), and that last tenth is the figure. Two tenths of one short run can agree while a slow node is still far from its end (row N6). The pinned circuit is loaded once for the operating point and all its settling runs. High-impedance nodes between off transistors settle there with time constants of about a microsecond, so the settled run approaches the operating point from above or below and stops within a few percent of it. tests/test_char.py holds the two figures of every such state in build/char within 25%. The two share the sum of source powers, so the check catches an operating point that ngspice solves to another state, not a wrong sum.
 
 ## Energy per cycle
 
@@ -68,12 +68,14 @@ Four figures are checked a second way in tests/test_char_energy.py, each within 
 
 char writes build/reports/energy_tt_1p20V_25C.md and energy_ss_1p20V_125C.md, named for the 1.2 V of the bench, and `make views` copies them to reports/.
 
-The internal_power groups are checked as a whole on block f10 (`make power`, benches/f10/power.py). The same energy bench runs the routed netlist on the extracted cells with the SPEF wire capacitance of each net lumped to ground, at tt, 10 MHz and 16 counted cycles, each input toggling in 8 of them (32 cycles moved the total by 0.2%). OpenSTA's report_power reads the same netlist and SPEF with the tt Liberty file, activity 0.5 and duty 0.5 on every input. tests/test_f10_power.py holds the two within 25%. The run of 2026-12-20 gave 477.6 fJ per cycle in ngspice and 526.1 fJ in OpenSTA (+10.1%), where the groups that named only the measured input gave 396.4 fJ (-16.8%). The ngspice run takes about three minutes of one core.
+The internal_power groups are checked as a whole on block f10 (`make power`, benches/f10/power.py). The same energy bench runs the routed netlist on the extracted cells with the SPEF wire capacitance of each net lumped to ground, at tt, 10 MHz and 16 counted cycles, each input toggling in 8 of them (32 cycles moved the total by 0.2%). OpenSTA's report_power reads the same netlist and SPEF with the tt Liberty file, activity 0.5 and duty 0.5 on every input. tests/test_f10_power.py holds the two within 25%. The run of 2026-12-20 gave 477.6 fJ per cycle in ngspice and 536.6 fJ in OpenSTA (+12.4%). The groups that named only the measured input gave 396.4 fJ (-16.8%), and groups on the function and the output together 526.1 fJ (+10.1%), so the check alone does not tell these apart (row N2). The ngspice run takes about three minutes of one core.
 
 ## Droop and the lowest clock rate
 
 A full char run also measures how long each dynamic node holds its level at 125 C, with the tt models at 1.20 V and the ss models at 1.08 V. The clock stops in the level that leaves the node floating, the inputs take the state whose leakage pulls it the wrong way hardest (the states are searched where that is not obvious), and the time runs from that clock edge until the next stage's output has moved by 10% of VDD. The lowest clock rate of a cell is the reciprocal of twice its worst droop time. Nodes that drive no gate (foot, mid and head) are left out, and a node that has not drooped 1 ms after its edge is given as a bound. Each transient ends at a fixed time, and ngspice chooses its own steps up to 5 us.
 
-The ss run checks one droop time a second way, on node x of ulm_orp8_x1 (design review, finding 7). A DC sweep of the node, forced by a source with the cell in its held state, gives the leakage I(V). A falling ramp of the same source gives the node capacitance C(V) from the extra source current. The time is the integral of C dV / I(V) from the held level to the level at which the next stage has moved by 10%. The leakage at the held level alone is far off, because the rising clock edge kicks x above VDD. tests/test_char_droop.py makes the same check on the schematic netlist, which needs no extraction, with a bound of 25%.
+The ss run checks one droop time a second way, on node x of ulm_orp8_x1 (design review, finding 7). A DC sweep of the node, forced by a source with the cell in its held state, gives the leakage I(V). A falling ramp of the same source gives the node capacitance C(V) from the extra source current. The time is the integral of C dV / I(V) from the held level to the level at which the next stage has moved by 10%. The leakage at the held level alone is far off, because the rising clock edge kicks x above VDD. tests/test_char_droop.py holds the two figures of that ss run within 25%, with a factor of 2 either way outside.
+
+Leakage at 125 C grows about ten times from tt to ff, so the lowest clock rate of the library is set at ff, not at the corners of CI (row N7). `make corners` gives the droop table at ff, sf and fs (lowest rate 5.69 MHz, x1 of ulm_tspc_dff_x1 held 0 at ff_1p32V_125C, run of 2026-12-20).
 
 char writes the table to build/reports/droop.md, and `make views` copies it to reports/.
