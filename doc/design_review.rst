@@ -314,7 +314,7 @@ The characterisation note (doc/characterisation.md) and the two Liberty files we
 Review of the memory plan
 -------------------------
 
-Before the memory cells were started, the plan's arrays, sense, ROM coding, sign-off of the memory configuration and CI budget were read against the specification, the plan and the built library. M1 and M2 were worked in schematic ngspice with the kit's lv models and widths chosen for the case, since the plan gives none. M3 to M5 follow from `signoff help`, the project's own reports and arithmetic. None of the memory parts is built yet, so M1 to M4 name the part that will carry the test, and that part stands in signoff/pending.
+Before the memory cells were started, the plan's arrays, sense, ROM coding, sign-off of the memory configuration and CI budget were read against the specification, the plan and the built library. M1 and M2 were worked in schematic ngspice with the kit's lv models and widths chosen for the case, since the plan gives none. M3 to M5 follow from `signoff help`, the project's own reports and arithmetic. None of the memory parts is built yet, so M1 to M4 name the part that will carry the test, and that part stands in signoff/pending. M5 was fixed in the logic part first.
 
 .. list-table::
    :header-rows: 1
@@ -345,6 +345,11 @@ Before the memory cells were started, the plan's arrays, sense, ROM coding, sign
      - high
      - Placement bounds each column's trunk demand by the free tracks, or a failed route cuts that placement and placement is solved again. t_latbit and a cambit-shaped case must synthesise before either cell is drawn.
      - The stress cases in signoff/ulm_stress.toml, pending as miss:stress:t_latbit.
+   * - M5
+     - Char took 751 s a corner on 2 cores, 619 s of it in the three registers. Two more registers and the sense add about 600 s a corner, and a second whole sign-off and an array block follow. With the pytest stage at 5.2 min the stages add up to about 65 min against 60, and Liberty at ff, sf and fs in CI would add more than 30 min.
+     - high
+     - Fixed for the logic part. pytest judges what the build wrote, a register's constraint search starts from the neighbouring grid point and stops at 1 ps or 2% of the edge, and Liberty at ff, sf and fs comes from `make corners` only.
+     - The clean-clone .ci/run of commit 372d3ed on 2 cores (reports/char.md): 24.5 min in all, char 373 s with every register under 100 s a corner, pytest 26 s, which leaves about 35 min for the memory configuration.
 
 Review of the changed characterisation note
 -------------------------------------------
