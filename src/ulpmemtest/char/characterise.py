@@ -5,7 +5,6 @@ import math
 
 from . import functions, measure
 from .bench import COARSE_STEP, MAX_STEP, Wave, full_ramp
-from .ngspice import SimulationError
 
 NS, PF = 1e-9, 1e-12
 PUSHOUT = 1.1           # a constraint holds while the delay grows by at most 10%
