@@ -372,7 +372,8 @@ def integral_check(session, corner, netlist, cell="ulm_orp8_x1", node="x"):
 
 # REPORT
 def _time(row):
-    text = f"{float(f'{row["time"] * 1e6:.3g}'):g} us"
+    # the inner format keeps three figures, the outer drops the trailing zeros
+    text = f"{float(format(row['time'] * 1e6, '.3g')):g} us"
     return f"more than {text}" if row["beyond"] else text
 
 

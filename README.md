@@ -59,7 +59,7 @@ Every solve is single-threaded, seeded and bounded by a count (z3 resource limit
 | --- | --- |
 | cdl/ | hand-written schematics, with sizing notes |
 | cells/ | recipes (pins, tracks, fixed width of tap and fill cells) |
-| src/ulpmemtest/ | synthesis |
+| src/ulpmemtest/ | the command line, with one sub-package for each command: synth (layout synthesis), char (characterisation, energy and droop) and block (cover, netlist, launch-edge rule, OpenROAD, stream and Icarus) |
 | lef/ | committed LEF, held equal to the rebuilt one |
 | lib/ | Liberty at tt_1p20V_25C and ss_1p08V_125C from `ulpmemtest char`, held equal to the rebuilt files within 1% |
 | verilog/ | Verilog models, each cell with arcs carrying a specify block generated from the typical Liberty file |
