@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 
 need = $(if $(shell command -v $(1) 2>/dev/null),,$(error $(1) is not on PATH, see Tools in README.md))
 
-.PHONY: library stress-layouts test extract char corners block power signoff stress check lef views clean
+.PHONY: library stress-layouts test extract char corners block power signoff stress cases check lef views clean
 
 # Stress cases that synthesise; t_latbit and t_dffr stand in signoff/pending as misses.
 STRESS := t_buf_x8 t_dff t_inv_x4 t_keeper t_or8 t_orp8
@@ -53,7 +53,19 @@ block: char
 # Energy per cycle of block f10 by OpenSTA's report_power and by ngspice, about three minutes
 # of one core; tests/test_f10_power.py judges the two.
 power: block
-	$(BIN)/python benches/f10/power.py tt
+	$(BIN)/python benches/block/power.py f10 tt
+
+# BLOCK CASES
+# Definitions of tests/cases/block through the whole block command and signoff routed,
+# each in its own build/block/NAME.
+BLOCK_CASES := maj5 key7
+
+cases: block
+	$(call need,signoff)
+	for name in $(BLOCK_CASES); do \
+	  $(BIN)/ulpmemtest block tests/cases/block/$$name.toml || exit 1; \
+	  signoff run signoff/ulm_blocks.toml -D block=$$name --only routed || exit 1; \
+	done
 
 # Only a last line of SIGNOFF PASS signs the library off.
 signoff: block
@@ -73,7 +85,7 @@ stress: stress-layouts
 	signoff run signoff/ulm_stress.toml --only drc,lvs,lef,abutment
 	signoff run signoff/ulm_stress.toml -D solver=z3 -D lefdir=build/stress/lef/z3 --only drc,lvs,abutment
 
-check: test signoff stress
+check: test signoff stress cases
 	@echo "Energy tables: build/reports/energy_tt_1p20V_25C.md and build/reports/energy_ss_1p20V_125C.md"
 	@echo "Lowest clock rate from droop: build/reports/droop.md"
 	@echo "Open items (signoff/pending):"

@@ -29,7 +29,7 @@ Findings on the plan
      - A latch model lets OpenSTA borrow time up to the closing edge. A complemented literal reaching a P-block 140 ps after the rising edge at a 180 ps period evaluates wrongly in ngspice while OpenSTA reports the path met.
      - high
      - Dynamic blocks are modelled as flip-flops on their opening edge, setup to that edge and hold to the closing edge on the discharging data edge only.
-     - The Verilog models and the Liberty files model ulm_orp8_x1 and ulm_andp4_x1 as ff groups on their opening edges, and signoff logic, liberty and arcs pass on them at tt and ss. signoff does not simulate their setup, hold and pulse width, because they run on our own vectors, so benches/dynamic/constraints.py runs each at its Liberty value, and each pulse width 30% short, as spec rows orp8_*_works and andp4_*_works at tt and ss. The OpenSTA period of f10 agrees with ngspice on the extracted critical path within 0.4% at tt and 1.4% at ss, spec row f10_period_error (benches/f10/period.py, reports/f10.md).
+     - The Verilog models and the Liberty files model ulm_orp8_x1 and ulm_andp4_x1 as ff groups on their opening edges, and signoff logic, liberty and arcs pass on them at tt and ss. signoff does not simulate their setup, hold and pulse width, because they run on our own vectors, so benches/dynamic/constraints.py runs each at its Liberty value, and each pulse width 30% short, as spec rows orp8_*_works and andp4_*_works at tt and ss. The OpenSTA period of f10 agrees with ngspice on the extracted critical path within 0.4% at tt and 1.4% at ss, spec row f10_period_error (benches/block/period.py, reports/f10.md).
    * - 4
      - Energy counted from VDD alone misses the precharge charge that the clock source delivers, and activity 0 with one held state hides the discharge of a node every cycle.
      - medium
@@ -124,7 +124,7 @@ The synthesis note departs from the plan in contact pitch, Metal2 use and the ro
      - The kit's Metal2 tracks lie at x = 0.48 k, while our pin landings lie at 0.24 + 0.48 k.
      - medium
      - None needed in the cells. The block flow sets its own tracks with x offset 0.24 um, as the plan states. It must be checked there.
-     - flow/f10.tcl sets Metal1 and Metal2 tracks at x offset 0.24 um; signoff routed on block f10.
+     - flow/block.tcl sets Metal1 and Metal2 tracks at x offset 0.24 um; signoff routed on block f10.
    * - S4
      - Metal1 minimum area is judged per candidate shape, not on the merged island a solution builds. A Via1 on a gate pad can never reach 0.09 um2 with neighbours at 0.37 um.
      - medium
@@ -284,7 +284,7 @@ The characterisation note (doc/characterisation.md) and the two Liberty files we
      - The CLK pin energy of a dynamic block names the state of its slowest input only, so OpenSTA gives 0 W of precharge with A0 held high and 181.7 nW with A5. The data-pin energy has a group for the closed clock level only, so OpenSTA halves it at a 50% duty (47.2 nW against 94.3 nW).
      - high
      - Fixed. The CLK groups of a dynamic block name its function and output (`(A0|...|A7)&Y` and its complement), and its data pins carry one group without a condition, because they move only while the block is closed.
-     - tests/test_f10_power.py: OpenSTA's report_power on the routed block f10 at 10 MHz with activity 0.5 on every input against ngspice on the extracted cells and SPEF wire loads with the same stimulus (benches/f10/power.py, make power), within 25%, and a factor of 2 either way outside it. 536.6 fJ against 477.6 fJ per cycle (+12.4%, run of 2026-12-20), where the old groups gave -16.8%. The check is loose (row N2).
+     - tests/test_f10_power.py: OpenSTA's report_power on the routed block f10 at 10 MHz with activity 0.5 on every input against ngspice on the extracted cells and SPEF wire loads with the same stimulus (benches/block/power.py, make power), within 25%, and a factor of 2 either way outside it. 536.6 fJ against 477.6 fJ per cycle (+12.4%, run of 2026-12-20), where the old groups gave -16.8%. The check is loose (row N2).
    * - K3
      - Register states that the DC operating point loses read negative leakage (ulm_orp8_x1 with CLK high and no input, -387.7 pW at tt), and three tt states of the flip-flop read about 3.35 nW because a node sits between the rails, so the flip-flop leaks more at tt than at ss.
      - medium

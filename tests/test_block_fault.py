@@ -29,11 +29,11 @@ def test_definition_is_the_specified_function():
 
 
 def test_built_block_matches_the_specification(copy):
-    truth_table(netlist_of(copy), SPECIFIED, copy / "sim", ROOT)
+    truth_table(netlist_of(copy), SPECIFIED, copy / "sim", ROOT, tuple("ABCDEFGHIJ"), "Y", "f10")
 
 
 def test_dropped_minterm_fails_in_icarus(copy):
     patch = ROOT / "tests/faults/f10_minterm.patch"
     subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i", str(patch)], check=True)
     with pytest.raises(SimulationError, match=r"vector 780 \(ABCDEFGHIJ = 1100001100\): Y is 0 and F is 1"):
-        truth_table(netlist_of(copy), SPECIFIED, copy / "sim", ROOT)
+        truth_table(netlist_of(copy), SPECIFIED, copy / "sim", ROOT, tuple("ABCDEFGHIJ"), "Y", "f10")

@@ -48,7 +48,7 @@ def platform(tmp_path, monkeypatch):
 
 def _project(tmp_path, lefs):
     root = tmp_path / "project"
-    for name in ("flow/f10.tcl", "flow/stream.py", "lib/ulm_tt_1p20V_25C.lib"):
+    for name in ("flow/block.tcl", "flow/stream.py", "lib/ulm_tt_1p20V_25C.lib"):
         (root / name).parent.mkdir(parents=True, exist_ok=True)
         (root / name).write_text("")
     (root / "lef").mkdir()
@@ -68,33 +68,33 @@ def _write(tmp_path, text):
 # INPUTS
 def test_missing_netlist_fails_before_any_tool(tmp_path, platform):
     with pytest.raises(FlowError, match=r"setup: .*absent\.v is missing"):
-        route(tmp_path / "absent.v", tmp_path / "out", ROOT)
+        route(tmp_path / "absent.v", tmp_path / "out", ROOT, "f10")
     assert not (tmp_path / "out").exists()
 
 
 def test_missing_site_lef_fails(tmp_path, platform):
     root, netlist = _project(tmp_path, ["ulm_inv_x1.lef"])
     with pytest.raises(FlowError, match=r"setup: .*ulm_site\.lef is missing"):
-        route(netlist, tmp_path / "out", root)
+        route(netlist, tmp_path / "out", root, "f10")
 
 
 def test_missing_cell_lefs_fail(tmp_path, platform):
     root, netlist = _project(tmp_path, ["ulm_site.lef"])
     with pytest.raises(FlowError, match="setup: no cell LEF"):
-        route(netlist, tmp_path / "out", root)
+        route(netlist, tmp_path / "out", root, "f10")
 
 
 def test_missing_tech_lef_fails(tmp_path, platform):
     root, netlist = _project(tmp_path, ["ulm_site.lef", "ulm_inv_x1.lef"])
     (platform / "platforms/ihp-sg13g2/lef/sg13g2_tech.lef").unlink()
     with pytest.raises(FlowError, match=r"setup: .*sg13g2_tech\.lef is missing"):
-        route(netlist, tmp_path / "out", root)
+        route(netlist, tmp_path / "out", root, "f10")
 
 
 def test_unset_flow_home_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(FlowError, match="FLOW_HOME is not set"):
-        route(tmp_path / "f10.v", tmp_path / "out", ROOT)
+        route(tmp_path / "f10.v", tmp_path / "out", ROOT, "f10")
 
 
 # REPORT
@@ -128,15 +128,15 @@ def test_missing_report_fails(tmp_path):
 
 # FAILED STEP
 def test_failure_is_named_by_the_last_step():
-    log = "STEP placement\n[WARNING DPL-0037] fillers\nSTEP routing\nError: f10.tcl, 212 routing: 3 violations\n"
-    assert failed_step(log) == ("routing", "Error: f10.tcl, 212 routing: 3 violations")
-    log = "STEP routing\nError: f10.tcl, 212 old\nSTEP fill\n[ERROR DPL-0033] overlap\n"
+    log = "STEP placement\n[WARNING DPL-0037] fillers\nSTEP routing\nError: block.tcl, 212 routing: 3 violations\n"
+    assert failed_step(log) == ("routing", "Error: block.tcl, 212 routing: 3 violations")
+    log = "STEP routing\nError: block.tcl, 212 old\nSTEP fill\n[ERROR DPL-0033] overlap\n"
     assert failed_step(log) == ("fill", "[ERROR DPL-0033] overlap")
 
 
 def test_failure_before_any_step_is_named_start():
-    assert failed_step("Error: f10.tcl, 2 setup: F10_OUT is not set\n") == (
-        "start", "Error: f10.tcl, 2 setup: F10_OUT is not set")
+    assert failed_step("Error: block.tcl, 2 setup: BLOCK_OUT is not set\n") == (
+        "start", "Error: block.tcl, 2 setup: BLOCK_OUT is not set")
 
 
 def test_routed_result_stands_for_its_netlist(tmp_path):
@@ -164,5 +164,5 @@ def test_garbled_netlist_fails_in_the_read_step(tmp_path):
     netlist = tmp_path / "f10.v"
     netlist.write_text("module f10 (CLK, A;\n  ulm_inv_x1 inv_A (.A(A), .Y(\nendmodule\n")
     with pytest.raises(FlowError, match=r"openroad read: .*see .*openroad\.log"):
-        route(netlist, tmp_path / "out", ROOT)
+        route(netlist, tmp_path / "out", ROOT, "f10")
     assert not (tmp_path / "out/final.odb").exists()

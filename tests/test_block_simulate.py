@@ -6,6 +6,7 @@ from ulpmemtest.block.simulate import SimulationError, truth_table
 
 MINTERMS = [51, 60, 195, 204, 771, 780]
 INPUTS = "ABCDEFGHIJ"
+F10 = (tuple(INPUTS), "Y", "f10")  # inputs, output and module
 
 # F = NOR(OR of COVER[0], OR of COVER[1]), the least cover of the complement.
 COVER = (["A !B", "B C", "B E", "!C D", "C E", "!E F", "!A !D !F"], ["!G H", "G I", "!H !J", "!I J"])
@@ -43,7 +44,7 @@ def f10_netlist(path, cover=COVER, spare_inputs=("zero", "zero"), physical=PHYSI
 # WHOLE TABLE
 def test_contract_netlist_passes_all_vectors(tmp_path):
     netlist = f10_netlist(tmp_path / "f10.v")
-    result = truth_table(netlist, MINTERMS, tmp_path / "run", ROOT)
+    result = truth_table(netlist, MINTERMS, tmp_path / "run", ROOT, *F10)
     assert result.vectors == 1024
     stubs = (tmp_path / "run/physical_cells.v").read_text()
     assert all(f"module {cell};" in stubs for cell in ("ulm_tap", "ulm_fill1", "ulm_fill2", "ulm_fill4"))
@@ -54,70 +55,70 @@ def test_one_minterm_missing_names_that_vector(tmp_path):
     cover = (COVER[0], COVER[1] + ["E I"])
     netlist = f10_netlist(tmp_path / "f10.v", cover)
     with pytest.raises(SimulationError, match=r"vector 51 \(ABCDEFGHIJ = 0000110011\): Y is 0 and F is 1, at \d+\.\d+ ns"):
-        truth_table(netlist, MINTERMS, tmp_path / "run", ROOT)
+        truth_table(netlist, MINTERMS, tmp_path / "run", ROOT, *F10)
 
 
 def test_extra_minterm_names_that_vector(tmp_path):
     netlist = f10_netlist(tmp_path / "f10.v")
     with pytest.raises(SimulationError, match=r"vector 51 \(ABCDEFGHIJ = 0000110011\): Y is 1 and F is 0"):
-        truth_table(netlist, [52] + MINTERMS[1:], tmp_path / "run", ROOT)
+        truth_table(netlist, [52] + MINTERMS[1:], tmp_path / "run", ROOT, *F10)
 
 
 def test_n_block_launched_on_its_opening_edge_gives_x(tmp_path):
     netlist = f10_netlist(tmp_path / "f10.v", spare_inputs=("zero", "J_q"))
     with pytest.raises(SimulationError, match=r"vector \d+ \(ABCDEFGHIJ = [01]{10}\): Y is x"):
-        truth_table(netlist, MINTERMS, tmp_path / "run", ROOT)
+        truth_table(netlist, MINTERMS, tmp_path / "run", ROOT, *F10)
 
 
 # INPUTS THAT MUST FAIL
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(SimulationError, match="no netlist"):
-        truth_table(tmp_path / "f10.v", MINTERMS, tmp_path / "run", ROOT)
+        truth_table(tmp_path / "f10.v", MINTERMS, tmp_path / "run", ROOT, *F10)
 
 
 def test_truncated_netlist_fails(tmp_path):
     netlist = f10_netlist(tmp_path / "f10.v")
     netlist.write_text(netlist.read_text().replace("endmodule", ""))
     with pytest.raises(SimulationError, match="no module f10 ending in endmodule"):
-        truth_table(netlist, MINTERMS, tmp_path / "run", ROOT)
+        truth_table(netlist, MINTERMS, tmp_path / "run", ROOT, *F10)
 
 
 def test_garbled_instance_fails_in_iverilog(tmp_path):
     netlist = f10_netlist(tmp_path / "f10.v")
     netlist.write_text(netlist.read_text().replace(".D(A),", ".D(A,"))
     with pytest.raises(SimulationError, match="iverilog failed"):
-        truth_table(netlist, MINTERMS, tmp_path / "run", ROOT)
+        truth_table(netlist, MINTERMS, tmp_path / "run", ROOT, *F10)
 
 
 def test_wrong_output_port_fails_in_iverilog(tmp_path):
     netlist = f10_netlist(tmp_path / "f10.v")
     with pytest.raises(SimulationError, match="iverilog failed"):
-        truth_table(netlist, MINTERMS, tmp_path / "run", ROOT, output="F")
+        truth_table(netlist, MINTERMS, tmp_path / "run", ROOT, tuple(INPUTS), "F", "f10")
 
 
 def test_connected_cell_without_model_fails(tmp_path):
     netlist = f10_netlist(tmp_path / "f10.v", physical="  ulm_fill1 fill_0 (.A(one));\n")
     with pytest.raises(SimulationError, match="fill_0: cell ulm_fill1 has no Verilog model"):
-        truth_table(netlist, MINTERMS, tmp_path / "run", ROOT)
+        truth_table(netlist, MINTERMS, tmp_path / "run", ROOT, *F10)
 
 
 def test_bench_without_end_line_fails(tmp_path):
     netlist = f10_netlist(tmp_path / "f10.v", physical="  initial #100 $finish;\n")
     with pytest.raises(SimulationError, match="without checking all 1024 vectors"):
-        truth_table(netlist, MINTERMS, tmp_path / "run", ROOT)
+        truth_table(netlist, MINTERMS, tmp_path / "run", ROOT, *F10)
 
 
 def test_missing_iverilog_fails(tmp_path, monkeypatch):
     netlist = f10_netlist(tmp_path / "f10.v")
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SimulationError, match="iverilog is not on PATH"):
-        truth_table(netlist, MINTERMS, tmp_path / "run", ROOT)
+        truth_table(netlist, MINTERMS, tmp_path / "run", ROOT, *F10)
 
 
 @pytest.mark.parametrize("minterm", [-1, 1024])
 def test_minterm_past_the_inputs_fails(tmp_path, minterm):
     with pytest.raises(SimulationError, match=f"minterm {minterm} lies outside"):
-        truth_table(tmp_path / "f10.v", MINTERMS + [minterm], tmp_path / "run", ROOT)
+        truth_table(tmp_path / "f10.v", MINTERMS + [minterm], tmp_path / "run", ROOT, *F10)
 
 
 # NETLIST READING

@@ -5,7 +5,7 @@ import pytest
 
 from conftest import ROOT
 
-sys.path.insert(0, str(ROOT / "benches/f10"))
+sys.path.insert(0, str(ROOT / "benches/block"))
 import power  # noqa: E402
 
 REPORT = """\

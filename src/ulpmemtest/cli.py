@@ -55,7 +55,7 @@ def main(argv=None):
     char.add_argument("--root", default=".")
     char.add_argument("--out", default="build")
     block = commands.add_parser("block", help="cover, netlist, launch check, route and simulate a block of blocks/")
-    block.add_argument("name")
+    block.add_argument("name", help="a block of blocks/, or the path of a definition file")
     block.add_argument("--root", default=".")
     block.add_argument("--out", default="build")
     block.add_argument("--netlist-only", action="store_true", help="stop after the launch-edge check")

@@ -19,6 +19,7 @@ OR_CELL = "ulm_orp8_x1"
 # SPICE and LVS fold case, so no two net names may differ in case only
 RESERVED = {"clk", "clock", "one", "zero"}
 IDENTIFIER = re.compile(r"[A-Za-z][A-Za-z0-9]*")
+MODULE = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 class CoverError(Exception):
@@ -105,6 +106,9 @@ def read_block(path, name=None):
 
 def make_block(name, inputs, output, minterms, source=""):
     where = source or name
+    if not MODULE.fullmatch(name) or name.lower().startswith("ulm_") or name == "truth_table":
+        raise CoverError(f"{where}: '{name}' cannot name a block (a letter and then letters, digits or "
+                         f"underscores, not starting with ulm_ and not truth_table)")
     if not isinstance(inputs, list) or not inputs or not all(isinstance(i, str) for i in inputs):
         raise CoverError(f"{where}: inputs must be a list of names")
     bad = [i for i in inputs + [output] if not isinstance(i, str) or not IDENTIFIER.fullmatch(i) or i.lower() in RESERVED

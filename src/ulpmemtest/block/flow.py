@@ -7,8 +7,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-TOP = "f10"
-SCRIPT = "flow/f10.tcl"
+SCRIPT = "flow/block.tcl"
 STREAM = "flow/stream.py"
 LIBERTY = "lib/ulm_tt_1p20V_25C.lib"
 SITE_LEF = "lef/ulm_site.lef"
@@ -135,8 +134,8 @@ def _inputs(netlist, root):
     return platform, [platform / TECH_LEF, root / SITE_LEF] + cell_lefs
 
 
-def route(netlist, out_dir, root):
-    """Place and route the netlist with OpenROAD and stream it to GDS with KLayout."""
+def route(netlist, out_dir, root, top):
+    """Place and route the module top of the netlist with OpenROAD and stream it to GDS with KLayout."""
     root = Path(root).resolve()
     netlist = Path(netlist).resolve()
     out_dir = Path(out_dir).resolve()
@@ -147,7 +146,7 @@ def route(netlist, out_dir, root):
 
     # OPENROAD
     log = out_dir / "openroad.log"
-    env = dict(os.environ, F10_ROOT=str(root), F10_NETLIST=str(netlist), F10_OUT=str(out_dir))
+    env = dict(os.environ, BLOCK_ROOT=str(root), BLOCK_NETLIST=str(netlist), BLOCK_TOP=top, BLOCK_OUT=str(out_dir))
     command = ["openroad", "-exit", "-no_init", "-threads", "1", str(root / SCRIPT)]
     code, wall, cpu = _run(command, log, env)
     if code != 0:
@@ -162,7 +161,7 @@ def route(netlist, out_dir, root):
     stream_log = out_dir / "klayout.log"
     gds = out_dir / "final.gds"
     command = ["klayout", "-b", "-r", str(root / STREAM),
-               "-rd", f"def_file={out_dir / 'final.def'}", "-rd", f"top={TOP}",
+               "-rd", f"def_file={out_dir / 'final.def'}", "-rd", f"top={top}",
                "-rd", f"gds_dir={root / CELL_GDS}", "-rd", f"map_file={platform / LAYER_MAP}",
                "-rd", f"lef_files={' '.join(map(str, lefs))}", "-rd", f"out_file={gds}"]
     code, stream_wall, stream_cpu = _run(command, stream_log)

@@ -30,10 +30,18 @@ def _stage(name):
         raise StepError(f"src/ulpmemtest/block/{name}.py is missing (--netlist-only stops before it)") from error
 
 
+def definition_of(name):
+    """The block name and its definition file, from a name in blocks/ or the path of a definition."""
+    if name.endswith(".toml") or "/" in name:
+        path = Path(name)
+        return path.name.removesuffix(".toml"), path
+    return name, Path("blocks") / f"{name}.toml"
+
+
 def build(name, root=".", out="build", netlist_only=False, clock_gated=()):
     root = Path(root)
+    name, definition = definition_of(name)
     out_dir = Path(out) / "block" / name
-    definition = Path("blocks") / f"{name}.toml"
 
     def step(label, action):
         started = time.perf_counter()
@@ -85,13 +93,15 @@ def build(name, root=".", out="build", netlist_only=False, clock_gated=()):
 
     # ROUTE AND SIMULATE
     def route():
-        routed = _stage("flow").route(path, out_dir, root)
+        routed = _stage("flow").route(path, out_dir, root, name)
         return routed, f"{routed}"
 
     routed = step("route", route)
 
     def simulate():
-        outcome = _stage("simulate").truth_table(routed, list(result.block.minterms), out_dir, root)
+        block = result.block
+        outcome = _stage("simulate").truth_table(routed, list(block.minterms), out_dir, root, block.inputs,
+                                                 block.output, name)
         if outcome is False:
             raise StepError("the routed netlist does not match the truth table")
         return outcome, f"{1 << result.block.width} vectors match" if outcome in (None, True) else f"{outcome}"

@@ -121,11 +121,11 @@ def _run(command, log, cwd):
     return done
 
 
-def truth_table(netlist, minterms, out_dir, root, inputs=tuple("ABCDEFGHIJ"), output="Y", top="f10",
-                period_ns=PERIOD_NS):
-    """Run every input vector through the netlist in Icarus, with the specify delays of our models.
+def truth_table(netlist, minterms, out_dir, root, inputs, output, top, period_ns=PERIOD_NS):
+    """Run every input vector through the module top in Icarus, with the specify delays of our models.
 
-    Y must show F of the vector captured two rising CLK edges earlier, and an unknown Y is a mismatch.
+    The output must show the function of the vector captured two rising CLK edges earlier, and an
+    unknown output is a mismatch.
     """
     netlist, out_dir, root = Path(netlist).resolve(), Path(out_dir).resolve(), Path(root).resolve()
     width = len(inputs)

@@ -1,4 +1,4 @@
-"""Energy per cycle of block f10 by OpenSTA's report_power and by ngspice on the extracted cells."""
+"""Energy per cycle of a routed block by OpenSTA's report_power and by ngspice on the extracted cells."""
 
 import json
 import re
@@ -18,7 +18,7 @@ from ulpmemtest.char.bench import CORNERS  # noqa: E402
 from ulpmemtest.char.measure import MeasureError  # noqa: E402
 from ulpmemtest.char.ngspice import Session, SimulationError  # noqa: E402
 
-BLOCK = ROOT / "build/block/f10"
+BLOCKS = ROOT / "build/block"
 EXTRACTED = ROOT / "build/extracted"
 LIBERTY = {"tt": ROOT / "lib/ulm_tt_1p20V_25C.lib"}
 ACTIVITY = 0.5      # toggles of each data input per clock cycle
@@ -129,25 +129,28 @@ def within(value, reference, bound=BOUND):
     return abs(value - reference) <= bound * abs(reference)
 
 
-def main(corner_key="tt", out=BLOCK / "power.json"):
-    netlist, spef = BLOCK / "final.v", BLOCK / "final.spef"
+def main(design, corner_key="tt"):
+    block = BLOCKS / design
+    netlist, spef, out = block / "final.v", block / "final.spef", block / "power.json"
     for needed in (netlist, spef):
         if not needed.is_file():
-            raise PowerError(f"{needed} is missing; run ulpmemtest block f10 first")
+            raise PowerError(f"{needed} is missing; run ulpmemtest block {design} first")
     subject = block_subject(netlist, spef)
     spice = spice_energy(subject, corner_key)
-    workdir = Path(tempfile.mkdtemp(prefix="f10_power_"))
+    workdir = Path(tempfile.mkdtemp(prefix=f"{design}_power_"))
     sta = sta_energy(corner_key, netlist, spef, subject.name, subject.clock, spice["period_ns"],
                      energy.read_settings(ROOT)[0].data_slew, workdir)
     figures = {"corner": corner_key, "cycles": CYCLES, "activity": ACTIVITY, "spice": spice, "sta_fj": sta,
                "error": (sta - spice["total"]) / spice["total"]}
     Path(out).write_text(json.dumps(figures, indent=1) + "\n")
-    print(f"f10 at {corner_key}: ngspice {spice['total']:.1f} fJ, OpenSTA {sta:.1f} fJ per cycle "
+    print(f"{design} at {corner_key}: ngspice {spice['total']:.1f} fJ, OpenSTA {sta:.1f} fJ per cycle "
           f"({figures['error'] * 100:+.1f}%), wrote {out}")
 
 
 if __name__ == "__main__":
     try:
+        if not 2 <= len(sys.argv) <= 3:
+            raise PowerError("name one routed block and a corner, as in power.py f10 tt")
         main(*sys.argv[1:])
     except (PowerError, SpefError, energy.EnergyError, SimulationError, MeasureError, OSError, KeyError) as error:
         print(f"power: {error}", file=sys.stderr)

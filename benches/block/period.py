@@ -1,4 +1,4 @@
-"""Clock period of block f10 by OpenSTA and by ngspice on one extracted path through it."""
+"""Clock period of a routed block by OpenSTA and by ngspice on one extracted path through it."""
 
 import json
 import os
@@ -16,7 +16,7 @@ from ulpmemtest.block import launch  # noqa: E402
 from ulpmemtest.block.spef import SpefError, read_spef  # noqa: E402
 from ulpmemtest.char import reader  # noqa: E402
 
-BLOCK = ROOT / "build/block/f10"
+BLOCKS = ROOT / "build/block"
 EXTRACTED = ROOT / "build/extracted"
 BENCH_CELL = "ulm_andp4_x1"   # the cell of the signoff bench, whose netlist signoff hands over
 LIBERTY = {"tt_1p20V_25C": ROOT / "lib/ulm_tt_1p20V_25C.lib", "ss_1p08V_125C": ROOT / "lib/ulm_ss_1p08V_125C.lib"}
@@ -38,7 +38,7 @@ class PeriodError(Exception):
 STA_SCRIPT = """\
 read_liberty {liberty}
 read_verilog {netlist}
-link_design f10
+link_design {design}
 {spef}
 create_clock -name clk -period 10 [get_ports CLK]
 set_propagated_clock [all_clocks]
@@ -99,10 +99,10 @@ def parse_sta(text):
     return period, checks[0]
 
 
-def sta_period(corner, netlist, spef, workdir):
+def sta_period(corner, netlist, design, spef, workdir):
     script = Path(workdir) / f"period_{corner}.tcl"
     script.write_text(CAPTURE + STA_SCRIPT.format(
-        liberty=LIBERTY[corner], netlist=netlist, spef=f"read_spef {spef}" if spef else "",
+        liberty=LIBERTY[corner], netlist=netlist, design=design, spef=f"read_spef {spef}" if spef else "",
         slew=CLOCK_SLEW, steps=STA_STEPS))
     try:
         run = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)], capture_output=True,
@@ -248,7 +248,7 @@ def slice_loads(chosen, netlist, directions, capacitance, wires):
 
 # NGSPICE
 
-def spice_deck(header, netlists, period, vdd, caps, inverted, nor_pin):
+def spice_deck(header, netlists, period, vdd, caps, inverted, nor_pin, design="block"):
     half = period / 2
     first_edge = 1e-9
     ramp = CLOCK_SLEW * 1e-9 / 0.6
@@ -260,7 +260,7 @@ def spice_deck(header, netlists, period, vdd, caps, inverted, nor_pin):
         previous = vdd if bit else 0.0
     literal = "n" if inverted else "q"
     nor_inputs = "o 0" if nor_pin == "A" else "0 o"
-    lines = ["* f10 path slice", f".include {header}"]
+    lines = [f"* {design} path slice", f".include {header}"]
     lines += [f".include {netlists[cell]}" for cell in SLICE_CELLS]
     lines += [f"vdd vdd 0 {vdd}",
               f"vclock port 0 PULSE(0 {vdd} {first_edge - ramp / 2:.5e} {ramp:.5e} {ramp:.5e} "
@@ -325,9 +325,9 @@ def judge_samples(text, vdd, inverted):
     return Judged(works, works and max(misses) < 0.5, works and max(misses) <= LEVEL)
 
 
-def spice_works(header, netlists, period, vdd, caps, inverted, nor_pin, workdir):
+def spice_works(header, netlists, period, vdd, caps, inverted, nor_pin, workdir, design):
     deck = Path(workdir) / f"slice_{period * 1e12:.0f}ps.sp"
-    deck.write_text(spice_deck(header, netlists, period, vdd, caps, inverted, nor_pin))
+    deck.write_text(spice_deck(header, netlists, period, vdd, caps, inverted, nor_pin, design))
     try:
         run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=600,
                              cwd=workdir)
@@ -355,7 +355,7 @@ def shortest(works, low, high, resolution):
 
 # BENCH
 
-def main():
+def main(design):
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner not in LIBERTY:
         raise PeriodError(f"corner '{corner}' has no Liberty file here")
@@ -371,12 +371,13 @@ def main():
         if not path.is_file():
             raise PeriodError(f"{path}: no netlist of {cell}")
     workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp())
-    netlist_path, spef = BLOCK / "final.v", BLOCK / "final.spef"
+    block = BLOCKS / design
+    netlist_path, spef = block / "final.v", block / "final.spef"
     for needed in (netlist_path, spef):
         if not needed.is_file():
-            raise PeriodError(f"{needed} is missing; run ulpmemtest block f10 first")
+            raise PeriodError(f"{needed} is missing; run ulpmemtest block {design} first")
 
-    period, path = sta_period(corner, netlist_path, spef, workdir)
+    period, path = sta_period(corner, netlist_path, design, spef, workdir)
     netlist = read_netlist(netlist_path)
     directions, capacitance = pin_table(LIBERTY[corner])
     chosen = choose_slice(path, netlist)
@@ -389,7 +390,7 @@ def main():
     def run(candidate):
         if candidate not in runs:
             runs[candidate] = spice_works(header, netlists, candidate * 1e-9, vdd, chosen.caps, inverted,
-                                          nor_pin, workdir)
+                                          nor_pin, workdir, design)
         return runs[candidate]
 
     settled = shortest(lambda candidate: run(candidate).settled, 0.5 * period, 2.0 * period,
@@ -406,7 +407,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if len(sys.argv) != 2:
+            raise PeriodError("name one routed block, as in period.py f10")
+        main(sys.argv[1])
     except (PeriodError, SpefError, reader.LibertyError, OSError) as error:
         print(f"period: {error}", file=sys.stderr)
         sys.exit(1)

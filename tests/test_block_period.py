@@ -5,7 +5,7 @@ import pytest
 
 from conftest import ROOT
 
-sys.path.insert(0, str(ROOT / "benches/f10"))
+sys.path.insert(0, str(ROOT / "benches/block"))
 import period  # noqa: E402
 from ulpmemtest.block.spef import SpefError, read_spef  # noqa: E402
 

@@ -1,12 +1,13 @@
 # SETTINGS
-foreach name {F10_ROOT F10_NETLIST F10_OUT FLOW_HOME} {
+foreach name {BLOCK_ROOT BLOCK_NETLIST BLOCK_TOP BLOCK_OUT FLOW_HOME} {
   if {![info exists ::env($name)]} {
     error "setup: $name is not set"
   }
 }
-set root $::env(F10_ROOT)
-set netlist $::env(F10_NETLIST)
-set out $::env(F10_OUT)
+set root $::env(BLOCK_ROOT)
+set netlist $::env(BLOCK_NETLIST)
+set top $::env(BLOCK_TOP)
+set out $::env(BLOCK_OUT)
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 
 set utilisation 0.50
@@ -57,7 +58,7 @@ foreach path $lef_files {
 }
 read_liberty $root/lib/ulm_tt_1p20V_25C.lib
 read_verilog $netlist
-link_design f10
+link_design $top
 
 set block [ord::get_db_block]
 foreach inst [$block getInsts] {
@@ -106,9 +107,27 @@ if {$upper == 0} {
 
 # TAPS
 # Every cell ties its own wells, so the taps serve only the tap rule. The
-# distance is the kit's 20 um latch-up limit and leaves a tap in every row.
+# distance is the kit's 20 um latch-up limit. tapcell fills every second row
+# only in a core narrower than about twice that, so a row it leaves empty gets
+# one tap at its start.
 step taps
 tapcell -tapcell_master ulm_tap -distance $tap_distance
+set tap_master [[ord::get_db] findMaster ulm_tap]
+foreach row [$block getRows] {
+  set row_box [$row getBBox]
+  set tapped 0
+  foreach inst [$block getInsts] {
+    if {[$inst getMaster] eq $tap_master && [[$inst getBBox] yMin] == [$row_box yMin]} {
+      set tapped 1
+    }
+  }
+  if {!$tapped} {
+    set inst [odb::dbInst_create $block $tap_master "TAP_[$row getName]_start"]
+    $inst setOrient [$row getOrient]
+    $inst setLocation [$row_box xMin] [$row_box yMin]
+    $inst setPlacementStatus LOCKED
+  }
+}
 
 # STRAP BAY
 # Cells with Metal2 inside would short to a strap, so the straps run over a
@@ -261,7 +280,7 @@ write_def $out/final.def
 write_verilog -remove_cells $physical_only $out/final.v
 
 # PARASITICS
-# The platform's OpenRCX rules, for the period check of benches/f10/period.py.
+# The platform's OpenRCX rules, for the period and power benches of benches/block.
 if {![file readable $platform/rcx_patterns.rules]} {
   error "output: $platform/rcx_patterns.rules is missing"
 }

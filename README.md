@@ -9,7 +9,7 @@ Both commands do the whole set-up on a fresh machine (a Python virtual environme
 | Command | What it does |
 | --- | --- |
 | `make library` | builds every cell with both solvers into build/ (GDS and LEF) |
-| `make check` | builds and characterises the library, routes block f10 and measures its energy, runs the tests on what was built, runs the sign-off and the stress cases, then prints signoff/pending |
+| `make check` | builds and characterises the library, routes block f10 and measures its energy, runs the tests on what was built, runs the sign-off, the stress cases and the block cases, then prints signoff/pending |
 | `make corners` | Liberty, energy and droop at ff_1p32V_m40C, sf_1p20V_25C and fs_1p20V_25C into build/corners (not part of `make check`) |
 
 .ci/run installs the Debian packages first and then runs `make check`. After a change to a layout, `make lef` copies the rebuilt abstracts into lef/ for commit, and after a change to a cell, `make views` copies the rebuilt Liberty files and Verilog models into lib/ and verilog/.
@@ -49,9 +49,13 @@ Every solve is single-threaded, seeded and bounded by a count (z3 resource limit
 
 `make char` runs `signoff extract` and then `ulpmemtest char --corner tt --corner ss`, which measures every cell of cells/char.toml on its extracted netlist in one ngspice session per corner, both corners at once, and prints each cell as it finishes. It writes build/lib/ulm_tt_1p20V_25C.lib and build/lib/ulm_ss_1p08V_125C.lib and the Verilog models with their specify blocks in build/verilog. A failed simulation or measurement fails the corner with the cell named, and no file of that corner is written. A full run also writes the energy per cycle of every cell beside its kit cell at 1.2 V and 10 MHz (build/reports/energy_tt_1p20V_25C.md and energy_ss_1p20V_125C.md) and the lowest clock rate from dynamic-node droop at 125 C (build/reports/droop.md), which `make views` copies to reports/. `make corners` runs the same command at ff, sf and fs into build/corners. CI never makes Liberty at those corners, and runs only their spec rows (signoff/ulm_corners.toml). `--cell NAME` measures some cells only and writes their Liberty into build/char/partial, never over the library, and leaves energy and droop out. doc/characterisation.md gives the measurements.
 
-## Block f10
+## Blocks
 
-`make block` runs `ulpmemtest block f10` after characterisation. It reads the minterm list of blocks/f10.toml, covers the off-set of F exactly with CP-SAT (one worker, fixed seed, a count limit) and writes the structural netlist build/block/f10/f10.v. It then checks the launch-edge rule of the timing convention on that netlist, has OpenROAD place and route it by flow/f10.tcl on one thread, streams the DEF with our cell GDS into build/block/f10/final.gds with KLayout (flow/stream.py), and runs all 1024 input vectors through the routed netlist in Icarus. Any step that fails stops the command with the step named. signoff/ulm.toml signs off the result as its routed block, and its f10_period bench compares the OpenSTA period of the block with ngspice on one extracted path. `make power` then runs benches/f10/power.py, which compares OpenSTA's report_power of the block at 10 MHz with ngspice on the extracted cells, and tests/test_f10_power.py holds the two within 25%. reports/f10.md gives the figures.
+`ulpmemtest block NAME` builds the block defined in blocks/NAME.toml (its inputs, its output and the minterms of its function), and `ulpmemtest block PATH.toml` builds one defined elsewhere, named after the file. It covers the off-set of the function exactly with CP-SAT (one worker, fixed seed, a count limit) and writes the structural netlist build/block/NAME/NAME.v. It then checks the launch-edge rule of the timing convention on that netlist, has OpenROAD place and route it by flow/block.tcl on one thread, streams the DEF with our cell GDS into build/block/NAME/final.gds with KLayout (flow/stream.py), and runs every input vector through the routed netlist in Icarus. Any step that fails stops the command with the step named, and a function whose cover needs longer cubes than ulm_andp4_x1 takes or more than the two ulm_orp8_x1 of the OR stage hold is refused with the count.
+
+`make block` builds f10, the function of the specification, after characterisation. signoff/ulm.toml signs it off as its routed block, and its f10_period bench (`benches/block/period.py f10`) compares the OpenSTA period of the block with ngspice on one extracted path. `make power` then runs `benches/block/power.py f10 tt`, which compares OpenSTA's report_power of the block at 10 MHz with ngspice on the extracted cells, and tests/test_f10_power.py holds the two within 25%. reports/f10.md gives the figures.
+
+`make cases` runs the two definitions of tests/cases/block through the whole command, maj5 (majority of five inputs) and key7 (a single minterm of seven inputs), and signs off each routed result with `signoff run signoff/ulm_blocks.toml -D block=NAME --only routed`. They are test cases, not library blocks.
 
 ## Files
 
@@ -63,10 +67,10 @@ Every solve is single-threaded, seeded and bounded by a count (z3 resource limit
 | lef/ | committed LEF, held equal to the rebuilt one |
 | lib/ | Liberty at tt_1p20V_25C and ss_1p08V_125C from `ulpmemtest char`, held equal to the rebuilt files within 1% |
 | verilog/ | Verilog models, each cell with arcs carrying a specify block generated from the typical Liberty file |
-| signoff/ | sign-off configurations (ulm.toml for the library, ulm_corners.toml for the fast-corner bench rows, ulm_stress.toml for the stress cases), locked limits and the pending list |
-| tests/ | unit tests, with their inputs in tests/cases/ (tests/cases/stress holds the synthesis stress netlists, signed off by signoff/ulm_stress.toml). Some tests judge what the build wrote (both solvers' layouts, the energy and droop figures of char), so they run after `make char` and `make stress-layouts` |
-| blocks/, flow/ | block definitions, and the OpenROAD and KLayout scripts of block f10 |
-| benches/ | SPICE decks: sizing (schematic), dynamic (the dynamic cells, schematic and extracted, their constraints and late inputs), flop (the flip-flop and its clock slew limit), clock (ulm_clkbuf_x8 on the f10 clock net), tie (ulm_tie after a supply ramp), f10 (the clock period and the energy per cycle of block f10), review |
+| signoff/ | sign-off configurations (ulm.toml for the library, ulm_corners.toml for the fast-corner bench rows, ulm_stress.toml for the stress cases, ulm_blocks.toml for the block cases), locked limits and the pending list |
+| tests/ | unit tests, with their inputs in tests/cases/ (tests/cases/stress holds the synthesis stress netlists, signed off by signoff/ulm_stress.toml, and tests/cases/block the block cases). Some tests judge what the build wrote (both solvers' layouts, the energy and droop figures of char), so they run after `make char` and `make stress-layouts` |
+| blocks/, flow/ | block definitions, and the OpenROAD and KLayout scripts of the block command |
+| benches/ | SPICE decks: sizing (schematic), dynamic (the dynamic cells, schematic and extracted, their constraints and late inputs), flop (the flip-flop and its clock slew limit), clock (ulm_clkbuf_x8 on the f10 clock net), tie (ulm_tie after a supply ramp), block (the clock period and the energy per cycle of a routed block), review |
 | cells/char.toml | what char measures on each cell: function, clock and grids |
 | doc/design_review.rst | findings of the plan's review |
 | doc/synthesis.md, doc/circuits.md, doc/characterisation.md | layout synthesis, the dynamic cells as built, and how char measures each figure |

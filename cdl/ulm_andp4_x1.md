@@ -2,7 +2,7 @@
 
 ulm_andp4_x1 is the P-block AND of the pipeline, the dual of ulm_orp8_x1 in the style of A Gate Array Architecture For Pipeline Structures (Sections 2 and 3). While CLK = 1, MN0 holds the dynamic node x at 0 and the latch holds its node l. While CLK = 0, the clocked header MP0 opens and the four parallel input devices MP1 to MP4 pull x up when any input is 0, so x is the NAND of the inputs, and the P-latch sets l to the AND. Two static inverters drive Y from l. Y = A0 & A1 & A2 & A3 therefore appears after the falling edge, is held while CLK = 1 and has a driver in both phases (second review, R1). The cell has 13 devices, all sg13_lv with L = 0.13 um and a single finger.
 
-MN1 (gated by x) pulls l down, and MP6 (gated by CLK) and MP5 (gated by x) in series pull it up, but MP5 returns to the header node head instead of VDD. This is the dual of the M3 of ulm_orp8_x1 and our answer to row C5. While an input is 0 during the hold, head is pulled down through it towards x, which MN0 holds at 0, and it reaches about 0.5 V within 1 ns. At the falling edge MP0 has to charge head and x together, and the pull-up of l, which starts at head, has almost no drive until x has risen and turned MP5 off. A held 0 on l therefore stays within 0.05 V of VSS. With all inputs at 1, head is at VDD and l rises through three PMOS in series, 72 ps later at tt than with the pull-up on VDD. The paper keeps its M3 out of the AND gate because series PMOS are slow, but at 10 MHz the delay costs nothing that matters. MP6 is placed next to l, so that while CLK = 1 it cuts l off from mid and from head. The P-latch of ulpmemtest architecture (Circuits) starts its pull-up at VDD, and the row C5 bench below shows why ours does not.
+MN1 (gated by x) pulls l down, and MP6 (gated by CLK) and MP5 (gated by x) in series pull it up, but MP5 returns to the header node head instead of VDD. This is the dual of the M3 of ulm_orp8_x1 and our answer to row C5. While an input is 0 during the hold, head is pulled down through it towards x, which MN0 holds at 0, and it reaches about 0.5 V within 1 ns. At the falling edge MP0 has to charge head and x together, and the pull-up of l, which starts at head, has almost no drive until x has risen and turned MP5 off. A held 0 on l therefore stays within 0.05 V of VSS. With all inputs at 1, head is at VDD and l rises through three PMOS in series, 72 ps later at tt than with the pull-up on VDD. The paper keeps its M3 out of the AND gate because series PMOS are slow, but at 10 MHz the delay costs nothing that matters. MP6 is placed next to l, so that while CLK = 1 it cuts l off from mid and from head. A plain P-latch starts its pull-up at VDD, and the row C5 bench below shows why ours does not.
 
 | Device | Role | W (um) | Reason |
 | --- | --- | --- | --- |

@@ -2,7 +2,7 @@
 
 ulm_orp8_x1 is the N-block OR of the pipeline, in the TSPC precharge style of A Gate Array Architecture For Pipeline Structures (Sections 2 and 3). While CLK = 0, MP0 precharges the dynamic node x and the latch holds its node l. While CLK = 1, the clocked foot MN8 closes the path from x through the eight parallel input devices MN0 to MN7, so x falls when any input is 1, and the latch sets l to the complement of x. Two static inverters drive Y from l. Y = A0 | ... | A7 therefore appears after the rising edge, is held while CLK = 0 and has a driver in both phases (second review, R1). The cell has 17 devices, all sg13_lv with L = 0.13 um and a single finger.
 
-The latch differs in one point from the N-latch of ulpmemtest architecture (Circuits), and that point is our form of the paper's M3. MP1 (gated by x) pulls l up, and MN10 (gated by CLK) and MN9 (gated by x) in series pull it down, but MN9 returns to the foot node instead of VSS. An input that is 1 during precharge charges the foot node through its device, to 0.6 to 0.7 V within 1 ns at tt. At the rising edge MN8 has to discharge the foot node and x together, and the pull-down of l, which ends on the same node, has almost no drive until x has fallen and turned MN9 off. The falling edge of l is thereby delayed for exactly as long as x takes to settle, which is what the paper asks of M3. With no input active the foot node is at 0 V and l falls through three devices in series, 54 ps later at tt than with the pull-down on VSS. MN10 is placed next to l, so that while CLK = 0 it cuts l off from mid and from the foot node, which an input rising in precharge charges. The dip bench below shows why the pull-down may not end on VSS.
+The latch differs in one point from a plain N-latch, and that point is our form of the paper's M3 (Section 3). MP1 (gated by x) pulls l up, and MN10 (gated by CLK) and MN9 (gated by x) in series pull it down, but MN9 returns to the foot node instead of VSS. An input that is 1 during precharge charges the foot node through its device, to 0.6 to 0.7 V within 1 ns at tt. At the rising edge MN8 has to discharge the foot node and x together, and the pull-down of l, which ends on the same node, has almost no drive until x has fallen and turned MN9 off. The falling edge of l is thereby delayed for exactly as long as x takes to settle, which is what the paper asks of M3. With no input active the foot node is at 0 V and l falls through three devices in series, 54 ps later at tt than with the pull-down on VSS. MN10 is placed next to l, so that while CLK = 0 it cuts l off from mid and from the foot node, which an input rising in precharge charges. The dip bench below shows why the pull-down may not end on VSS.
 
 | Device | Role | W (um) | Reason |
 | --- | --- | --- | --- |

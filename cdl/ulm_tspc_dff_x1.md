@@ -1,6 +1,6 @@
 # ulm_tspc_dff_x1 sizing
 
-ulm_tspc_dff_x1 is the rising-edge register of the library, the true single-phase clock flip-flop of Yuan and Svensson with nine transistors, followed by an inverter so that Q has a static driver in both clock phases. It has three clocked stages. While CLK = 0, the first stage (MP0, MP1, MN0) sets x1 to the complement of D and the second stage precharges x2 through MP2. At the rising edge the clocked foot MN2 opens, and x2 falls through MN1 if x1 is 1, so x2 takes the value of D. While CLK = 1, MP1 is off, so x1 can only fall, which cannot recharge x2, and x2 holds. The third stage (MP3, MN3, MN4) sets qb to the complement of x2 while CLK = 1 and floats while CLK = 0, because the precharged x2 turns MP3 off and MN3 is off. MP4 and MN5 drive Q from qb. The cell has 11 devices, all sg13_lv with W = 0.30 um, L = 0.13 um and a single finger.
+ulm_tspc_dff_x1 is the rising-edge register of the library, the nine-transistor true single-phase clock (TSPC) flip-flop, followed by an inverter so that Q has a static driver in both clock phases. It has three clocked stages. While CLK = 0, the first stage (MP0, MP1, MN0) sets x1 to the complement of D and the second stage precharges x2 through MP2. At the rising edge the clocked foot MN2 opens, and x2 falls through MN1 if x1 is 1, so x2 takes the value of D. While CLK = 1, MP1 is off, so x1 can only fall, which cannot recharge x2, and x2 holds. The third stage (MP3, MN3, MN4) sets qb to the complement of x2 while CLK = 1 and floats while CLK = 0, because the precharged x2 turns MP3 off and MN3 is off. MP4 and MN5 drive Q from qb. The cell has 11 devices, all sg13_lv with W = 0.30 um, L = 0.13 um and a single finger.
 
 | Device | Role | W (um) | Reason |
 | --- | --- | --- | --- |

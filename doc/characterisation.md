@@ -68,7 +68,7 @@ Four figures are checked a second way in tests/test_char_energy.py, each within 
 
 char writes build/reports/energy_tt_1p20V_25C.md and energy_ss_1p20V_125C.md, named for the 1.2 V of the bench, and `make views` copies them to reports/.
 
-The internal_power groups are checked as a whole on block f10 (`make power`, benches/f10/power.py). The same energy bench runs the routed netlist on the extracted cells with the SPEF wire capacitance of each net lumped to ground, at tt, 10 MHz and 16 counted cycles, each input toggling in 8 of them (32 cycles moved the total by 0.2%). OpenSTA's report_power reads the same netlist and SPEF with the tt Liberty file, activity 0.5 and duty 0.5 on every input. tests/test_f10_power.py holds the two within 25%. The run of 2026-12-20 gave 477.6 fJ per cycle in ngspice and 536.6 fJ in OpenSTA (+12.4%). The groups that named only the measured input gave 396.4 fJ (-16.8%), and groups on the function and the output together 526.1 fJ (+10.1%), so the check alone does not tell these apart (row N2). The ngspice run takes about three minutes of one core.
+The internal_power groups are checked as a whole on block f10 (`make power`, benches/block/power.py). The same energy bench runs the routed netlist on the extracted cells with the SPEF wire capacitance of each net lumped to ground, at tt, 10 MHz and 16 counted cycles, each input toggling in 8 of them (32 cycles moved the total by 0.2%). OpenSTA's report_power reads the same netlist and SPEF with the tt Liberty file, activity 0.5 and duty 0.5 on every input. tests/test_f10_power.py holds the two within 25%. The run of 2026-12-20 gave 477.6 fJ per cycle in ngspice and 536.6 fJ in OpenSTA (+12.4%). The groups that named only the measured input gave 396.4 fJ (-16.8%), and groups on the function and the output together 526.1 fJ (+10.1%), so the check alone does not tell these apart (row N2). The ngspice run takes about three minutes of one core.
 
 ## Droop and the lowest clock rate
 

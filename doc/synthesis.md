@@ -1,6 +1,6 @@
 # Layout synthesis
 
-This note describes how `ulpmemtest synth` turns a hand-written CDL netlist into a cell on ulm_site. It differs from the first plan in the places listed at the end.
+`ulpmemtest synth` turns a hand-written CDL netlist into a cell on ulm_site. z3 places the transistors in one PMOS and one NMOS row, a track model solved by CP-SAT or z3 wires them on Metal1 and Metal2, and klayout.db draws the cell, from which the LEF abstract is written.
 
 ## Geometry
 

@@ -7,7 +7,7 @@ Block f10 computes F = Σ(51, 60, 195, 204, 771, 780) of the inputs A to J as a 
 | or_0 | A&!B, B&C, B&E, C&E, !C&D, !E&F, !A&!D&!F |
 | or_1 | G&!H, !G&!I, H&J, I&!J |
 
-The figures below come from `ulpmemtest block f10` of 2026-12-20 on an 8-core machine of the chip kind, held to six of its cores with other work running, and from the f10_period bench (benches/f10/period.py) run on the same day with the corner settings of `signoff run signoff/ulm.toml`.
+The figures below come from `ulpmemtest block f10` of 2026-12-20 on an 8-core machine of the chip kind, held to six of its cores with other work running, and from the f10_period bench (benches/block/period.py) run on the same day with the corner settings of `signoff run signoff/ulm.toml`.
 
 ## Cells
 
@@ -36,7 +36,7 @@ The figures below come from `ulpmemtest block f10` of 2026-12-20 on an 8-core ma
 | Detailed routing violations | 0 |
 | Flow time | 29.5 s wall for OpenROAD and KLayout together, one thread |
 
-OpenROAD runs flow/f10.tcl on ulm_site rows. Metal1 and Metal2 tracks lie at x = 0.24 + 0.48 k and y = 0.42 k, so every pin landing of our cells sits on a Metal2 track (review row S3). The in-cell Metal2 stubs off the 0.48 um grid did not keep the router from a clean result (review row S2), and the cells stay as drawn.
+OpenROAD runs flow/block.tcl on ulm_site rows. Metal1 and Metal2 tracks lie at x = 0.24 + 0.48 k and y = 0.42 k, so every pin landing of our cells sits on a Metal2 track (review row S3). The in-cell Metal2 stubs off the 0.48 um grid did not keep the router from a clean result (review row S2), and the cells stay as drawn.
 
 Two things in the flow are not what the plan expected. A Metal2 strap across a dynamic cell or the flip-flop would short to its in-cell Metal2, so one VDD and one VSS strap run over a bay of ulm_fill1, ulm_fill2 and ulm_fill4 fixed in every row near the core centre, and the straps carry the VDD and VSS pins. Pin A0 of ulm_andp4_x1 and ulm_orp8_x1 has no Via1 landing that clears the Metal2 stub beside it (review row S9, 13 pins in f10). The router therefore reaches Metal1 pins on Metal1 (detailed_route -via_access_layer Cont), and the kit's DRC deck passes the result in `signoff run` (check routed).
 
