@@ -111,6 +111,46 @@ def test_bad_constant_cell_fails(tmp_path, entries, message):
         cells.load(tmp_path)
 
 
+@pytest.mark.parametrize("old, new, message", [
+    # missing
+    ('watch = "qb"\n', "", "ulm_tspc_dff_x1: droop.x2.watch must name a net"),
+    ('[cell.ulm_andp4_x1.droop.x]\nwatch = "l"\nheld_0 = [{ name = "none active", edges = 1, start = { all = 1 } }]\n',
+     "", "ulm_andp4_x1: no droop.x for held node x"),
+    ('{ name = "D = 0", edges = 1, start', '{ name = "D = 0", start',
+     "ulm_tspc_dff_x1: droop.x1.held_1[0] needs edges"),
+    ("start = { all = 1, A0 = 0 }", "start = { A0 = 0 }",
+     "ulm_andp4_x1: droop.l.held_0[0].start gives no level for A1, A2, A3"),
+    # garbled
+    ('"A0 held", edges = 2, start = { all = 0, A0 = 1 }', '"A0 held", edges = 2, start = { all = 0, A0 = 2 }',
+     "ulm_orp8_x1: droop.l.held_1[1].start.A0 must be 0 or 1"),
+    ("late = { A0 = 1 }", "late = { A9 = 1 }", "ulm_orp8_x1: droop.l.held_0[1].late.A9: not a data input"),
+    ("start = { D = 0 } }]", "start = { D = 0, CLK = 1 } }]",
+     "ulm_tspc_dff_x1: droop.x1.held_1[0].start.CLK: not a data input"),
+    ("late = { D = 1 }", "lates = { D = 1 }", "ulm_tspc_dff_x1: droop.qb.held_1[1]: unknown setting lates"),
+    ("edges = 1, start = { D = 0 }", "edges = 3, start = { D = 0 }",
+     "ulm_tspc_dff_x1: droop.x1.held_1[0].edges must be 1 or 2"),
+    ("early = { A0 = 0 }", "early = { A1 = 0 }",
+     "ulm_orp8_x1: droop.l.held_1[0].early moves A1 to 0, where it already is"),
+    ('watch = "x2"', 'watch = "qb"', "ulm_tspc_dff_x1: droop.x1.watch must name a net that a gate on x1 drives"),
+    ("[cell.ulm_orp8_x1.droop.x]", "[cell.ulm_orp8_x1.droop.foot]",
+     "ulm_orp8_x1: droop.foot: foot is not a held node"),
+    ("check = true", "check = 1", "ulm_orp8_x1: droop.x.check must be true or false"),
+    ('watch = "lb"\nheld_1 = [\n    { name = "A0 falls', 'watch = "lb"\ncheck = true\nheld_1 = [\n    { name = "A0 falls',
+     "ulm_orp8_x1: droop.l.check needs a node held at one level only"),
+    ('[cell.ulm_andp4_x1.droop.x]\n', '[cell.ulm_andp4_x1.droop.x]\ncheck = true\n',
+     "droop check is set on ulm_orp8_x1 x and ulm_andp4_x1 x"),
+    ('kit = ["sg13g2_inv_1"]\n', 'kit = ["sg13g2_inv_1"]\n\n[cell.ulm_inv_x1.droop.x]\nwatch = "Y"\n',
+     "ulm_inv_x1: droop is for clocked cells only"),
+    # unknown
+    ('watch = "lb"', 'watch = "lb"\nlevel = 1', "ulm_orp8_x1: droop.l: unknown setting level"),
+    ('held_1 = [{ name = "D = 0"', 'held_2 = [{ name = "D = 0"', "ulm_tspc_dff_x1: droop.x1: unknown setting held_2"),
+])
+def test_bad_droop_settings_fail(char_project, old, new, message):
+    edit(char_project / "cells/char.toml", old, new)
+    with pytest.raises(cells.CellError, match=re.escape(f"char.toml: {message}")):
+        cells.load(char_project)
+
+
 def test_missing_lef_fails(char_project):
     (char_project / "lef/ulm_nor2_x1.lef").unlink()
     with pytest.raises(cells.CellError, match="no LEF"):

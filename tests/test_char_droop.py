@@ -1,11 +1,13 @@
 import json
 import math
+import shutil
 
 import numpy as np
 import pytest
 
 from conftest import ROOT
 from ulpmemtest.char import droop, run
+from ulpmemtest.char.cells import Hold, State
 from ulpmemtest.char.measure import MeasureError
 from ulpmemtest.char.ngspice import SimulationError
 
@@ -20,6 +22,10 @@ def fall(drop, rising=False):
     time = np.concatenate(([0.0], np.linspace(START, STOP, 2001)))
     moved = np.clip((time - START) / (STOP - START), 0, 1) * drop * VDD
     return time, moved if rising else VDD - moved
+
+
+def levels(pins, level, **others):
+    return {**{pin: level for pin in pins}, **others}
 
 
 def row(cell, node, time, beyond=False):
@@ -150,9 +156,52 @@ def test_within_the_bound():
     assert not droop.within(1.251, 1.0) and not droop.within(0.749, 1.0)
 
 
+# SETTINGS
+ORP8 = tuple(f"A{k}" for k in range(8))
+ORP8_HOLDS = (
+    Hold("x", 1, "l", (State("none active", 1, levels(ORP8, 0)),), check=True),
+    Hold("l", 1, "lb", (
+        State("A0 falls while open", 2, levels(ORP8, 0, A0=1), early={"A0": 0}),
+        State("A0 held", 2, levels(ORP8, 0, A0=1)),
+        State("all held", 2, levels(ORP8, 1)),
+    )),
+    Hold("l", 0, "lb", (
+        State("none active", 2, levels(ORP8, 0)),
+        State("A0 rises while closed", 2, levels(ORP8, 0), late={"A0": 1}),
+        State("all rise while closed", 2, levels(ORP8, 0), late=levels(ORP8, 1)),
+    )),
+)
+
+
+def test_droop_settings_of_the_block_as_listed():
+    assert droop.dynamic_cells(ROOT)["ulm_orp8_x1"] == droop.Dynamic("ulm_orp8_x1", ORP8, 0, ORP8_HOLDS)
+
+
+def test_droop_settings_of_every_clocked_cell():
+    dynamics = droop.dynamic_cells(ROOT)
+    assert list(dynamics) == ["ulm_orp8_x1", "ulm_andp4_x1", "ulm_tspc_dff_x1"]
+    assert {name: (dynamic.inputs, dynamic.precharge) for name, dynamic in dynamics.items()} == {
+        "ulm_orp8_x1": (ORP8, 0), "ulm_andp4_x1": (ORP8[:4], 1), "ulm_tspc_dff_x1": (("D",), 0)}
+    holds = {name: [(hold.node, hold.level, hold.watch, len(hold.states)) for hold in dynamic.holds]
+             for name, dynamic in dynamics.items()}
+    assert holds["ulm_andp4_x1"] == [("x", 0, "l", 1), ("l", 1, "lb", 3), ("l", 0, "lb", 3)]
+    assert holds["ulm_tspc_dff_x1"] == [("x1", 1, "x2", 1), ("x1", 0, "x2", 1), ("x2", 1, "qb", 2),
+                                        ("qb", 0, "Q", 2), ("qb", 1, "Q", 2)]
+    checked = [(name, hold.node) for name, dynamic in dynamics.items() for hold in dynamic.holds if hold.check]
+    assert checked == [("ulm_orp8_x1", "x")]
+
+
+def test_integral_check_without_a_marked_node_fails(project):
+    shutil.copytree(ROOT / "lef", project / "lef")
+    path = project / "cells/char.toml"
+    path.write_text(path.read_text().replace("check = true\n", ""))
+    with pytest.raises(droop.DroopError, match="no droop node is marked"):
+        droop.integral_check(None, droop.CORNERS["ss"], project)
+
+
 # STATES AND NETLIST
 def test_inputs_move_on_the_allowed_side_of_the_floating_edge():
-    dynamic = droop.CELLS["ulm_orp8_x1"]
+    dynamic = droop.dynamic_cells(ROOT)["ulm_orp8_x1"]
     falls, rises = dynamic.holds[1].states[0], dynamic.holds[2].states[2]
     clock, inputs, edge = droop.waves(dynamic, falls, VDD)
     assert edge == droop.OPEN + droop.PHASE and clock.level == 0.0
@@ -179,9 +228,10 @@ def test_garbled_netlist_fails(tmp_path, text, message):
         droop.flat_cell(path, "ulm_orp8_x1")
 
 
-def test_missing_netlist_fails(tmp_path):
+def test_missing_netlist_fails(project):
+    shutil.copytree(ROOT / "lef", project / "lef")
     with pytest.raises(SimulationError, match="no netlist of ulm_orp8_x1"):
-        droop.droop_table(None, "ss", tmp_path)
+        droop.droop_table(None, "ss", project)
 
 
 def test_unknown_corner_fails():
@@ -196,9 +246,10 @@ class FakeSession:
 
     def __init__(self, vectors):
         self.vectors = vectors
+        self.decks = 0
 
     def load(self, deck):
-        pass
+        self.decks += 1
 
     def run(self, analysis):
         pass
@@ -211,7 +262,8 @@ class FakeSession:
 
 def run_fake(vectors):
     netlist = ROOT / "cdl/ulm_tspc_dff_x1.cdl"
-    return droop.droop_rows(FakeSession(vectors), droop.CORNERS["ss"], netlist, "ulm_tspc_dff_x1")
+    dynamic = droop.dynamic_cells(ROOT)["ulm_tspc_dff_x1"]
+    return droop.droop_rows(FakeSession(vectors), droop.CORNERS["ss"], netlist, dynamic)
 
 
 def dff_vectors(x1=VDD):
@@ -247,6 +299,14 @@ def test_state_not_reached_fails():
         run_fake(dff_vectors(x1=0.3))
 
 
+def test_state_that_two_holds_share_runs_once():
+    holds = tuple(Hold("x1", 1, "x2", (State("D = 0", 1, {"D": 0}),)) for _ in range(2))
+    session = FakeSession(dff_vectors())
+    rows = droop.droop_rows(session, droop.CORNERS["ss"], ROOT / "cdl/ulm_tspc_dff_x1.cdl",
+                            droop.Dynamic("ulm_tspc_dff_x1", ("D",), 0, holds))
+    assert len(rows) == 2 and session.decks == 1
+
+
 # INTEGRAL CHECK
 @pytest.fixture(scope="module")
 def orp8_x_at_ss():
@@ -275,14 +335,14 @@ def test_single_operating_point_misses_the_bound(orp8_x_at_ss):
 def test_droop_report_of_both_corners(tmp_path):
     row = {"corner": "tt_1p20V_125C", "cell": "ulm_orp8_x1", "node": "x", "held": 1, "watch": "l",
            "state": "none active", "time": 2.17e-6, "beyond": False}
-    check = {"transient": 22.1e-6, "integral": 22.0e-6, "single": 1.55e-6}
+    check = {"cell": "ulm_orp8_x1", "node": "x", "transient": 22.1e-6, "integral": 22.0e-6, "single": 1.55e-6}
     (tmp_path / "char").mkdir()
     (tmp_path / "char/droop_tt.json").write_text(json.dumps({"rows": [row], "integral": None}))
     (tmp_path / "char/droop_ss.json").write_text(json.dumps({"rows": [dict(row, corner="ss_1p08V_125C",
                                                                            time=22.1e-6)], "integral": check}))
     text = run.write_droop_report(["tt", "ss"], tmp_path).read_text()
     assert "| tt_1p20V_125C | ulm_orp8_x1 | x held 1 | 2.17 us | 230 kHz |" in text
-    assert "22 us (-0.5%)" in text
+    assert "node x of ulm_orp8_x1 droops in 22.1 us" in text and "22 us (-0.5%)" in text
 
 
 @pytest.mark.parametrize("text", [None, "{\"rows\": [", "{\"integral\": null}"])

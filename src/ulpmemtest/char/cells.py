@@ -25,6 +25,24 @@ class Grid:
     data_max_transition: float
 
 
+@dataclass(frozen=True)
+class State:
+    name: str
+    edges: int         # clock edges from the precharge level, 1 stops in the open phase
+    start: dict
+    early: dict = field(default_factory=dict)   # moves made just before the floating edge
+    late: dict = field(default_factory=dict)    # moves made just after it
+
+
+@dataclass(frozen=True)
+class Hold:
+    node: str
+    level: int
+    watch: str         # output of the stage that the node drives
+    states: tuple
+    check: bool = False
+
+
 @dataclass
 class Cell:
     name: str
@@ -42,6 +60,7 @@ class Cell:
     energy_load: dict = field(default_factory=dict)
     kit: list = field(default_factory=list)
     held: list = field(default_factory=list)   # inner nodes that hold the state
+    droop: tuple = ()                           # held levels of those nodes and their leakage states
 
     @property
     def sequential(self):
@@ -58,9 +77,11 @@ class Cell:
 
 
 KEYS = {"outputs", "clock", "opens", "output", "next_state", "dynamic", "physical", "load", "energy_load", "kit",
-        "held"}
+        "held", "droop"}
 GRID_KEYS = {"slew", "load", "clock_slew", "constraint_slew", "constraint_data_slew", "clock_max_transition",
              "data_max_transition"}
+DROOP_KEYS = {"watch", "check", "held_1", "held_0"}
+STATE_KEYS = {"name", "edges", "start", "early", "late"}
 
 
 def _area(lef):
@@ -124,14 +145,19 @@ def load(root="."):
         ports = list(subckt.ports)
         cell = Cell(name=name, ports=ports, area=_area(root / f"lef/{name}.lef"),
                     inputs=[p for p in ports if p not in ("VDD", "VSS") and p not in _outputs(entry)],
-                    **{key: value for key, value in entry.items()})
+                    **{key: value for key, value in entry.items() if key != "droop"})
         try:
             _check(cell, path)
         except functions.FunctionError as error:
             raise CellError(f"{path}: {name}: {error}") from error
+        cell.droop = _droop(cell, subckt, entry.get("droop", {}), f"{path}: {name}")
         cells.append(cell)
     if not cells:
         raise CellError(f"{path}: no cells")
+
+    checked = [f"{cell.name} {hold.node}" for cell in cells for hold in cell.droop if hold.check]
+    if len(checked) > 1:
+        raise CellError(f"{path}: droop check is set on {' and '.join(checked)}, the integral check takes one node")
     return grid, cells
 
 
@@ -190,3 +216,93 @@ def _check(cell, path):
                             f"{', '.join(cell.inputs)}, which no arc would measure")
     if cell.constant and cell.load:
         raise CellError(f"{where}: a tie cell has no timing, so no load grid")
+
+
+# DROOP
+def _droop(cell, subckt, table, where):
+    if not isinstance(table, dict):
+        raise CellError(f"{where}: droop must hold one table per held node")
+    if table and not cell.sequential:
+        raise CellError(f"{where}: droop is for clocked cells only")
+    for node in table:
+        if node not in cell.held:
+            raise CellError(f"{where}: droop.{node}: {node} is not a held node ({', '.join(cell.held)})")
+    for node in cell.held:
+        if node not in table:
+            raise CellError(f"{where}: no droop.{node} for held node {node}")
+
+    holds = []
+    for node, entry in table.items():
+        key = f"droop.{node}"
+        if not isinstance(entry, dict):
+            raise CellError(f"{where}: {key} must be a table")
+        unknown = set(entry) - DROOP_KEYS
+        if unknown:
+            raise CellError(f"{where}: {key}: unknown setting {', '.join(sorted(unknown))}")
+
+        # the watched stage is any net that a transistor gated by the node drives
+        driven = {net for device in subckt.devices if device.gate == node
+                  for net in (device.drain, device.source)} - {node, "VDD", "VSS"}
+        if entry.get("watch") not in driven:
+            raise CellError(f"{where}: {key}.watch must name a net that a gate on {node} drives "
+                            f"({', '.join(sorted(driven))})")
+        check = entry.get("check", False)
+        if not isinstance(check, bool):
+            raise CellError(f"{where}: {key}.check must be true or false")
+        levels = [held for held in entry if held.startswith("held_")]
+        if not levels:
+            raise CellError(f"{where}: {key} needs held_1 or held_0")
+        if check and len(levels) > 1:
+            raise CellError(f"{where}: {key}.check needs a node held at one level only")
+
+        # the rows follow the file, level by level
+        for held in levels:
+            states = entry[held]
+            if not isinstance(states, list) or not states:
+                raise CellError(f"{where}: {key}.{held} must be a list of input states")
+            holds.append(Hold(node, int(held[-1]), entry["watch"], tuple(
+                _state(cell, state, f"{key}.{held}[{index}]", where) for index, state in enumerate(states)), check))
+    return tuple(holds)
+
+
+def _state(cell, raw, key, where):
+    if not isinstance(raw, dict):
+        raise CellError(f"{where}: {key} must be a table")
+    unknown = set(raw) - STATE_KEYS
+    if unknown:
+        raise CellError(f"{where}: {key}: unknown setting {', '.join(sorted(unknown))}")
+    missing = {"name", "edges", "start"} - set(raw)
+    if missing:
+        raise CellError(f"{where}: {key} needs {', '.join(sorted(missing))}")
+    if not isinstance(raw["name"], str) or not raw["name"]:
+        raise CellError(f"{where}: {key}.name must be a text")
+    if type(raw["edges"]) is not int or raw["edges"] not in (1, 2):
+        raise CellError(f"{where}: {key}.edges must be 1 or 2")
+
+    start = _levels(cell, raw["start"], f"{key}.start", where)
+    absent = [pin for pin in cell.data if pin not in start]
+    if absent:
+        raise CellError(f"{where}: {key}.start gives no level for {', '.join(absent)}")
+    moves = {}
+    level = dict(start)
+    for side in ("early", "late"):
+        moves[side] = _levels(cell, raw.get(side, {}), f"{key}.{side}", where)
+        for pin, value in moves[side].items():
+            if level[pin] == value:
+                raise CellError(f"{where}: {key}.{side} moves {pin} to {value}, where it already is")
+            level[pin] = value
+    return State(raw["name"], raw["edges"], start, **moves)
+
+
+def _levels(cell, raw, key, where):
+    """Input levels by pin, where all stands for every data input and a named pin overrides it."""
+    if not isinstance(raw, dict):
+        raise CellError(f"{where}: {key} must map data inputs to 0 or 1")
+    for pin, value in raw.items():
+        if pin != "all" and pin not in cell.data:
+            raise CellError(f"{where}: {key}.{pin}: not a data input ({', '.join(cell.data)})")
+        if type(value) is not int or value not in (0, 1):
+            raise CellError(f"{where}: {key}.{pin} must be 0 or 1")
+    levels = {pin: raw["all"] for pin in cell.data} if "all" in raw else {}
+    levels.update({pin: value for pin, value in raw.items() if pin != "all"})
+    return levels

@@ -1,8 +1,9 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from . import cells as cell_table
 from .bench import Corner, Wave
 from .measure import MeasureError, checked, crossing
 from .ngspice import SimulationError
@@ -36,84 +37,19 @@ class DroopError(Exception):
 
 
 @dataclass(frozen=True)
-class State:
-    name: str
-    edges: int         # clock edges from the precharge level, 1 stops in the open phase
-    start: dict
-    early: dict = field(default_factory=dict)   # moves made MOVE before the floating edge
-    late: dict = field(default_factory=dict)    # moves made MOVE after it
-
-
-@dataclass(frozen=True)
-class Hold:
-    node: str
-    level: int
-    watch: str         # output of the stage that the node drives
-    states: tuple
-
-
-@dataclass(frozen=True)
 class Dynamic:
+    name: str
     inputs: tuple
     precharge: int     # clock level before the opening edge
     holds: tuple
 
 
-def levels(pins, level, **others):
-    return {**{pin: level for pin in pins}, **others}
-
-
-# N-BLOCK
-# Inputs are active high. A held 1 on l leaks most through a discharged foot, so A0 falls
-# while the block is still open, and a held 0 most when rising inputs charge foot.
-ORP8 = tuple(f"A{k}" for k in range(8))
-ORP8_HOLDS = (
-    Hold("x", 1, "l", (State("none active", 1, levels(ORP8, 0)),)),
-    Hold("l", 1, "lb", (
-        State("A0 falls while open", 2, levels(ORP8, 0, A0=1), early={"A0": 0}),
-        State("A0 held", 2, levels(ORP8, 0, A0=1)),
-        State("all held", 2, levels(ORP8, 1)),
-    )),
-    Hold("l", 0, "lb", (
-        State("none active", 2, levels(ORP8, 0)),
-        State("A0 rises while closed", 2, levels(ORP8, 0), late={"A0": 1}),
-        State("all rise while closed", 2, levels(ORP8, 0), late=levels(ORP8, 1)),
-    )),
-)
-
-# P-BLOCK
-# The dual, with inputs active low and head in place of foot.
-ANDP4 = tuple(f"A{k}" for k in range(4))
-ANDP4_HOLDS = (
-    Hold("x", 0, "l", (State("none active", 1, levels(ANDP4, 1)),)),
-    Hold("l", 1, "lb", (
-        State("none active", 2, levels(ANDP4, 1)),
-        State("A0 falls while closed", 2, levels(ANDP4, 1), late={"A0": 0}),
-        State("all fall while closed", 2, levels(ANDP4, 1), late=levels(ANDP4, 0)),
-    )),
-    Hold("l", 0, "lb", (
-        State("A0 rises while open", 2, levels(ANDP4, 1, A0=0), early={"A0": 1}),
-        State("A0 held", 2, levels(ANDP4, 1, A0=0)),
-        State("all held", 2, levels(ANDP4, 0)),
-    )),
-)
-
-# TSPC FLIP-FLOP
-# D moves only after the floating edge, so the captured value stays as set.
-D_FALLS = State("D falls after the edge", 1, {"D": 1}, late={"D": 0})
-DFF_HOLDS = (
-    Hold("x1", 1, "x2", (State("D = 0", 1, {"D": 0}),)),
-    Hold("x1", 0, "x2", (D_FALLS,)),
-    Hold("x2", 1, "qb", (State("D = 1", 1, {"D": 1}), D_FALLS)),
-    Hold("qb", 0, "Q", (State("D = 1", 2, {"D": 1}), State("D falls while closed", 2, {"D": 1}, late={"D": 0}))),
-    Hold("qb", 1, "Q", (State("D = 0", 2, {"D": 0}), State("D rises while closed", 2, {"D": 0}, late={"D": 1}))),
-)
-
-CELLS = {
-    "ulm_orp8_x1": Dynamic(ORP8, 0, ORP8_HOLDS),
-    "ulm_andp4_x1": Dynamic(ANDP4, 1, ANDP4_HOLDS),
-    "ulm_tspc_dff_x1": Dynamic(("D",), 0, DFF_HOLDS),
-}
+def dynamic_cells(root):
+    """Clocked cells of cells/char.toml with their droop settings, dynamic blocks ahead of registers."""
+    _, cells = cell_table.load(root)
+    found = sorted((cell for cell in cells if cell.droop), key=lambda cell: not cell.dynamic)
+    return {cell.name: Dynamic(cell.name, tuple(cell.data), 0 if cell.opens == "rise" else 1, cell.droop)
+            for cell in found}
 
 
 # NETLIST
@@ -272,21 +208,22 @@ def within(value, reference, bound=BOUND):
 
 
 # DROOP TABLE
-def droop_rows(session, corner, netlist, cell):
-    dynamic = CELLS[cell]
+def droop_rows(session, corner, netlist, dynamic):
+    cell = dynamic.name
     names = {hold.node for hold in dynamic.holds} | {hold.watch for hold in dynamic.holds}
     runs = {}
     rows = []
     for hold in dynamic.holds:
         found = []
         for state in hold.states:
-            # states shared by two holds are run once
-            if id(state) not in runs:
+            # two holds can share a state, which is run once
+            key = repr(state)
+            if key not in runs:
                 clock, inputs, edge = waves(dynamic, state, corner.vdd)
                 load(session, corner, netlist, cell, sources(clock, inputs))
                 time = transient(session, edge + STOP)
-                runs[id(state)] = (edge, time, {name: session.vector(name.lower()) for name in names})
-            edge, time, nodes = runs[id(state)]
+                runs[key] = (edge, time, {name: session.vector(name.lower()) for name in names})
+            edge, time, nodes = runs[key]
 
             # the clock edge kicks a floating node past its rail, so only its side is checked,
             # and every watched stage inverts
@@ -306,23 +243,27 @@ def droop_table(session, corner_key, root):
     if corner_key not in CORNERS:
         raise DroopError(f"unknown corner {corner_key} (known: {', '.join(CORNERS)})")
     corner = CORNERS[corner_key]
-    netlists = {cell: Path(root) / "build/extracted" / f"{cell}.spice" for cell in CELLS}
+    dynamics = dynamic_cells(root)
+    netlists = {cell: Path(root) / "build/extracted" / f"{cell}.spice" for cell in dynamics}
     for cell, netlist in netlists.items():
         if not netlist.is_file():
             raise SimulationError(f"{netlist}: no netlist of {cell} (run signoff extract)")
 
     rows = []
     for cell, netlist in netlists.items():
-        rows += droop_rows(session, corner, netlist, cell)
+        rows += droop_rows(session, corner, netlist, dynamics[cell])
     return rows
 
 
 # INTEGRAL CHECK
-def integral_check(session, corner, netlist, cell="ulm_orp8_x1", node="x"):
-    """Droop time of one held node by transient, by the integral of C(V) dV / I(V), and by I at the held level."""
-    dynamic = CELLS[cell]
-    hold = next(hold for hold in dynamic.holds if hold.node == node)
-    state = hold.states[0]
+def integral_check(session, corner, root):
+    """Droop time of the checked node by transient, by the integral of C(V) dV / I(V), and by I at the held level."""
+    found = [(dynamic, hold) for dynamic in dynamic_cells(root).values() for hold in dynamic.holds if hold.check]
+    if not found:
+        raise DroopError(f"{Path(root) / 'cells/char.toml'}: no droop node is marked for the integral check")
+    dynamic, hold = found[0]
+    cell, node, state = dynamic.name, hold.node, hold.states[0]
+    netlist = Path(root) / "build/extracted" / f"{cell}.spice"
     vdd = corner.vdd
 
     # transient
@@ -364,7 +305,7 @@ def integral_check(session, corner, netlist, cell="ulm_orp8_x1", node="x"):
     single = integral_time(volts, capacitance, np.full_like(volts, np.interp(start, volts, pull)), start, end)
 
     # both routes start SETTLE after the floating edge, where the held level is read
-    return {"transient": span, "integral": integral + SETTLE, "single": single + SETTLE,
+    return {"cell": cell, "node": node, "transient": span, "integral": integral + SETTLE, "single": single + SETTLE,
             "start": start, "end": end,
             "capacitance": (float(np.interp(start, volts, capacitance)), float(np.interp(end, volts, capacitance))),
             "leakage": (float(np.interp(start, volts, pull)), float(np.interp(end, volts, pull)))}

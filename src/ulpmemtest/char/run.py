@@ -60,7 +60,7 @@ def characterise_corner(key, root, out, only=None):
         rows = droop.droop_table(session, key, root)
         check = None
         if key == "ss":
-            check = droop.integral_check(session, droop.CORNERS[key], root / "build/extracted/ulm_orp8_x1.spice")
+            check = droop.integral_check(session, droop.CORNERS[key], root)
         (out / "char" / f"droop_{key}.json").write_text(json.dumps({"rows": rows, "integral": check}, indent=1))
         print(f"char {key}: {'droop':16} {time.process_time() - started:6.1f} s", flush=True)
     return str(lib)
@@ -163,8 +163,9 @@ def write_droop_report(corners, out):
              "bound.", ""]
     lines += droop.render(rows).splitlines()
     for name, check in checks:
-        lines += ["", f"At {name}, node x of ulm_orp8_x1 droops in {check['transient'] * 1e6:.3g} us in the "
-                  f"transient, and the integral of C dV / I(V) over a DC sweep of the held node gives "
+        lines += ["", f"At {name}, node {check['node']} of {check['cell']} droops in "
+                  f"{check['transient'] * 1e6:.3g} us in the transient, and the integral of C dV / I(V) over a "
+                  f"DC sweep of the held node gives "
                   f"{check['integral'] * 1e6:.3g} us ({(check['integral'] / check['transient'] - 1) * 100:+.1f}%). "
                   f"The leakage at the held level alone would give {check['single'] * 1e6:.3g} us."]
     report = out / "reports" / "droop.md"
