@@ -1,166 +1,0 @@
-* ulm_andp4_x1 at 10 MHz, tt, 1.20 V, 25 C
-.lib cornerMOSlv.lib mos_tt
-.temp 25
-
-.subckt ulm_andp4_x1 A0 A1 A2 A3 CLK Y VDD VSS
-XMP0 head CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XMP1 x A0 head VDD sg13_lv_pmos w=0.30u l=0.13u
-XMP2 x A1 head VDD sg13_lv_pmos w=0.30u l=0.13u
-XMP3 x A2 head VDD sg13_lv_pmos w=0.30u l=0.13u
-XMP4 x A3 head VDD sg13_lv_pmos w=0.30u l=0.13u
-XMN0 x CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMN1 l x VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMP5 mid x head VDD sg13_lv_pmos w=0.30u l=0.13u
-XMP6 l CLK mid VDD sg13_lv_pmos w=0.30u l=0.13u
-XMP7 lb l VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XMN2 lb l VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMP8 Y lb VDD VDD sg13_lv_pmos w=0.42u l=0.13u
-XMN3 Y lb VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-.ends
-
-.subckt ulm_orp8_x1 A0 A1 A2 A3 A4 A5 A6 A7 CLK Y VDD VSS
-XMP0 x CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XMN0 x A0 foot VSS sg13_lv_nmos w=0.30u l=0.13u
-XMN1 x A1 foot VSS sg13_lv_nmos w=0.30u l=0.13u
-XMN2 x A2 foot VSS sg13_lv_nmos w=0.30u l=0.13u
-XMN3 x A3 foot VSS sg13_lv_nmos w=0.30u l=0.13u
-XMN4 x A4 foot VSS sg13_lv_nmos w=0.30u l=0.13u
-XMN5 x A5 foot VSS sg13_lv_nmos w=0.30u l=0.13u
-XMN6 x A6 foot VSS sg13_lv_nmos w=0.30u l=0.13u
-XMN7 x A7 foot VSS sg13_lv_nmos w=0.30u l=0.13u
-XMN8 foot CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMP1 l x VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XMN9 mid x foot VSS sg13_lv_nmos w=0.30u l=0.13u
-XMN10 l CLK mid VSS sg13_lv_nmos w=0.30u l=0.13u
-XMP2 lb l VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XMN11 lb l VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMP3 Y lb VDD VDD sg13_lv_pmos w=0.42u l=0.13u
-XMN12 Y lb VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-.ends
-
-.subckt ulm_inv_x1 A Y VDD VSS
-XMN0 Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMP0 Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u
-.ends
-
-* SUPPLIES AND CLOCK
-VDD vdd 0 1.2
-VDUT vdut 0 1.2
-VLO lo 0 0
-VCLK clk 0 PULSE(1.2 0 50n 125p 125p 49.875n 100n)
-VCLKL clkl 0 PULSE(1.2 0 50n 125p 125p 49.875n 100n)
-
-* INPUT DRIVERS
-* Each input net carries two ulm_andp4_x1 inputs and 2 fF, and changes 1 ns after the rising edge.
-VS0 s0 0 PWL(0 0 201n 0 201.02n 1.2 401n 1.2 401.02n 0 501n 0 501.02n 1.2 701n 1.2 701.02n 0)
-XD0 s0 a0 vdd 0 ulm_inv_x1
-VI0 a0 p0 0
-CW0 a0 0 2f
-VS1 s1 0 PWL(0 0 501n 0 501.02n 1.2 701n 1.2 701.02n 0)
-XD1 s1 a1 vdd 0 ulm_inv_x1
-VI1 a1 p1 0
-CW1 a1 0 2f
-VS2 s2 0 PWL(0 0 501n 0 501.02n 1.2 701n 1.2 701.02n 0)
-XD2 s2 a2 vdd 0 ulm_inv_x1
-VI2 a2 p2 0
-CW2 a2 0 2f
-VS3 s3 0 PWL(0 0 501n 0 501.02n 1.2 701n 1.2 701.02n 0)
-XD3 s3 a3 vdd 0 ulm_inv_x1
-VI3 a3 p3 0
-CW3 a3 0 2f
-
-* CELL UNDER TEST
-XDUT p0 p1 p2 p3 clk y vdut 0 ulm_andp4_x1
-
-* LOADS
-XLI1 a0 a1 a2 a3 clkl yl1 vdd 0 ulm_andp4_x1
-XLO1 y lo lo lo lo lo lo lo clkl z1 vdd 0 ulm_orp8_x1
-XLO2 y lo lo lo lo lo lo lo clkl z2 vdd 0 ulm_orp8_x1
-XLO3 y lo lo lo lo lo lo lo clkl z3 vdd 0 ulm_orp8_x1
-CY y 0 2f
-
-* UNLOADED COPY FOR LEAKAGE
-* Its inputs come from ideal sources, so that gate current of loads and drivers stays out of its supply.
-VLK vlk 0 1.2
-VHI hi 0 1.2
-VLKA0 lka0 0 PWL(0 1.2 201n 1.2 201.02n 0)
-XLK lka0 hi hi hi clkl lky vlk 0 ulm_andp4_x1
-
-.control
-set num_threads=1
-tran 10p 900n 0 100p
-
-* CLK TO Y
-meas tran tp_fall_one trig v(clk) val=0.6 td=240n fall=1 targ v(y) val=0.6 td=240n fall=1
-meas tran tp_rise_one trig v(clk) val=0.6 td=440n fall=1 targ v(y) val=0.6 td=440n rise=1
-meas tran tp_fall_all trig v(clk) val=0.6 td=540n fall=1 targ v(y) val=0.6 td=540n fall=1
-meas tran tp_rise_all trig v(clk) val=0.6 td=740n fall=1 targ v(y) val=0.6 td=740n rise=1
-meas tran tf_y trig v(y) val=1.080 td=240n fall=1 targ v(y) val=0.120 td=240n fall=1
-meas tran tr_y trig v(y) val=0.120 td=440n rise=1 targ v(y) val=1.080 td=440n rise=1
-
-* CHARGE PER CYCLE
-meas tran qvdd1 integ i(vdut) from=100n to=200n
-meas tran qclk1 integ i(vclk) from=100n to=101n
-meas tran qvdd2 integ i(vdut) from=200n to=300n
-meas tran qclk2 integ i(vclk) from=200n to=201n
-meas tran qvdd3 integ i(vdut) from=300n to=400n
-meas tran qclk3 integ i(vclk) from=300n to=301n
-meas tran qvdd4 integ i(vdut) from=400n to=500n
-meas tran qclk4 integ i(vclk) from=400n to=401n
-meas tran qvdd5 integ i(vdut) from=500n to=600n
-meas tran qclk5 integ i(vclk) from=500n to=501n
-meas tran qvdd6 integ i(vdut) from=600n to=700n
-meas tran qclk6 integ i(vclk) from=600n to=601n
-meas tran qvdd7 integ i(vdut) from=700n to=800n
-meas tran qclk7 integ i(vclk) from=700n to=701n
-meas tran qvdd8 integ i(vdut) from=800n to=900n
-meas tran qclk8 integ i(vclk) from=800n to=801n
-meas tran qin4 integ i(vi0) from=401n to=403n
-meas tran qin7_0 integ i(vi0) from=701n to=703n
-meas tran qin7_1 integ i(vi1) from=701n to=703n
-meas tran qin7_2 integ i(vi2) from=701n to=703n
-meas tran qin7_3 integ i(vi3) from=701n to=703n
-
-* BUMP AT THE START OF EVALUATION
-meas tran l_bump_one max v(xdut.l) from=350n to=352n
-meas tran y_bump_one max v(y) from=350n to=352n
-meas tran l_bump_all max v(xdut.l) from=650n to=652n
-meas tran y_bump_all max v(y) from=650n to=652n
-
-* DROOP OVER 50 NS
-meas tran x_held_start find v(xdut.x) at=151n
-meas tran x_held_end find v(xdut.x) at=199.9n
-meas tran l_held1_min min v(xdut.l) from=200n to=250n
-meas tran l_held0_start find v(xdut.l) at=401n
-meas tran l_held0_end find v(xdut.l) at=449.9n
-
-* LEAKAGE AT THE END OF HELD PHASES
-meas tran i_y1_clk1 avg i(vlk) from=140n to=150n
-meas tran i_y1_clk0 avg i(vlk) from=190n to=200n
-meas tran i_y0_clk1 avg i(vlk) from=340n to=350n
-meas tran i_y0_clk0 avg i(vlk) from=390n to=400n
-
-* ENERGY IN FJ
-let e_held1_vdd = -1e15*1.2*qvdd1
-let e_held1_clk = -1e15*1.2*qclk1
-let e_held0_vdd = -1e15*1.2*qvdd3
-let e_held0_clk = -1e15*1.2*qclk3
-let e_held0all_vdd = -1e15*1.2*qvdd6
-let e_held0all_clk = -1e15*1.2*qclk6
-let e_fall_vdd = -1e15*1.2*qvdd2
-let e_fall_clk = -1e15*1.2*qclk2
-let e_rise_vdd = -1e15*1.2*qvdd4
-let e_rise_clk = -1e15*1.2*qclk4
-let e_rise_in = 1e15*1.2*qin4
-let e_fallall_vdd = -1e15*1.2*qvdd5
-let e_fallall_clk = -1e15*1.2*qclk5
-let e_riseall_vdd = -1e15*1.2*qvdd7
-let e_riseall_clk = -1e15*1.2*qclk7
-let e_riseall_in = 1e15*1.2*(qin7_0+qin7_1+qin7_2+qin7_3)
-let e_toggle = (e_rise_vdd+e_rise_clk+e_rise_in+e_fall_vdd+e_fall_clk)/2
-let leak_pa = -1e12*(i_y0_clk0+i_y0_clk1+i_y1_clk0+i_y1_clk1)/4
-print e_held1_vdd e_held1_clk e_held0_vdd e_held0_clk e_held0all_vdd e_held0all_clk
-print e_fall_vdd e_fall_clk e_rise_vdd e_rise_clk e_rise_in
-print e_fallall_vdd e_fallall_clk e_riseall_vdd e_riseall_clk e_riseall_in e_toggle leak_pa
-.endc
-.end

@@ -1,113 +1,0 @@
-* ulm_andp4_x1 least CLK low and high widths, ss, 1.08 V, 125 C
-.lib cornerMOSlv.lib mos_ss
-.temp 125
-.param thi=1 tlo=1
-
-.subckt ulm_andp4_x1 A0 A1 A2 A3 CLK Y VDD VSS
-XMP0 head CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XMP1 x A0 head VDD sg13_lv_pmos w=0.30u l=0.13u
-XMP2 x A1 head VDD sg13_lv_pmos w=0.30u l=0.13u
-XMP3 x A2 head VDD sg13_lv_pmos w=0.30u l=0.13u
-XMP4 x A3 head VDD sg13_lv_pmos w=0.30u l=0.13u
-XMN0 x CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMN1 l x VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMP5 mid x head VDD sg13_lv_pmos w=0.30u l=0.13u
-XMP6 l CLK mid VDD sg13_lv_pmos w=0.30u l=0.13u
-XMP7 lb l VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XMN2 lb l VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMP8 Y lb VDD VDD sg13_lv_pmos w=0.42u l=0.13u
-XMN3 Y lb VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-.ends
-
-.subckt ulm_inv_x1 A Y VDD VSS
-XMN0 Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMP0 Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u
-.ends
-
-* SUPPLIES AND CLOCKS
-VDD vdd 0 1.08
-VHI hi 0 1.08
-VCLKL clkl 0 PULSE(1.08 0 4.96875n 0.0625n 0.0625n {tlo*1n-0.0625n} 10n)
-VCLKH clkh 0 PULSE(0 1.08 4.96875n 0.0625n 0.0625n {thi*1n-0.0625n} 10n)
-
-* Every input net carries 2.3 fF for one more ulm_andp4_x1 input and the wire, and Y carries 2.75 fF for three ulm_orp8_x1 inputs and the wire.
-
-* LOW WIDTH, INPUTS SETTLED IN THE LONG HIGH PHASE
-VSL0 sl0 0 PWL(0 0 11.000n 0 11.020n 1.08 21.000n 1.08 21.020n 0 31.000n 0 31.020n 1.08 41.000n 1.08 41.020n 0 51.000n 0 51.020n 1.08 61.000n 1.08 61.020n 0)
-VSLX slx 0 PWL(0 0 31.000n 0 31.020n 1.08 41.000n 1.08 41.020n 0)
-XDL0 sl0 al0 vdd 0 ulm_inv_x1
-CAL0 al0 0 2.3f
-XDLX slx alx vdd 0 ulm_inv_x1
-CALX alx 0 2.3f
-XL al0 alx alx alx clkl yl vdd 0 ulm_andp4_x1
-CYL yl 0 2.75f
-
-* HIGH WIDTH, X DISCHARGED FROM 1 BEFORE AN EVALUATION WITH NO INPUT AT 0
-* A0 rises in the long low phase after X has charged, so the short high phase only has to discharge X.
-VSH0 sh0 0 PWL(0 1.08 12.000n 1.08 12.020n 0 25.000n 0 25.020n 1.08 32.000n 1.08 32.020n 0 45.000n 0 45.020n 1.08 52.000n 1.08 52.020n 0)
-XDH0 sh0 ah0 vdd 0 ulm_inv_x1
-CAH0 ah0 0 2.3f
-XH ah0 hi hi hi clkh yh vdd 0 ulm_andp4_x1
-CYH yh 0 2.75f
-
-.control
-set num_threads=1
-foreach w 0.07 0.08 0.09 0.1 0.11 0.12 0.13 0.14 0.15 0.17 0.2 0.22 0.25 0.3 0.4
-  alterparam thi=$w
-  alterparam tlo=$w
-  reset
-  tran 2p 70n 0 20p
-  let bad_h = 0
-  let bad_l = 0
-  meas tran l0 find v(yl) at=14.9n
-  if abs(l0 - 1.08) > 0.108
-    let bad_l = bad_l + 1
-  end
-  meas tran l1 find v(yl) at=24.9n
-  if abs(l1 - 0) > 0.108
-    let bad_l = bad_l + 1
-  end
-  meas tran l2 find v(yl) at=34.9n
-  if abs(l2 - 1.08) > 0.108
-    let bad_l = bad_l + 1
-  end
-  meas tran l3 find v(yl) at=44.9n
-  if abs(l3 - 0) > 0.108
-    let bad_l = bad_l + 1
-  end
-  meas tran l4 find v(yl) at=54.9n
-  if abs(l4 - 1.08) > 0.108
-    let bad_l = bad_l + 1
-  end
-  meas tran l5 find v(yl) at=64.9n
-  if abs(l5 - 0) > 0.108
-    let bad_l = bad_l + 1
-  end
-  meas tran h0 find v(yh) at=14.9n
-  if abs(h0 - 0) > 0.108
-    let bad_h = bad_h + 1
-  end
-  meas tran h1 find v(yh) at=24.9n
-  if abs(h1 - 1.08) > 0.108
-    let bad_h = bad_h + 1
-  end
-  meas tran h2 find v(yh) at=34.9n
-  if abs(h2 - 0) > 0.108
-    let bad_h = bad_h + 1
-  end
-  meas tran h3 find v(yh) at=44.9n
-  if abs(h3 - 1.08) > 0.108
-    let bad_h = bad_h + 1
-  end
-  meas tran h4 find v(yh) at=54.9n
-  if abs(h4 - 0) > 0.108
-    let bad_h = bad_h + 1
-  end
-  meas tran h5 find v(yh) at=64.9n
-  if abs(h5 - 1.08) > 0.108
-    let bad_h = bad_h + 1
-  end
-  echo width_ns $w low_fails $&bad_l high_fails $&bad_h
-end
-.endc
-.end

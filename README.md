@@ -70,7 +70,7 @@ Every solve is single-threaded, seeded and bounded by a count (z3 resource limit
 | signoff/ | sign-off configurations (ulm.toml for the library, ulm_corners.toml for the fast-corner bench rows, ulm_stress.toml for the stress cases, ulm_blocks.toml for the block cases), locked limits and the pending list |
 | tests/ | unit tests, with their inputs in tests/cases/ (tests/cases/stress holds the synthesis stress netlists, signed off by signoff/ulm_stress.toml, and tests/cases/block the block cases). Some tests judge what the build wrote (both solvers' layouts, the energy and droop figures of char), so they run after `make char` and `make stress-layouts` |
 | blocks/, flow/ | block definitions, and the OpenROAD and KLayout scripts of the block command |
-| benches/ | SPICE decks: sizing (schematic), dynamic (the dynamic cells, schematic and extracted, their constraints and late inputs), flop (the flip-flop and its clock slew limit), clock (ulm_clkbuf_x8 on the f10 clock net), tie (ulm_tie after a supply ramp), block (the clock period and the energy per cycle of a routed block), review |
+| benches/ | SPICE decks: sizing (schematic), dynamic (the dynamic cells, schematic and extracted, their constraints and late inputs), flop (the flip-flop and its clock slew limit, with chains.py, which writes the chain sweep decks), clock (ulm_clkbuf_x8 on the f10 clock net), tie (ulm_tie after a supply ramp), block (the clock period and the energy per cycle of a routed block), review. No deck names its corner: the design decks are benches of signoff/ulm_design.toml, and `signoff sim` supplies models, temperature, supply and cells (reports/benches.md) |
 | cells/char.toml | what char measures on each cell: function, clock and grids |
 | doc/design_review.rst | findings of the plan's review |
 | doc/synthesis.md, doc/circuits.md, doc/characterisation.md | layout synthesis, the dynamic cells as built, and how char measures each figure |

@@ -134,15 +134,15 @@ With Y toggling every cycle the dynamic cell needs 7.5% less energy than sg13g2_
 
 ## Runs
 
-Every figure in this note comes from ngspice 45 runs of 2026-12-19. Each deck was run from a scratch folder holding the kit's .spiceinit, with PDK_ROOT and PDK=ihp-sg13g2 set, and each prints its own figures.
+Every figure in this note comes from ngspice 45 runs of 2026-12-19 of one deck per corner. The decks below replace them and gave the same figures on 2026-12-20 (reports/benches.md). Each is a bench of signoff/ulm_design.toml of the same name and runs at the corners of its row with `signoff sim signoff/ulm_design.toml BENCH --corner CORNERS --schematic` (for the first row `signoff sim signoff/ulm_design.toml andp4_final --corner tt_1p20V_25C,ss_1p08V_125C --schematic`), which supplies the models, the corner, the supply and the cells. Each prints its own figures, and the pulse decks name theirs with the clock width in ps (low_fails_120ps).
 
-| Deck | Figures |
-| --- | --- |
-| benches/sizing/andp4_final_tt.sp, andp4_final_ss.sp | delays, transitions, energy, highest l and Y in the main bench, leakage |
-| benches/sizing/andp4_pulse_tt.sp, andp4_pulse_ss.sp | least CLK low and high widths |
-| benches/sizing/andp4_kitand4_tt.sp, andp4_kitand4_ss.sp | sg13g2_and4_1 |
-| benches/dynamic/andp4_dip_tt.sp, andp4_dip_ss.sp, andp4_dip_ffm40.sp, andp4_dip_ff125.sp | row C5, with and without the dual of M3 |
-| benches/dynamic/andp4_share_tt.sp, andp4_share_ss.sp | charge sharing on the header node |
-| benches/dynamic/andp4_hold_tt.sp, andp4_hold_ss.sp, andp4_hold_ff125.sp | evaluation, hold and droop |
+| Deck | Corners | Figures |
+| --- | --- | --- |
+| benches/sizing/andp4_final.sp | tt_1p20V_25C, ss_1p08V_125C | delays, transitions, energy, highest l and Y in the main bench, leakage |
+| benches/sizing/andp4_pulse.sp | tt_1p20V_25C, ss_1p08V_125C | least CLK low and high widths |
+| benches/sizing/andp4_kitand4.sp | tt_1p20V_25C, ss_1p08V_125C | sg13g2_and4_1 |
+| benches/dynamic/andp4_dip.sp | tt_1p20V_25C, ss_1p08V_125C, ff_1p32V_m40C, ff_1p32V_125C | row C5, with and without the dual of M3 |
+| benches/dynamic/andp4_share.sp | tt_1p20V_25C, ss_1p08V_125C | charge sharing on the header node |
+| benches/dynamic/andp4_hold.sp | tt_1p20V_25C, ss_1p08V_125C, ff_1p32V_125C | evaluation, hold and droop |
 
-The width sweep was run from generated decks that are not kept, one for each width and corner, built from the main bench with the widths as parameters, so its figures are quoted from those runs. The first comparisons of latch forms, which led to the returned pull-up, were also made with generated decks that are not kept, and every figure for those forms in this note comes from the kept row C5 decks.
+The width sweep was run from generated decks that are not kept, one for each width and corner, built from the main bench with the widths as parameters, so its figures are quoted from those runs. The first comparisons of latch forms, which led to the returned pull-up, were also made with generated decks that are not kept, and every figure for those forms in this note comes from the row C5 deck.

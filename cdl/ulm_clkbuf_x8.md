@@ -10,7 +10,7 @@ Transitions are taken from 20% to 80% of the supply, the thresholds of the Liber
 
 ## Choice of widths
 
-The second stage was swept at NMOS widths of 2.4, 3.0 and 3.6 um with a PMOS of 1.6 or 2.0 times that, and the first stage at a quarter of the second stage's NMOS with a PMOS 1.4 or 1.8 times its NMOS. The buffer is schematic and the loads are extracted (benches/clock/clkbuf_sweep_tt.sp and clkbuf_sweep_ss.sp). The 3.6 um rows are in the decks and are left out of the table, because they cost more and gain nothing that is needed.
+The second stage was swept at NMOS widths of 2.4, 3.0 and 3.6 um with a PMOS of 1.6 or 2.0 times that, and the first stage at a quarter of the second stage's NMOS with a PMOS 1.4 or 1.8 times its NMOS. The buffer is schematic and the loads are extracted (benches/clock/clkbuf_sweep.sp). The 3.6 um rows are in the deck's output and are left out of the table, because they cost more and gain nothing that is needed.
 
 | First stage N/P (um) | Second stage N/P (um) | Rise transition ss (ps) | Fall transition ss (ps) | Rise delay tt (ps) | Fall delay tt (ps) | Energy tt (fJ) | Energy ss (fJ) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |
@@ -38,4 +38,4 @@ Both corners meet the 225 ps transition limit, by 51% at tt and 27% at ss, and t
 
 ## Runs
 
-The sweep rows come from ngspice 45 runs of 2026-12-20 of clkbuf_sweep_tt.sp and clkbuf_sweep_ss.sp, run from the project root after `signoff extract signoff/ulm.toml` with the kit's .spiceinit in the working folder and PDK=ihp-sg13g2 set. The result rows come from `signoff sim signoff/ulm.toml clkbuf --corner tt_1p20V_25C` and `--corner ss_1p08V_125C` of the same day.
+The sweep rows come from ngspice 45 runs of 2026-12-20 of one deck per corner. benches/clock/clkbuf_sweep.sp replaces them and gave the same figures on the same day (reports/benches.md) with `signoff sim signoff/ulm_design.toml clkbuf_sweep --corner tt_1p20V_25C,ss_1p08V_125C`, which extracts the loads from the CP-SAT layouts. It names the figures of each size with its place in the sweep (dr_s5). The result rows come from `signoff sim signoff/ulm.toml clkbuf --corner tt_1p20V_25C` and `--corner ss_1p08V_125C` of the same day.

@@ -36,4 +36,4 @@ The output of ulm_inv_x1 rises in 152 ps and falls in 128 ps at tt. It needs 45%
 
 ## Runs
 
-The result rows come from ngspice 45 runs of 2026-12-19 on the decks kept in benches/sizing (final_inv_tt.sp and final_inv_ss.sp for ulm_inv_x1, kitinv_tt.sp and kitinv_ss.sp for the kit cell). Each deck needs the kit's .spiceinit beside it and PDK_ROOT and PDK=ihp-sg13g2 set, and prints one line of delays, transitions, cycle charge and supply currents. The width sweeps and the leakage runs were made from generated decks that are not kept, so their figures in this note are quoted from those runs.
+The result rows come from ngspice 45 runs of 2026-12-19 of one deck per corner. benches/sizing/final_inv.sp (ulm_inv_x1) and kitinv.sp (the kit cell) replace them and gave the same figures on 2026-12-20 (reports/benches.md). Both run with `signoff sim signoff/ulm_design.toml DECK --corner tt_1p20V_25C,ss_1p08V_125C --schematic`, DECK being final_inv or kitinv. Each deck prints delays, transitions, cycle charge and supply currents by name. The width sweeps and the leakage runs were made from generated decks that are not kept, so their figures in this note are quoted from those runs.

@@ -8,7 +8,7 @@ The bench is that of ulm_inv_x1 (its sizing note) with every quantity of the cel
 
 ## Choice of widths
 
-Four times the widths of ulm_inv_x1 (1.20/1.68 um) makes a stronger pull-down than four ulm_inv_x1 in parallel, because the 0.30 um NMOS of ulm_inv_x1 is narrow enough to lose current per micron. Its falling transition is then 4% shorter and the two transitions part by 27% at tt, where ulm_inv_x1 keeps them within 20%. The NMOS was therefore swept at a fixed PMOS of 1.68 um (benches/sizing/drive_inv4_tt.sp and drive_inv4_ss.sp).
+Four times the widths of ulm_inv_x1 (1.20/1.68 um) makes a stronger pull-down than four ulm_inv_x1 in parallel, because the 0.30 um NMOS of ulm_inv_x1 is narrow enough to lose current per micron. Its falling transition is then 4% shorter and the two transitions part by 27% at tt, where ulm_inv_x1 keeps them within 20%. The NMOS was therefore swept at a fixed PMOS of 1.68 um (benches/sizing/drive_inv4.sp).
 
 | Corner | NMOS/PMOS (um) | tpHL (ps) | tpLH (ps) | Rise transition (ps) | Fall transition (ps) | Energy per transition (fJ) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: |
@@ -25,7 +25,7 @@ At 1.10 um every delay and transition lies within 4% of those of ulm_inv_x1 at b
 
 ## Results
 
-sg13g2_inv_4 on the same bench (benches/sizing/drive_kitinv4_tt.sp and drive_kitinv4_ss.sp), with its larger input slowing the edge from the same driver:
+sg13g2_inv_4 on the same bench (benches/sizing/drive_kitinv4.sp), with its larger input slowing the edge from the same driver:
 
 | Corner | Cell | Input slew rise/fall (ps) | tpHL (ps) | tpLH (ps) | Rise transition (ps) | Fall transition (ps) | Energy per transition (fJ) |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: |
@@ -38,4 +38,4 @@ The kit cell has 2.7 times our NMOS and PMOS width in four fingers. It is 30% fa
 
 ## Runs
 
-All rows come from ngspice 45 runs of 2026-12-20 of the decks named above. Each needs the kit's .spiceinit beside it and PDK_ROOT and PDK=ihp-sg13g2 set, and prints one line per width of delays, transitions and the cycle charge of the cell under test, whose product with the supply, halved, is the energy per transition.
+All rows come from ngspice 45 runs of 2026-12-20 of one deck per corner, which the decks named above replace; these gave the same figures on the same day (reports/benches.md). They run with `signoff sim signoff/ulm_design.toml drive_inv4 drive_kitinv4 --corner tt_1p20V_25C,ss_1p08V_125C --schematic`, and print for each width the delays, transitions and the cycle charge of the cell under test, whose product with the supply, halved, is the energy per transition. drive_inv4.sp names each figure with the NMOS width in nm (tphl_n1100).

@@ -39,4 +39,4 @@ The output of ulm_nor2_x1 rises in 211 ps and falls in 200 ps at tt for input A,
 
 ## Runs
 
-The result rows come from ngspice 45 runs of 2026-12-19 on the decks kept in benches/sizing (final_nor2A_*.sp and final_nor2B_*.sp for the two inputs of ulm_nor2_x1, kitnor2A_*.sp and kitnor2B_*.sp for the kit cell). Each deck needs the kit's .spiceinit beside it and PDK_ROOT and PDK=ihp-sg13g2 set, and prints one line of delays, transitions, cycle charge and supply currents. The width sweeps and the leakage runs were made from generated decks that are not kept, so their figures in this note are quoted from those runs.
+The result rows come from ngspice 45 runs of 2026-12-19 of one deck per corner. benches/sizing/final_nor2A.sp and final_nor2B.sp (the two inputs of ulm_nor2_x1) and kitnor2A.sp and kitnor2B.sp (the kit cell) replace them and gave the same figures on 2026-12-20 (reports/benches.md). Each runs with `signoff sim signoff/ulm_design.toml DECK --corner tt_1p20V_25C,ss_1p08V_125C --schematic`, DECK being final_nor2A, final_nor2B, kitnor2A or kitnor2B. Each deck prints delays, transitions, cycle charge and supply currents by name. The width sweeps and the leakage runs were made from generated decks that are not kept, so their figures in this note are quoted from those runs.

@@ -97,11 +97,11 @@ A register fed by another register of the same clock is not covered by the main 
 
 ## Runs
 
-Every figure in this note except the chain at tt and ss comes from ngspice 45 runs of 2026-12-20. Each deck was run from a scratch folder holding the kit's .spiceinit, with PDK_ROOT and PDK=ihp-sg13g2 set, and each prints its own figures.
+Every figure in this note except the chain at tt and ss comes from ngspice 45 runs of 2026-12-20 of one deck per corner. The decks below replace them and gave the same figures on the same day (reports/benches.md). They run with `signoff sim signoff/ulm_design.toml dff_final dff_sweep --corner tt_1p20V_25C,ss_1p08V_125C --schematic`, which supplies the models, the corner, the supply and the cells, and each prints its own figures.
 
 | Deck | Figures |
 | --- | --- |
-| benches/flop/dff_final_tt.sp, dff_final_ss.sp | delays, transitions, energy, dip of qb, held nodes, leakage and the checks of Q, with clock ramps of 125 ps and 300 ps |
-| benches/flop/dff_sweep_tt.sp, dff_sweep_ss.sp | the width sweep, one variant after another in one run |
+| benches/flop/dff_final.sp | delays, transitions, energy, dip of qb, held nodes, leakage and the checks of Q, with clock ramps of 125 ps and 300 ps |
+| benches/flop/dff_sweep.sp | the width sweep, one variant after another in one run, each figure named with its variant (e_toggle_mn1_42) |
 
 The chain at tt and ss was run on the same day with `signoff sim signoff/ulm_corners.toml chain --corner tt_1p20V_25C,ss_1p08V_125C --out build/signoff/chain_ttss -j 2`, on the netlist that `signoff extract` writes from the CP-SAT layout.

@@ -6,11 +6,11 @@ A chain of ulm_tspc_dff_x1 stops shifting correctly when its clock edges are slo
 
 Eight stages of the extracted cell are connected D to Q, and a ninth stage only loads the last Q, so each Q carries the D pin of one cell and nothing else. This is the least load a register in a chain can see, and it gives the fastest Q. An ideal source writes the pattern 0110 1001 twice into the first D, each bit 5 ns before the rising edge that takes it. All nine CLK pins are driven from one ideal source with full linear ramps at 50 MHz. Stage k must hold the bit taken k - 1 edges earlier, and it is sampled 1 ns before the end of every clock phase from the edge at which it first holds a bit of the pattern, 200 samples in all. A sample is wrong when Q is more than half of VDD away from the expected rail. The level error is the largest distance of Q from its expected rail over all samples, as a share of VDD.
 
-The netlist is build/extracted/ulm_tspc_dff_x1.spice, written by `signoff extract signoff/ulm.toml ulm_tspc_dff_x1` from the CP-SAT layout. The time step is held at 20 ps. In early schematic chain runs, which were not kept, steps of up to 1 ns let ngspice step over the race at the clock edge and report wrong bits on a chain that shifts correctly at a 20 ps step.
+The netlist is the one that `signoff extract signoff/ulm.toml ulm_tspc_dff_x1` writes from the CP-SAT layout, which `signoff sim` extracts for each run. The time step is held at 20 ps. In early schematic chain runs, which were not kept, steps of up to 1 ns let ngspice step over the race at the clock edge and report wrong bits on a chain that shifts correctly at a 20 ps step.
 
 ## Sweep
 
-Each sweep deck holds one chain for every ramp, all in a single transient run. Ramps are full linear ramps, and 10% to 90% is 0.8 of the ramp.
+Each sweep deck holds one chain for every ramp, all in a single transient run. benches/flop/chains.py writes the three sweep decks from their lists of ramps, and each deck's first line gives its command. Ramps are full linear ramps, and 10% to 90% is 0.8 of the ramp.
 
 | Ramp (ps) | 10% to 90% (ps) | Wrong bits, -40 C | Level error, -40 C | Wrong bits, 125 C | Level error, 125 C |
 | ---: | ---: | ---: | ---: | ---: | ---: |
@@ -63,7 +63,7 @@ All runs were made on 2026-12-20 on the current CP-SAT layout of ulm_tspc_dff_x1
 
 | Figures | Command |
 | --- | --- |
-| Sweep, ramps 250 ps to 3 ns | `ngspice -b benches/flop/chain_sweep_ffm40.sp` and `ngspice -b benches/flop/chain_sweep_ff125.sp`, ngspice 45, each from a scratch folder with the kit's .spiceinit, PDK_ROOT and PDK=ihp-sg13g2 set |
-| Sweep next to the failing ramp | `ngspice -b benches/flop/chain_fine_ffm40.sp` and `ngspice -b benches/flop/chain_fine_ff125.sp`, run in the same way |
+| Sweep, ramps 250 ps to 3 ns | `signoff sim signoff/ulm_design.toml chain_sweep --corner ff_1p32V_m40C` and `--corner ff_1p32V_125C` (benches/flop/chain_sweep.sp), ngspice 45 |
+| Sweep next to the failing ramp | `signoff sim signoff/ulm_design.toml chain_fine_m40C --corner ff_1p32V_m40C` and `signoff sim signoff/ulm_design.toml chain_fine_125C --corner ff_1p32V_125C` (benches/flop/chain_fine_m40C.sp and chain_fine_125C.sp) |
 | Rows at the limit | `signoff run signoff/ulm_corners.toml --only spec -j 2` (6 of 6 rows passed) |
 | Bench above the limit | `signoff sim signoff/ulm_corners.toml chain --at ramp=1n,1.5n --out build/signoff/chain_slow -j 2` |

@@ -47,4 +47,4 @@ The N-block without its return fails orp8_dip at tt, ff -40 C and ff 125 C and p
 
 ## Schematic figures
 
-Delays, energy, pulse widths and leakage of the schematic cells, with the sweeps behind the widths, are in cdl/ulm_orp8_x1.md and cdl/ulm_andp4_x1.md. They come from the decks in benches/sizing and benches/dynamic run on 2026-12-19.
+Delays, energy, pulse widths and leakage of the schematic cells, with the sweeps behind the widths, are in cdl/ulm_orp8_x1.md and cdl/ulm_andp4_x1.md. They come from runs of 2026-12-19 of one deck per corner. The decks in benches/sizing and benches/dynamic that replace them run with `signoff sim signoff/ulm_design.toml`, which supplies the corner, and gave the same figures on 2026-12-20 (reports/benches.md).
