@@ -67,7 +67,7 @@ Every solve is single-threaded, seeded and bounded by a count (z3 resource limit
 | lef/ | committed LEF, held equal to the rebuilt one |
 | lib/ | Liberty at tt_1p20V_25C and ss_1p08V_125C from `ulpmemtest char`, held equal to the rebuilt files within 1% |
 | verilog/ | Verilog models, each cell with arcs carrying a specify block generated from the typical Liberty file |
-| signoff/ | sign-off configurations (ulm.toml for the library, ulm_corners.toml for the fast-corner bench rows, ulm_stress.toml for the stress cases, ulm_blocks.toml for the block cases), locked limits and the pending list |
+| signoff/ | sign-off configurations (ulm.toml for the library, ulm_corners.toml for the fast-corner bench rows, ulm_stress.toml for the stress cases, ulm_blocks.toml for the block cases, ulm_design.toml for the design benches, which `signoff sim` runs and no CI run judges), locked limits and the pending list |
 | tests/ | unit tests, with their inputs in tests/cases/ (tests/cases/stress holds the synthesis stress netlists, signed off by signoff/ulm_stress.toml, and tests/cases/block the block cases). Some tests judge what the build wrote (both solvers' layouts, the energy and droop figures of char), so they run after `make char` and `make stress-layouts` |
 | blocks/, flow/ | block definitions, and the OpenROAD and KLayout scripts of the block command |
 | benches/ | SPICE decks: sizing (schematic), dynamic (the dynamic cells, schematic and extracted, their constraints and late inputs), flop (the flip-flop and its clock slew limit, with chains.py, which writes the chain sweep decks), clock (ulm_clkbuf_x8 on the f10 clock net), tie (ulm_tie after a supply ramp), block (the clock period and the energy per cycle of a routed block), review. No deck names its corner: the design decks are benches of signoff/ulm_design.toml, and `signoff sim` supplies models, temperature, supply and cells (reports/benches.md) |
