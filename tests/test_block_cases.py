@@ -56,24 +56,18 @@ def test_each_block_writes_its_own_folder(tmp_path):
 
 
 # TRUTH TABLE
-def test_key7_netlist_passes_all_vectors(tmp_path):
-    block = read_block(KEY7)
-    result = truth_table(netlist_only(KEY7, tmp_path), list(block.minterms), tmp_path / "run", ROOT,
-                         block.inputs, block.output, "key7")
-    assert result.vectors == 128
+@pytest.mark.parametrize("definition, vectors", [(KEY7, 128), (MAJ5, 32)], ids=["key7", "maj5"])
+def test_case_netlist_passes_all_vectors(tmp_path, definition, vectors):
+    block = read_block(definition)
+    result = truth_table(netlist_only(definition, tmp_path), list(block.minterms), tmp_path / "run", ROOT,
+                         block.inputs, block.output, block.name)
+    assert result.vectors == vectors
 
 
 def test_key7_against_another_minterm_names_the_vector(tmp_path):
     block = read_block(KEY7)
     with pytest.raises(SimulationError, match=r"vector 89 \(K0K1K2K3K4K5K6 = 1011001\): HIT is 1 and F is 0"):
         truth_table(netlist_only(KEY7, tmp_path), [90], tmp_path / "run", ROOT, block.inputs, block.output, "key7")
-
-
-def test_maj5_netlist_passes_all_vectors(tmp_path):
-    block = read_block(MAJ5)
-    result = truth_table(netlist_only(MAJ5, tmp_path), list(block.minterms), tmp_path / "run", ROOT,
-                         block.inputs, block.output, "maj5")
-    assert result.vectors == 32
 
 
 def test_wrong_module_name_fails(tmp_path):
