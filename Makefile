@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 
 need = $(if $(shell command -v $(1) 2>/dev/null),,$(error $(1) is not on PATH, see Tools in README.md))
 
-.PHONY: library stress-layouts test extract char corners block power signoff stress cases check lef views clean
+.PHONY: library stress-layouts test extract char entries corners block power signoff stress cases check lef views clean
 
 # Stress cases that synthesise; t_latbit and t_dffr stand in signoff/pending as misses.
 STRESS := t_buf_x8 t_dff t_inv_x4 t_keeper t_or8 t_orp8
@@ -19,8 +19,9 @@ library: $(BIN)/ulpmemtest
 	$(BIN)/ulpmemtest synth --all --solver z3 --stats build/synth_z3.json
 
 # The tests judge what the build wrote (layouts of both solvers, energy and droop of char,
-# the energy of block f10) rather than solving or simulating again.
-test: char stress-layouts power
+# the second simulation of every internal_power entry, the energy of block f10) rather than
+# solving or simulating again.
+test: char stress-layouts power entries
 	$(BIN)/pytest -q tests
 
 # EXTRACTION
@@ -38,6 +39,13 @@ extract: library
 # with the energy bench and the droop of the dynamic nodes.
 char: extract
 	$(BIN)/ulpmemtest char --corner tt --corner ss
+
+# INTERNAL POWER ENTRIES
+# Every internal_power entry of both corners simulated again in plain ngspice decks, one
+# process per corner, in about three minutes on two cores. tests/test_power_entries.py holds
+# the committed Liberty files to the figures.
+entries: char
+	$(BIN)/python benches/power/entries.py tt ss
 
 # OTHER CORNERS
 # Liberty, energy and droop at ff, sf and fs, never part of make check, which runs only

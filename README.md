@@ -49,6 +49,8 @@ Every solve is single-threaded, seeded and bounded by a count (z3 resource limit
 
 `make char` runs `signoff extract` and then `ulpmemtest char --corner tt --corner ss`, which measures every cell of cells/char.toml on its extracted netlist in one ngspice session per corner, both corners at once, and prints each cell as it finishes. It writes build/lib/ulm_tt_1p20V_25C.lib and build/lib/ulm_ss_1p08V_125C.lib and the Verilog models with their specify blocks in build/verilog. A failed simulation or measurement fails the corner with the cell named, and no file of that corner is written. A full run also writes the energy per cycle of every cell beside its kit cell at 1.2 V and 10 MHz (build/reports/energy_tt_1p20V_25C.md and energy_ss_1p20V_125C.md) and the lowest clock rate from dynamic-node droop at 125 C (build/reports/droop.md), which `make views` copies to reports/. `make corners` runs the same command at ff, sf and fs into build/corners. CI never makes Liberty at those corners, and runs only their spec rows (signoff/ulm_corners.toml). `--cell NAME` measures some cells only and writes their Liberty into build/char/partial, never over the library, and leaves energy and droop out. doc/characterisation.md gives the measurements.
 
+`make entries` then simulates every internal_power entry of both Liberty files again in plain ngspice decks (`benches/power/entries.py tt ss`, one process per corner) and writes build/char/entries_tt.json and entries_ss.json, and tests/test_power_entries.py holds the committed Liberty files to those figures.
+
 ## Blocks
 
 `ulpmemtest block NAME` builds the block defined in blocks/NAME.toml (its inputs, its output and the minterms of its function), and `ulpmemtest block PATH.toml` builds one defined elsewhere, named after the file. It covers the off-set of the function exactly with CP-SAT (one worker, fixed seed, a count limit) and writes the structural netlist build/block/NAME/NAME.v. It then checks the launch-edge rule of the timing convention on that netlist, has OpenROAD place and route it by flow/block.tcl on one thread, streams the DEF with our cell GDS into build/block/NAME/final.gds with KLayout (flow/stream.py), and runs every input vector through the routed netlist in Icarus. Any step that fails stops the command with the step named, and a function whose cover needs longer cubes than ulm_andp4_x1 takes or more than the two ulm_orp8_x1 of the OR stage hold is refused with the count.
@@ -68,9 +70,9 @@ Every solve is single-threaded, seeded and bounded by a count (z3 resource limit
 | lib/ | Liberty at tt_1p20V_25C and ss_1p08V_125C from `ulpmemtest char`, held equal to the rebuilt files within 1% |
 | verilog/ | Verilog models, each cell with arcs carrying a specify block generated from the typical Liberty file |
 | signoff/ | sign-off configurations (ulm.toml for the library, ulm_corners.toml for the fast-corner bench rows, ulm_stress.toml for the stress cases, ulm_blocks.toml for the block cases, ulm_design.toml for the design benches, which `signoff sim` runs and no CI run judges), locked limits and the pending list |
-| tests/ | unit tests, with their inputs in tests/cases/ (tests/cases/stress holds the synthesis stress netlists, signed off by signoff/ulm_stress.toml, and tests/cases/block the block cases). Some tests judge what the build wrote (both solvers' layouts, the energy and droop figures of char), so they run after `make char` and `make stress-layouts` |
+| tests/ | unit tests, with their inputs in tests/cases/ (tests/cases/stress holds the synthesis stress netlists, signed off by signoff/ulm_stress.toml, and tests/cases/block the block cases). Some tests judge what the build wrote (both solvers' layouts, the energy and droop figures of char, the second simulation of the internal_power entries), so they run after `make char`, `make entries` and `make stress-layouts` |
 | blocks/, flow/ | block definitions, and the OpenROAD and KLayout scripts of the block command |
-| benches/ | SPICE decks: sizing (schematic), dynamic (the dynamic cells, schematic and extracted, their constraints and late inputs), flop (the flip-flop and its clock slew limit, with chains.py, which writes the chain sweep decks), clock (ulm_clkbuf_x8 on the f10 clock net), tie (ulm_tie after a supply ramp), block (the clock period and the energy per cycle of a routed block), review. No deck names its corner: the design decks are benches of signoff/ulm_design.toml, and `signoff sim` supplies models, temperature, supply and cells (reports/benches.md) |
+| benches/ | SPICE decks: sizing (schematic), dynamic (the dynamic cells, schematic and extracted, their constraints and late inputs), flop (the flip-flop and its clock slew limit, with chains.py, which writes the chain sweep decks), clock (ulm_clkbuf_x8 on the f10 clock net), tie (ulm_tie after a supply ramp), block (the clock period and the energy per cycle of a routed block), power (every internal_power entry simulated again), review. No deck names its corner: the design decks are benches of signoff/ulm_design.toml, and `signoff sim` supplies models, temperature, supply and cells (reports/benches.md) |
 | cells/char.toml | what char measures on each cell: function, clock and grids |
 | doc/design_review.rst | findings of the plan's review |
 | doc/synthesis.md, doc/circuits.md, doc/characterisation.md | layout synthesis, the dynamic cells as built, and how char measures each figure |
