@@ -1,13 +1,15 @@
 import json
+import math
 import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ulpmemtest.char import energy
+from ulpmemtest.char import characterise, energy
 from ulpmemtest.char.bench import full_ramp
 from ulpmemtest.char.cells import CellError, load
+from ulpmemtest.char.characterise import CharError
 from ulpmemtest.char.compare import interpolate
 from ulpmemtest.char.measure import MeasureError
 from ulpmemtest.char.ngspice import SimulationError
@@ -216,6 +218,13 @@ def test_kit_cells_with_other_outputs_than_the_cell_fail(tmp_path):
 class FakeSession:
     def __init__(self, vectors):
         self.vectors = vectors
+        self.decks = []
+
+    def load(self, deck):
+        self.decks.append(deck)
+
+    def run(self, analysis):
+        pass
 
     def vector(self, name):
         if name not in self.vectors:
@@ -237,15 +246,15 @@ def good_vectors(stop):
             "a": np.zeros_like(time), "y": np.full_like(time, VDD)}
 
 
-def test_a_quiet_cell_gives_its_leakage():
+def test_a_quiet_cell_gives_its_supply_energy():
     bench, stimulus = fake_bench({})
     bench.session.vectors = good_vectors(stimulus.stop)
 
     figures = bench._measure(stimulus)
 
-    assert figures["leakage"] == pytest.approx(1.2e-12 * 100e-9)
     assert figures["vdd"] == pytest.approx(1.2e-12 * 100e-9)
     assert figures["rises"] == 0
+    assert figures["edges"] == {}
 
 
 @pytest.mark.parametrize("damage, error", [
@@ -262,6 +271,232 @@ def test_missing_or_garbled_result_fails(damage, error):
 
     with pytest.raises(error):
         bench._measure(stimulus)
+
+
+# CLOCK EDGES
+
+def clocked_bench(supply):
+    dut = subject("D", ("D", "CLK"), "CLK")
+    bench = energy.EnergyBench.__new__(energy.EnergyBench)
+    stimulus = energy.Stimulus(SETTINGS, dut, 2, {"D": 0}, {})
+    corners, levels = zip(*stimulus.waves["CLK"].points)
+    time = np.union1d(np.linspace(0, stimulus.stop, 40001), corners)
+    clock = np.interp(time, corners, levels)
+    vectors = {"time": time, "vvdd#branch": -supply(time, stimulus), "vd#branch": np.zeros_like(time),
+               "vclk#branch": np.zeros_like(time), "d": np.zeros_like(time), "clk": clock,
+               "y": np.zeros_like(time)}
+    bench.session, bench.subject, bench.settings = FakeSession(vectors), dut, SETTINGS
+    return bench, stimulus
+
+
+def test_each_window_starts_on_its_own_clock_edge():
+    bench, stimulus = clocked_bench(lambda time, stimulus: np.zeros_like(time))
+    clock = stimulus.waves["CLK"].points
+    times, levels = [t for t, _ in clock], [v for _, v in clock]
+    ramp = full_ramp(SETTINGS.clock_slew * 1e-9)
+
+    windows = stimulus.edge_windows()
+
+    for edge, rising in (("rise", True), ("fall", False)):
+        assert len(windows[edge]) == stimulus.cycles
+        for first, last in windows[edge]:
+            assert last - first == pytest.approx(SETTINGS.period * 1e-9 / 2)
+            assert np.interp(first, times, levels) == pytest.approx(0.0 if rising else VDD)
+            assert np.interp(first + ramp, times, levels) == pytest.approx(VDD if rising else 0.0)
+
+
+@pytest.mark.parametrize("rise, fall", [(3e-15, 1e-15), (1e-15, 3e-15)])
+def test_each_edge_gets_the_charge_of_its_own_window(rise, fall):
+    def supply(time, stimulus):
+        current = np.zeros_like(time)
+        for (first, _), (second, _) in zip(stimulus.edge_windows()["rise"], stimulus.edge_windows()["fall"]):
+            current[(time >= first + 1e-9) & (time < first + 2e-9)] = rise / 1e-9
+            current[(time >= second + 1e-9) & (time < second + 2e-9)] = fall / 1e-9
+        return current
+
+    bench, stimulus = clocked_bench(supply)
+
+    edges = bench._measure(stimulus)["edges"]
+
+    assert edges["rise"] == pytest.approx(VDD * rise, rel=1e-3)
+    assert edges["fall"] == pytest.approx(VDD * fall, rel=1e-3)
+
+
+@pytest.mark.parametrize("static", [{0: 2e-12, 1: 5e-12}, {0: 5e-12, 1: 2e-12}])
+def test_each_edge_is_less_the_static_power_of_the_state_that_ends_its_window(static):
+    figures = {"edges": {"rise": 10e-15, "fall": 20e-15}}
+    entries = [{"clock": clock, "power": power / 1e-12} for clock, power in static.items()]
+    window = SETTINGS.period * 1e-9 / 2
+
+    edges = energy.edge_energy(figures, entries, SETTINGS)
+
+    assert edges["rise"] == pytest.approx((10e-15 - static[1] * window) / 1e-15)
+    assert edges["fall"] == pytest.approx((20e-15 - static[0] * window) / 1e-15)
+
+
+def test_a_missing_edge_window_fails():
+    with pytest.raises(KeyError):
+        energy.edge_energy({"edges": {"rise": 1e-15}}, [{"clock": 0, "power": 1.0}, {"clock": 1, "power": 1.0}],
+                           SETTINGS)
+
+
+@pytest.mark.parametrize("clock, level", [(0, 0.0), (1, VDD)])
+def test_a_held_state_is_read_at_its_own_clock_level(clock, level):
+    dut = subject("D", ("D", "CLK"), "CLK")
+    stimulus = energy.Stimulus(SETTINGS, dut, 4, {"D": 1}, {})
+    times, levels = zip(*stimulus.waves["CLK"].points)
+
+    moment = stimulus.state_times()[clock]
+
+    assert np.interp(moment, times, levels) == pytest.approx(level)
+    assert np.interp(moment + 1e-12, times, levels) == pytest.approx(level)
+    assert stimulus.start < moment < stimulus.end
+
+
+# LEAKAGE
+
+@pytest.mark.parametrize("volts, rail", [(0.2999, 0.0), (0.9001, VDD), (-0.05, 0.0), (1.25, VDD)])
+def test_held_node_within_a_quarter_of_vdd_takes_its_rail(volts, rail):
+    assert characterise.rails("dut", {"x": volts}, VDD) == {"x": rail}
+
+
+@pytest.mark.parametrize("volts", [0.3001, 0.8999, float("nan")])
+def test_held_node_off_both_rails_or_unread_fails(volts):
+    with pytest.raises(CharError, match="held node x"):
+        characterise.rails("dut", {"x": volts}, VDD)
+
+
+class StaticBench:
+    """A bench whose operating points give fixed powers, by clock level."""
+
+    def __init__(self, powers, outputs=None):
+        self.subject = subject("D", ("D", "CLK"), "CLK")
+        self.settings = SETTINGS
+        self.powers, self.outputs = powers, outputs or {}
+        self.cases = []
+
+    def static_powers(self, cases):
+        self.cases += cases
+        return [(self.powers[levels["CLK"]], self.outputs.get(levels["CLK"], {"Y": 1})) for levels, _, _ in cases]
+
+
+def held_runs():
+    states = {clock: {"held": {"x": 1.19}, "outputs": {"Y": 1}, "nets": {"dut0.m": 0.6}} for clock in (0, 1)}
+    return [(1, {"D": 1}, states)]
+
+
+@pytest.mark.parametrize("power", [-1e-18, -1e-12])
+def test_a_static_power_just_below_zero_fails_the_corner(power):
+    bench = StaticBench({0: 1e-12, 1: power})
+
+    with pytest.raises(CharError, match="output 1, CLK 1: static power reads"):
+        energy.held_static(bench, held_runs())
+
+
+def test_a_static_power_of_zero_and_above_reads():
+    bench = StaticBench({0: 0.0, 1: 1e-18})
+
+    entries = energy.held_static(bench, held_runs())
+
+    assert [entry["power"] for entry in entries] == pytest.approx([0.0, 1e-6])
+    assert [case[0] for case in bench.cases] == [{"D": 1, "CLK": 0}, {"D": 1, "CLK": 1}]
+    assert all(case[1] == {"x": VDD} for case in bench.cases)
+
+
+def test_a_missing_static_power_fails_the_corner():
+    with pytest.raises(CharError, match="static power reads nan"):
+        energy.held_static(StaticBench({0: 1e-12, 1: float("nan")}), held_runs())
+
+
+def test_a_missing_operating_point_fails_the_corner():
+    bench = StaticBench({0: 1e-12, 1: 1e-12})
+    bench.static_powers = lambda cases: [(1e-12, {"Y": 1})]
+
+    with pytest.raises(energy.EnergyError, match="1 operating points for 2 held states"):
+        energy.held_static(bench, held_runs())
+
+
+def test_an_operating_point_in_another_state_than_the_run_fails():
+    bench = StaticBench({0: 1e-12, 1: 1e-12}, {1: {"Y": 0}})
+
+    with pytest.raises(energy.EnergyError, match="output 1, CLK 1: outputs"):
+        energy.held_static(bench, held_runs())
+
+
+def op_bench(vectors):
+    dut = subject("D", ("D", "CLK"), "CLK")
+    dut.held = ["x"]
+    bench = energy.EnergyBench.__new__(energy.EnergyBench)
+    bench.session, bench.subject, bench.settings = FakeSession(vectors), dut, SETTINGS
+    bench.models = ["* dut"]
+    return bench
+
+
+def op_vectors():
+    vectors = {}
+    for index, scale in enumerate((1, 3)):
+        copy = f"s{index}_"
+        vectors.update({f"v{copy}vdd#branch": np.array([-1e-12 * scale]), f"v{copy}d#branch": np.array([-1e-15]),
+                        f"v{copy}clk#branch": np.array([0.0]), f"v{copy}force_x#branch": np.array([2e-13]),
+                        f"{copy}y": np.array([VDD * (1 - index)])})
+    return vectors
+
+
+OP_CASES = [({"D": 1, "CLK": 0}, {"x": VDD}, {"dut0.x": 1.19, "dut0.m": 0.61}),
+            ({"D": 1, "CLK": 1}, {"x": 0.0}, {"dut0.x": 0.01, "dut0.m": 0.02})]
+
+
+def test_static_power_sums_every_source_of_each_copy_with_the_held_node_pinned():
+    bench = op_bench(op_vectors())
+
+    (first, first_outputs), (second, second_outputs) = bench.static_powers(OP_CASES)
+
+    assert first == pytest.approx(VDD * 1e-12 + VDD * 1e-15 - VDD * 2e-13)
+    assert second == pytest.approx(3 * VDD * 1e-12 + VDD * 1e-15)
+    assert (first_outputs, second_outputs) == ({"Y": 1}, {"Y": 0})
+    deck = bench.session.decks[-1]
+    assert len(bench.session.decks) == 1
+    assert "vs0_force_x xs0_dut0.x 0 1.2" in deck and "vs1_force_x xs1_dut0.x 0 0" in deck
+    assert ".nodeset v(xs0_dut0.m)=0.61" in deck and "v(xs0_dut0.x)" not in deck
+    assert "vs1_clk s1_clk 0 1.2" in deck and "vs1_vdd s1_vdd 0 1.2" in deck
+
+
+@pytest.mark.parametrize("vector", ["vs1_vdd#branch", "vs0_force_x#branch", "vs1_d#branch", "s0_y"])
+def test_static_power_with_a_missing_vector_fails(vector):
+    vectors = op_vectors()
+    del vectors[vector]
+
+    with pytest.raises(SimulationError):
+        op_bench(vectors).static_powers(OP_CASES)
+
+
+NETLIST = """* dut
+.subckt dut A Y VDD VSS
+X0 n1 A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+X1 Y n1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+Cw0 n1 n2 1e-18
+.ends
+"""
+
+
+def test_inner_nets_leave_out_the_ports(tmp_path):
+    path = tmp_path / "dut.spice"
+    path.write_text(NETLIST)
+
+    assert energy.inner_nets(path, "dut") == ["n1", "n2"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (NETLIST.replace("Cw0", "L0"), "no net reading"),
+    (NETLIST.replace(".subckt dut", ".subckt other"), "no subcircuit"),
+    (NETLIST.replace(".ends", ""), "no subcircuit"),
+])
+def test_garbled_netlist_gives_no_inner_nets(tmp_path, text, message):
+    path = tmp_path / "dut.spice"
+    path.write_text(text)
+
+    with pytest.raises(energy.EnergyError, match=message):
+        energy.inner_nets(path, "dut")
 
 
 # REPORT
@@ -291,6 +526,18 @@ def test_report_without_rows_or_with_a_missing_figure_fails():
     del broken["leakage"]
     with pytest.raises(KeyError):
         energy.render({"tt": [broken]}, "run")
+
+
+@pytest.mark.parametrize("leakage", [-1e-9, float("nan")])
+def test_report_with_a_negative_or_unread_leakage_fails(leakage):
+    broken = dict(row("ulm_a", 1.0), leakage=leakage)
+
+    with pytest.raises(energy.EnergyError, match="ulm_a: leakage reads"):
+        energy.render({"tt": [broken]}, "run")
+
+
+def test_report_with_zero_leakage_reads():
+    assert "| ulm_a |" in energy.render({"tt": [dict(row("ulm_a", 1.0), leakage=0.0)]}, "run")
 
 
 # HAND CHECKS
@@ -367,21 +614,23 @@ def test_flop_clock_check_would_catch_both_clock_edges_counted(measured):
 
 
 # The held run of a dynamic block with its function true (ulm_orp8_x1) or false (ulm_andp4_x1)
-# discharges and precharges its node in every cycle. Less the clock share, which is the CLK pin
-# capacitance times V2, its energy per cycle is the CLK group of Liberty whose when holds it.
+# discharges and precharges its node in every cycle. The VDD energy of the window after each clock
+# edge, less static power, is that edge's entry in the CLK group whose when holds the state.
 CLOCK_GROUPS = [("ulm_orp8_x1", "held_1", 1), ("ulm_andp4_x1", "held_0", 0)]
+EDGE_BOUND = 0.25
+# The held run settles each phase for 50 ns and char's Liberty run for about 1.45 ns, so the small
+# closing edge of ulm_andp4_x1 reads 0.74 fJ in the held run against its entry of 0.48 fJ at tt.
+# An edge is therefore also passed within 5% of the group's two entries together.
+EDGE_FLOOR = 0.05
 
 
-def clock_group_energy(cell_name, steady):
-    """rise_power plus fall_power in fJ of the CLK group whose when holds the steady output, at the
-    bench's clock slew, and the CLK pin capacitance times V2 in fJ."""
-    cell = ulm_liberty().find("cell", cell_name)[0]
-    clock = cell.find("pin", "CLK")[0]
-    groups = [group for group in clock.find("internal_power")
+def clock_group(cell_name, steady, liberty=None):
+    """The CLK internal_power group whose when holds the steady output."""
+    cell = (liberty or ulm_liberty()).find("cell", cell_name)[0]
+    groups = [group for group in cell.find("pin", "CLK")[0].find("internal_power")
               if energy.functions.evaluate(group.attributes["when"], held_state(cell_name, steady))]
     assert len(groups) == 1, f"{cell_name}: {len(groups)} CLK groups hold the state with Y = {steady}"
-    internal = sum(power_value(groups[0].find(edge)[0], SETTINGS.clock_slew) for edge in ("rise_power", "fall_power"))
-    return internal * 1e3, float(clock.attributes["capacitance"]) * 1e3 * VDD ** 2
+    return groups[0]
 
 
 def held_state(cell_name, steady):
@@ -391,18 +640,92 @@ def held_state(cell_name, steady):
     return {**energy.held_inputs(own, steady), "Y": steady}
 
 
+def edge_misses(edges, group):
+    """Clock edges whose held-run energy in fJ has no figure or lies outside the bound around the
+    same edge's entry of group, at the bench's clock slew."""
+    entries = {edge: power_value(group.find(f"{edge}_power")[0], SETTINGS.clock_slew) * 1e3
+               for edge in ("rise", "fall")}
+    floor = EDGE_FLOOR * sum(abs(entry) for entry in entries.values())
+    misses = []
+    for edge, entry in entries.items():
+        held = edges.get(edge)
+        if isinstance(held, bool) or not isinstance(held, (int, float)) or not math.isfinite(held):
+            misses.append(f"{edge}: no figure ({held})")
+        elif abs(held - entry) > max(EDGE_BOUND * abs(entry), floor):
+            misses.append(f"{edge}: {held:.4g} fJ in the held run, {entry:.4g} fJ in Liberty")
+    return misses
+
+
+def held_edges(row, key):
+    return row.get("edges", {}).get(key, {})
+
+
 @pytest.mark.parametrize("cell_name, key, steady", CLOCK_GROUPS)
 def test_dynamic_block_clock_group_against_its_held_run(measured, cell_name, key, steady):
-    internal, clock = clock_group_energy(cell_name, steady)
-    assert within(measured[cell_name][key] - clock, internal)
+    misses = edge_misses(held_edges(measured[cell_name], key), clock_group(cell_name, steady))
+
+    assert not misses, f"{cell_name}: " + "; ".join(misses)
 
 
 @pytest.mark.parametrize("cell_name, key, steady", CLOCK_GROUPS)
 def test_dynamic_block_clock_check_would_catch_a_factor_of_two(measured, cell_name, key, steady):
-    internal, clock = clock_group_energy(cell_name, steady)
-    held = measured[cell_name][key] - clock
-    assert not within(2 * held, internal)
-    assert not within(held / 2, internal)
+    edges = held_edges(measured[cell_name], key)
+    group = clock_group(cell_name, steady)
+    assert not edge_misses(edges, group)
+
+    for factor in (2, 0.5):
+        assert edge_misses({edge: factor * value for edge, value in edges.items()}, group)
+
+
+@pytest.mark.parametrize("cell_name, key, steady", CLOCK_GROUPS)
+def test_dynamic_block_clock_check_would_catch_the_edges_swapped(measured, cell_name, key, steady):
+    edges = held_edges(measured[cell_name], key)
+    group = clock_group(cell_name, steady, ulm_liberty())
+    assert not edge_misses(edges, group)
+    rise, fall = group.find("rise_power")[0], group.find("fall_power")[0]
+    rise.kind, fall.kind = "fall_power", "rise_power"
+
+    misses = edge_misses(edges, group)
+
+    assert [miss.split(":")[0] for miss in misses] == ["rise", "fall"]
+
+
+CLOCK_GROUP_TEXT = """library (test) {
+  cell (dut) {
+    pin (CLK) {
+      internal_power () {
+        when : "A";
+        rise_power (clock_power) { index_1 ("0.01, 0.1, 0.225"); values ("0.002, 0.001, 0.0005"); }
+        fall_power (clock_power) { index_1 ("0.01, 0.1, 0.225"); values ("0.016, 0.015, 0.014"); }
+      }
+    }
+  }
+}
+"""
+
+
+def small_group():
+    """A CLK group of 1 fJ on the rising and 15 fJ on the falling edge at 0.1 ns, so the rising edge
+    is held to the floor of 0.8 fJ and the falling edge to 25%, 3.75 fJ."""
+    return parse(CLOCK_GROUP_TEXT).find("cell", "dut")[0].find("pin", "CLK")[0].find("internal_power")[0]
+
+
+@pytest.mark.parametrize("edge, bound", [("rise", 0.8), ("fall", 3.75)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_each_edge_just_past_its_bound_fails(edge, bound, sign):
+    entries = {"rise": 1.0, "fall": 15.0}
+
+    inside = dict(entries, **{edge: entries[edge] + sign * bound * 0.999})
+    outside = dict(entries, **{edge: entries[edge] + sign * bound * 1.001})
+
+    assert edge_misses(inside, small_group()) == []
+    assert [miss.split(":")[0] for miss in edge_misses(outside, small_group())] == [edge]
+
+
+@pytest.mark.parametrize("edges", [{"rise": 1.0}, {"fall": 15.0}, {}, {"rise": 1.0, "fall": float("nan")},
+                                   {"rise": None, "fall": 15.0}, {"rise": "1.0", "fall": 15.0}])
+def test_a_missing_window_figure_fails(edges):
+    assert edge_misses(edges, small_group())
 
 
 def kit_flop_states(row):
@@ -469,3 +792,66 @@ def test_kit_flop_check_would_catch_a_factor_of_two(measured):
 
     assert not within(2 * row["active"], hand)
     assert not within(row["active"] / 2, hand)
+
+
+# LEAKAGE OF THE BUILD
+
+@pytest.fixture(scope="module", params=["tt", "ss"])
+def built_rows(request):
+    path = ROOT / f"build/char/energy_{request.param}.json"
+    assert path.is_file(), f"{path}: not built (make char)"
+    return json.loads(path.read_text())
+
+
+def leakage_faults(rows):
+    """Rows whose leakage share is not the positive mean static power of their held states times the period."""
+    faults = []
+    for item in rows:
+        name = item.get("cell", "a row without a cell")
+        powers = [state.get("power") for state in item.get("leakage_states") or []]
+        if not powers or not all(isinstance(power, (int, float)) and power > 0 for power in powers):
+            faults.append(f"{name}: held states {powers} pW")
+            continue
+        expected = float(np.mean(powers)) * 1e-12 * item["period"] * 1e-9 / 1e-15
+        share = item.get("leakage")
+        if not isinstance(share, (int, float)) or not share > 0 or abs(share - expected) > 1e-9 * expected:
+            faults.append(f"{name}: leakage {share} fJ, held states give {expected:.4g} fJ")
+    return faults
+
+
+def test_every_leakage_share_of_the_build_is_positive(built_rows):
+    assert built_rows
+    assert not leakage_faults(built_rows)
+
+
+def leakage_row(powers, leakage=None):
+    states = [{"output": k // 2, "clock": k % 2, "power": power} for k, power in enumerate(powers)]
+    share = float(np.mean(powers)) * 1e-12 * 100e-9 / 1e-15 if leakage is None else leakage
+    return {"cell": "ulm_a", "period": 100.0, "leakage": share, "leakage_states": states}
+
+
+@pytest.mark.parametrize("powers, faulty", [
+    ([-1e-6, 50.0], True),
+    ([50.0, -1e-6], True),
+    ([0.0, 50.0], True),
+    ([1e-6, 50.0], False),
+    ([50.0, 1e-6], False),
+])
+def test_a_held_state_at_or_below_zero_is_a_fault(powers, faulty):
+    assert bool(leakage_faults([leakage_row(powers)])) == faulty
+
+
+@pytest.mark.parametrize("damage", [
+    lambda item: item.pop("leakage"),
+    lambda item: item.pop("leakage_states"),
+    lambda item: item.update(leakage_states=[]),
+    lambda item: item.update(leakage=float("nan")),
+    lambda item: item.update(leakage=-0.0025),
+    lambda item: item["leakage_states"][0].pop("power"),
+    lambda item: item.update(leakage=0.121),
+])
+def test_a_missing_or_garbled_leakage_is_a_fault(damage):
+    item = leakage_row([20.0, 30.0])
+    damage(item)
+
+    assert leakage_faults([item])

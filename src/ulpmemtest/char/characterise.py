@@ -62,6 +62,19 @@ def settled_power(name, run):
     raise CharError(f"{name}: static power has not settled within {SETTLE_STOPS[-1] / NS:g} ns")
 
 
+def rails(name, volts, vdd):
+    """Rail (volts) of each held node from its level in a run, a node off both rails failing."""
+    forced = {}
+    for node, level in volts.items():
+        if not math.isfinite(level):
+            raise CharError(f"{name}: held node {node} reads {level}")
+        share = level / vdd
+        if abs(share) > RAIL_SHARE and abs(share - 1) > RAIL_SHARE:
+            raise CharError(f"{name}: held node {node} at {level:.3f} V is near neither rail")
+        forced[node] = vdd if share > 0.5 else 0.0
+    return forced
+
+
 def _where(pin, kind, rising, clock_slew, data_slew):
     return (f"{pin} {kind} {'rise' if rising else 'fall'} at clock slew {clock_slew:g} ns, "
             f"data slew {data_slew:g} ns")
@@ -609,13 +622,4 @@ class Register:
 
     def held_rails(self, name, at):
         """Rail (volts) of each held inner node at a time of the last run, a node off both rails failing."""
-        forced = {}
-        for node in self.cell.held:
-            volts = self.bench.inner_level(node, at)
-            if not math.isfinite(volts):
-                raise CharError(f"{name}: held node {node} reads {volts}")
-            share = volts / self.vdd
-            if abs(share) > RAIL_SHARE and abs(share - 1) > RAIL_SHARE:
-                raise CharError(f"{name}: held node {node} at {volts:.3f} V is near neither rail")
-            forced[node] = self.vdd if share > 0.5 else 0.0
-        return forced
+        return rails(name, {node: self.bench.inner_level(node, at) for node in self.cell.held}, self.vdd)

@@ -12,6 +12,7 @@ import numpy as np
 from . import cells as cell_table
 from . import functions, measure
 from .bench import CORNERS, LOWER, UPPER, Wave, full_ramp
+from .characterise import picowatts, rails
 from .measure import MeasureError
 from .ngspice import SimulationError
 
@@ -68,6 +69,7 @@ class Subject:
     move: str = "low"
     beside: str = ""
     wires: dict = field(default_factory=dict)   # net to lumped capacitance in F, for blocks
+    held: list = field(default_factory=list)    # inner nodes of the first part that hold its state
 
     @property
     def data(self):
@@ -114,7 +116,7 @@ def read_settings(root="."):
 
 
 def _check_timing(path, settings):
-    # every ramp, its settle time and the quiet spans before the clock edges fit in a quarter period
+    # every ramp, its settle time and the quiet tail of each run fit in a quarter period
     quarter = settings.period / 4
     longest = max(full_ramp(settings.clock_slew), full_ramp(settings.data_slew)) + settings.settle
     if longest >= quarter / 2:
@@ -136,6 +138,29 @@ def subckt_ports(netlist, name):
     if not match:
         raise EnergyError(f"{netlist}: no subcircuit {name}")
     return match.group(1).split()
+
+
+def inner_nets(netlist, name):
+    """Nets of a subcircuit that are not its ports, from its transistor, capacitor and resistor lines."""
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]+)\n(.*?)^\s*\.ends", text, re.M | re.I | re.S)
+    if not match:
+        raise EnergyError(f"{netlist}: no subcircuit {name}")
+    ports = set(match.group(1).split())
+    nets = set()
+    for line in match.group(2).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].upper()
+        if kind == "X":
+            named = [k for k, word in enumerate(words) if "=" in word]
+            nets.update(words[1:(named[0] if named else len(words)) - 1])
+        elif kind in "CR":
+            nets.update(words[1:3])
+        else:
+            raise EnergyError(f"{netlist}: {name}: no net reading for the line '{line.strip()}'")
+    return sorted(nets - ports)
 
 
 def _function(entry):
@@ -168,7 +193,8 @@ def own_subject(cell, root):
         raise EnergyError(f"{cell.name}: energy_load must name exactly the outputs {', '.join(outputs)}")
     function = cell.next_state if cell.sequential else next(iter(cell.outputs.values()))
     return Subject(cell.name, [Part(cell.name, netlist, ports)], list(cell.inputs), outputs,
-                   {pin: cell.energy_load[pin] for pin in outputs}, cell.clock, function, _move(cell))
+                   {pin: cell.energy_load[pin] for pin in outputs}, cell.clock, function, _move(cell),
+                   held=list(cell.held))
 
 
 def kit_subject(names, cell, own, kits, root):
@@ -230,6 +256,7 @@ class Stimulus:
         self.end = self.start + cycles * period
         self.stop = self.end + settings.quiet * NS
         self.cycles = cycles
+        self.clock = subject.clock
         self.waves, self.rises, self.levels = {}, {}, {}
         if subject.clock:
             self._clock(subject.clock, settings.warmup + cycles + 1, period)
@@ -258,15 +285,25 @@ class Stimulus:
             self._edge(wave, edges, (cycle + 0.75) * period, 0, self.settings.clock_slew)
         self.waves[pin], self.rises[pin] = wave, edges
 
-    def quiet_spans(self):
-        """Spans that end just before the last clock edges of the window, all inputs settled there."""
+    def state_times(self):
+        """Moment of each held state by its clock level, just before the last clock edges of the window."""
         period = self.settings.period * NS
         last = self.start - period / 8 + (self.cycles - 1) * period
-        spans = []
-        for edge in (0.25, 0.75):
-            end = last + edge * period - full_ramp(self.settings.clock_slew * NS)
-            spans.append((end - self.settings.quiet * NS, end))
-        return spans
+        ramp = full_ramp(self.settings.clock_slew * NS)
+        times = {level: last + edge * period - ramp for level, edge in ((0, 0.25), (1, 0.75))}
+        return times if self.clock else {None: times[1]}
+
+    def edge_windows(self):
+        """Windows after the rising and after the falling clock edge of each counted cycle, each
+        from the start of its edge to the start of the next, as char's clock_power sets them."""
+        period = self.settings.period * NS
+        ramp = full_ramp(self.settings.clock_slew * NS)
+        windows = {"rise": [], "fall": []}
+        for cycle in range(self.cycles):
+            rise = self.start + (cycle + 0.125) * period - ramp / 2
+            windows["rise"].append((rise, rise + period / 2))
+            windows["fall"].append((rise - period / 2, rise))
+        return windows
 
 
 # MEASUREMENT
@@ -304,29 +341,37 @@ class EnergyBench:
 
     def __init__(self, session, subject, corner, settings):
         self.session, self.subject, self.corner, self.settings = session, subject, corner, settings
-        lines = [
+        self.models = [
             f"* energy of {subject.name} at {corner.process} {corner.temp} C",
             f".lib {session.models}/models/cornerMOSlv.lib mos_{corner.process}",
             f".temp {corner.temp}",
             ".options method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16",
         ]
-        lines += [f".include {netlist}" for netlist in dict.fromkeys(part.netlist.resolve() for part in subject.parts)]
+        self.models += [f".include {netlist}"
+                        for netlist in dict.fromkeys(part.netlist.resolve() for part in subject.parts)]
+        self.head = self.models + self.circuit()
+
+    def circuit(self, copy=""):
+        """Instances, supply and loads, each node and element name led by copy."""
+        subject = self.subject
+        lines = []
         for index, part in enumerate(subject.parts):
-            nodes = [self._node(port, part.tied) for port in part.ports]
-            lines.append(f"xdut{index} {' '.join(nodes)} {part.name}")
-        lines.append(f"vvdd vdd 0 {settings.vdd}")
-        lines += [f"cload{pin.lower()} {pin.lower()} 0 {subject.loads[pin] * PF:.6g}" for pin in subject.outputs]
-        lines += [f"cwire{index} {self._node(net, {})} 0 {value:.6g}"
+            nodes = [self._node(port, part.tied, copy) for port in part.ports]
+            lines.append(f"x{copy}dut{index} {' '.join(nodes)} {part.name}")
+        lines.append(f"v{copy}vdd {copy}vdd 0 {self.settings.vdd}")
+        lines += [f"c{copy}load{pin.lower()} {copy}{pin.lower()} 0 {subject.loads[pin] * PF:.6g}"
+                  for pin in subject.outputs]
+        lines += [f"c{copy}wire{index} {self._node(net, {}, copy)} 0 {value:.6g}"
                   for index, (net, value) in enumerate(sorted(subject.wires.items()))]
-        self.head = lines
+        return lines
 
     @staticmethod
-    def _node(port, tied):
+    def _node(port, tied, copy=""):
         if port == "VSS" or tied.get(port) == 0:
             return "0"
         if port == "VDD" or tied.get(port) == 1:
-            return "vdd"
-        return port.lower()
+            return f"{copy}vdd"
+        return f"{copy}{port.lower()}"
 
     def deck(self, stimulus):
         lines = list(self.head)
@@ -365,35 +410,136 @@ class EnergyBench:
         self._check_sources(time, nodes, stimulus)
         charges = {pin: rising_charge(time, sources[pin], stimulus.rises[pin], settle, start, end)
                    for pin in subject.inputs}
-        static = []
-        for first, last in stimulus.quiet_spans():
-            power = vdd * measure.mean(time, supply, first, last)
-            power += sum(measure.mean(time, nodes[pin] * sources[pin], first, last) for pin in subject.inputs)
-            static.append(power)
+
+        # VDD energy after each clock edge
+        edges = {}
+        if subject.clock:
+            for edge, windows in stimulus.edge_windows().items():
+                drawn = [measure.integral(time, supply, first, last) for first, last in windows]
+                edges[edge] = vdd * float(np.mean(drawn))
+
         cycles = stimulus.cycles
         return {
             "vdd": vdd * measure.integral(time, supply, start, end) / cycles,
             "clock": vdd * charges[subject.clock] / cycles if subject.clock else 0.0,
             "data": vdd * sum(charges[pin] for pin in subject.data) / cycles,
-            "leakage": float(np.mean(static)) * self.settings.period * NS,
+            "edges": edges,
             "rises": sum(count_rises(time, nodes[pin], vdd, start, end) for pin in subject.outputs),
         }
+
+    def held_states(self, stimulus):
+        """Held nodes, outputs and every other inner net of the last run by clock level, read just
+        before the last clock edges."""
+        time = self.session.vector("time")
+        nets = [f"dut{index}.{net.lower()}" for index, part in enumerate(self.subject.parts)
+                for net in inner_nets(part.netlist, part.name)]
+        states = {}
+        for clock, moment in stimulus.state_times().items():
+            def volts(vector):
+                return float(np.interp(moment, time, self.session.vector(vector)))
+            states[clock] = {
+                "held": {node: volts(f"xdut0.{node.lower()}") for node in self.subject.held},
+                "outputs": {pin: int(volts(pin.lower()) > self.settings.vdd / 2) for pin in self.subject.outputs},
+                "nets": {net: volts(f"x{net}") for net in nets},
+            }
+        return states
+
+    def static_powers(self, states):
+        """Power in W of every source and the level of each output at the operating point of each
+        state, given as input levels, held nodes pinned to their volts and the volts of every
+        other inner net. The states are copies of the circuit in one deck, because each deck
+        that ngspice loads makes the next load slower.
+
+        Every other inner net starts the operating point from its volts (a nodeset), so that a
+        static latch keeps the state of the run, where ngspice alone solved the kit flip-flop to
+        the other output.
+        """
+        vdd = self.settings.vdd
+        lines = list(self.models)
+        for index, (levels, forced, start) in enumerate(states):
+            copy = f"s{index}_"
+            lines += self.circuit(copy)
+            lines += [f"v{copy}{pin.lower()} {copy}{pin.lower()} 0 {vdd * levels.get(pin, 0):g}"
+                      for pin in self.subject.inputs]
+            lines += [f"v{copy}force_{node.lower()} x{copy}dut0.{node.lower()} 0 {volts:g}"
+                      for node, volts in forced.items()]
+            pinned = {f"dut0.{node.lower()}" for node in forced}
+            lines += [f".nodeset v(x{copy}{net})={volts:.6g}" for net, volts in start.items() if net not in pinned]
+        self.session.load("\n".join(lines + [".end"]))
+        self.session.run("op")
+
+        def value(vector):
+            return float(self.session.vector(vector)[0])
+
+        results = []
+        for index, (levels, forced, _) in enumerate(states):
+            copy = f"s{index}_"
+            power = -vdd * value(f"v{copy}vdd#branch")
+            for pin in self.subject.inputs:
+                power -= vdd * levels.get(pin, 0) * value(f"v{copy}{pin.lower()}#branch")
+            for node, volts in forced.items():
+                power -= volts * value(f"v{copy}force_{node.lower()}#branch")
+            outputs = {pin: int(value(f"{copy}{pin.lower()}") > vdd / 2) for pin in self.subject.outputs}
+            results.append((power, outputs))
+        return results
 
 
 def total(figures):
     return figures["vdd"] + figures["clock"] + figures["data"]
 
 
+def held_static(bench, runs):
+    """Static power of each state of the held runs, its held nodes pinned to the rails they hold there.
+    Each run is given as its output level, its input levels and its states by clock level."""
+    subject = bench.subject
+    names, cases, outputs = [], [], []
+    for level, inputs, states in runs:
+        for clock, state in states.items():
+            name = f"{subject.name}: output {level}" + ("" if clock is None else f", {subject.clock} {clock}")
+            forced = rails(name, state["held"], bench.settings.vdd)
+            levels = dict(inputs) if clock is None else {**inputs, subject.clock: clock}
+            names.append((name, level, clock, forced))
+            cases.append((levels, forced, state["nets"]))
+            outputs.append(state["outputs"])
+    results = bench.static_powers(cases)
+    if len(results) != len(cases):
+        raise EnergyError(f"{subject.name}: {len(results)} operating points for {len(cases)} held states")
+
+    entries = []
+    for (name, level, clock, forced), expected, (power, found) in zip(names, outputs, results):
+        if found != expected:
+            raise EnergyError(f"{name}: outputs {found} at the operating point, {expected} in the run")
+        entries.append({"output": level, "clock": clock, "power": picowatts(name, power), "pinned": forced})
+    return entries
+
+
+def edge_energy(figures, entries, settings):
+    """Internal energy in fJ after each clock edge of a held run, less the static power of the state
+    that ends its window."""
+    static = {entry["clock"]: entry["power"] * 1e-12 for entry in entries}
+    window = settings.period * NS / 2
+    return {"rise": (figures["edges"]["rise"] - static[1] * window) / FJ,
+            "fall": (figures["edges"]["fall"] - static[0] * window) / FJ}
+
+
 def measure_subject(bench, settings, max_step=None):
     """Row of one bench: activity 0 with the output held at 0 and at 1, and activity 0.5."""
     subject = bench.subject
-    held = {}
+    held, runs = {}, []
     for level in (0, 1):
         if not subject.data and level:
             held[level] = held[0]
             continue
-        stimulus = Stimulus(settings, subject, settings.held_cycles, held_inputs(subject, level), {})
+        inputs = held_inputs(subject, level)
+        stimulus = Stimulus(settings, subject, settings.held_cycles, inputs, {})
         held[level] = bench.run(stimulus, max_step)
+        runs.append((level, inputs, bench.held_states(stimulus)))
+    states = held_static(bench, runs)
+    edges = {}
+    if subject.clock:
+        for level in (0, 1):
+            entries = [entry for entry in states if entry["output"] == level] or states   # no data inputs
+            edges[f"held_{level}"] = edge_energy(held[level], entries, settings)
     toggles = toggle_cycles(subject.data, settings.cycles, settings.seed)
     stimulus = Stimulus(settings, subject, settings.cycles, {}, toggles)
     active = bench.run(stimulus, max_step)
@@ -407,7 +553,9 @@ def measure_subject(bench, settings, max_step=None):
         "vdd": active["vdd"] / FJ,
         "clock": active["clock"] / FJ,
         "data": active["data"] / FJ,
-        "leakage": (held[0]["leakage"] + held[1]["leakage"]) / 2 / FJ,
+        "leakage": float(np.mean([entry["power"] for entry in states])) * 1e-12 * settings.period * NS / FJ,
+        "leakage_states": states,
+        "edges": edges,
         "rises": active["rises"],
         "cycles": settings.cycles,
         "held_cycles": settings.held_cycles,
@@ -471,14 +619,17 @@ def render(tables, run):
                              f"input source while it rises. Activity 0 runs {first['held_cycles']} cycles with the "
                              f"inputs held, activity 0.5 runs {first['cycles']} cycles in which each data input "
                              f"toggles exactly {first['cycles'] // 2} times, and the shares are those of activity "
-                             f"0.5. Leakage is the static power just before the clock edges of the held runs, times "
-                             f"the period. Each kit cell carries the load of the cell above it. {run}")
+                             f"0.5. Leakage is the mean static power of the held states, each held inner node "
+                             f"pinned to its rail, times the period. Each kit cell carries the load of the cell "
+                             f"above it. {run}")
             lines += [settings_line, ""]
         lines += [f"## mos_{corner.process} at {corner.temp} C", "",
                   "| " + " | ".join(COLUMNS) + " |", "| " + " | ".join("---" for _ in COLUMNS) + " |"]
         ours = {row["cell"]: row for row in rows if not row["beside"]}
         kits = {row["beside"]: row for row in rows if row["beside"]}
         for row in rows:
+            if not row["leakage"] >= 0:
+                raise EnergyError(f"{key}: {row['cell']}: leakage reads {row['leakage']} fJ")
             ratio = ""
             if row["cell"] in kits:
                 kit = kits[row["cell"]]

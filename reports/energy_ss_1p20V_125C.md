@@ -1,7 +1,7 @@
 <!-- Written by ulpmemtest char from build/extracted; do not edit -->
 # Energy per cycle
 
-Each figure is the energy per cycle per bit at 1.2 V and a clock period of 100 ns, from VDD and from each input source while it rises. Activity 0 runs 4 cycles with the inputs held, activity 0.5 runs 32 cycles in which each data input toggles exactly 16 times, and the shares are those of activity 0.5. Leakage is the static power just before the clock edges of the held runs, times the period. Each kit cell carries the load of the cell above it. The figures come from `ulpmemtest char` of 2026-12-20 on the netlists of `signoff extract`, ours and the kit's.
+Each figure is the energy per cycle per bit at 1.2 V and a clock period of 100 ns, from VDD and from each input source while it rises. Activity 0 runs 4 cycles with the inputs held, activity 0.5 runs 32 cycles in which each data input toggles exactly 16 times, and the shares are those of activity 0.5. Leakage is the mean static power of the held states, each held inner node pinned to its rail, times the period. Each kit cell carries the load of the cell above it. The figures come from `ulpmemtest char` of 2026-12-20 on the netlists of `signoff extract`, ours and the kit's.
 
 ## mos_ss at 125 C
 
@@ -17,11 +17,11 @@ Each figure is the energy per cycle per bit at 1.2 V and a clock period of 100 n
 | sg13g2_buf_8 | 0.516 | 0.3 | 62.5 | 59.3 | 0 | 3.2 | 0.409 | 8 |  |
 | ulm_tie | 0.000425 | 0.000425 | 0.000425 | 0.000425 | 0 | 0 | 0.000425 | 0 | 0.09 |
 | sg13g2_tiehi + sg13g2_tielo | 0.00471 | 0.00471 | 0.00471 | 0.00471 | 0 | 0 | 0.00471 | 0 |  |
-| ulm_tspc_dff_x1 | 11.4 | 3.81 | 11.9 | 7.25 | 4 | 0.686 | 0.0274 | 8 | 0.28 |
-| sg13g2_dfrbpq_1 | 26.2 | 26.2 | 43.1 | 37.7 | 4.64 | 0.722 | 0.293 | 8 |  |
-| ulm_orp8_x1 | 7.06 | 28 | 29.4 | 17.2 | 10.2 | 2.03 | 0.163 | 1 | 6.66 |
+| ulm_tspc_dff_x1 | 11.4 | 3.81 | 11.9 | 7.25 | 4 | 0.686 | 0.0323 | 8 | 0.28 |
+| sg13g2_dfrbpq_1 | 26.2 | 26.2 | 43.1 | 37.7 | 4.64 | 0.722 | 0.286 | 8 |  |
+| ulm_orp8_x1 | 7.06 | 28 | 29.4 | 17.2 | 10.2 | 2.03 | 0.0434 | 1 | 6.66 |
 | sg13g2_or4_1 | 0.102 | 0.124 | 4.42 | 1.76 | 0 | 2.66 | 0.113 | 2 |  |
-| ulm_andp4_x1 | 17.2 | 5.11 | 18.6 | 10.8 | 6.87 | 0.932 | 0.129 | 2 | 4.31 |
+| ulm_andp4_x1 | 17.2 | 5.11 | 18.6 | 10.8 | 6.87 | 0.932 | 0.0613 | 2 | 4.31 |
 | sg13g2_and4_1 | 0.0622 | 0.189 | 4.31 | 1.63 | 0 | 2.68 | 0.127 | 2 |  |
 
 The ratio ours / kit runs from 0.09 (ulm_tie) to 6.66 (ulm_orp8_x1).

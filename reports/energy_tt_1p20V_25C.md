@@ -1,7 +1,7 @@
 <!-- Written by ulpmemtest char from build/extracted; do not edit -->
 # Energy per cycle
 
-Each figure is the energy per cycle per bit at 1.2 V and a clock period of 100 ns, from VDD and from each input source while it rises. Activity 0 runs 4 cycles with the inputs held, activity 0.5 runs 32 cycles in which each data input toggles exactly 16 times, and the shares are those of activity 0.5. Leakage is the static power just before the clock edges of the held runs, times the period. Each kit cell carries the load of the cell above it. The figures come from `ulpmemtest char` of 2026-12-20 on the netlists of `signoff extract`, ours and the kit's.
+Each figure is the energy per cycle per bit at 1.2 V and a clock period of 100 ns, from VDD and from each input source while it rises. Activity 0 runs 4 cycles with the inputs held, activity 0.5 runs 32 cycles in which each data input toggles exactly 16 times, and the shares are those of activity 0.5. Leakage is the mean static power of the held states, each held inner node pinned to its rail, times the period. Each kit cell carries the load of the cell above it. The figures come from `ulpmemtest char` of 2026-12-20 on the netlists of `signoff extract`, ours and the kit's.
 
 ## mos_tt at 25 C
 
@@ -17,11 +17,11 @@ Each figure is the energy per cycle per bit at 1.2 V and a clock period of 100 n
 | sg13g2_buf_8 | 0.0741 | 0.0462 | 62.4 | 59.1 | 0 | 3.3 | 0.0638 | 8 |  |
 | ulm_tie | 0.000955 | 0.000955 | 0.000955 | 0.000955 | 0 | 0 | 0.000955 | 0 | 0.09 |
 | sg13g2_tiehi + sg13g2_tielo | 0.0107 | 0.0107 | 0.0107 | 0.0107 | 0 | 0 | 0.0107 | 0 |  |
-| ulm_tspc_dff_x1 | 11.3 | 3.82 | 11.9 | 7.12 | 4.07 | 0.696 | 0.0168 | 8 | 0.28 |
-| sg13g2_dfrbpq_1 | 26.2 | 26.2 | 43 | 37.5 | 4.77 | 0.739 | 0.0528 | 8 |  |
-| ulm_orp8_x1 | 6.69 | 27.4 | 28.9 | 16.7 | 10.2 | 2.05 | 0.121 | 1 | 6.58 |
+| ulm_tspc_dff_x1 | 11.3 | 3.82 | 11.9 | 7.12 | 4.07 | 0.696 | 0.00603 | 8 | 0.28 |
+| sg13g2_dfrbpq_1 | 26.2 | 26.2 | 43 | 37.5 | 4.77 | 0.739 | 0.0463 | 8 |  |
+| ulm_orp8_x1 | 6.69 | 27.4 | 28.9 | 16.7 | 10.2 | 2.05 | 0.00759 | 1 | 6.58 |
 | sg13g2_or4_1 | 0.0195 | 0.00775 | 4.4 | 1.67 | 0 | 2.73 | 0.0145 | 2 |  |
-| ulm_andp4_x1 | 16.9 | 4.9 | 18.3 | 10.4 | 6.92 | 0.941 | 0.0797 | 2 | 4.27 |
+| ulm_andp4_x1 | 16.9 | 4.9 | 18.3 | 10.4 | 6.92 | 0.941 | 0.00784 | 2 | 4.27 |
 | sg13g2_and4_1 | 0.0133 | 0.0209 | 4.28 | 1.53 | 0 | 2.75 | 0.0212 | 2 |  |
 
 The ratio ours / kit runs from 0.09 (ulm_tie) to 6.58 (ulm_orp8_x1).
