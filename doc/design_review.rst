@@ -408,10 +408,40 @@ The characterisation note changed in its constraint search, held-state leakage, 
    * - N9
      - The energy bench takes leakage as the power just before the edges of held phases, the method that read -870 pW for Liberty.
      - low
-     - Open. Every leakage figure of the energy reports is positive today (least 0.0004 fJ per cycle, ulm_tie).
-     - Pending as open:review:energy_leakage.
+     - Fixed. The leakage is the mean power of the held states at their operating point, each held inner node pinned to its rail, and a negative state fails the corner. The dynamic blocks read 52% to 94% less than before, and ulm_tspc_dff_x1 18% more at ss, where one of its states read -109 pW.
+     - tests/test_char_energy.py, a static power just below zero fails and every state of the build's energy figures lies above zero at tt and ss.
    * - N10
      - rise_power and fall_power of a CLK group swapped pass both checks, because OpenSTA adds the two edges and the clock group test compares their sum.
      - low
-     - Open. Each edge against the matching window of the held run would catch it.
-     - Pending as open:review:clock_edges.
+     - Fixed. The held run gives the energy of the window after each clock edge, and each edge meets its own entry within 25%, or within 5% of the two entries of its group together, because the closing edge of ulm_andp4_x1 draws a tail of current that the 50 ns held phase sees and Liberty's 1.45 ns window does not (0.741 fJ against 0.482 fJ at tt).
+     - tests/test_char_energy.py, the clock group test, with rise_power and fall_power swapped on a copy of the Liberty data, which fails.
+
+Energy entries and the arcs figures
+-----------------------------------
+
+Two random mutation draws on copies of the project (one of them with seed 20261221) and the arcs report of a clean-clone run of 271a3c5 showed energy figures that nothing held. These rows come from those runs, not from a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - An internal_power entry raised by half in both the committed and the built Liberty file passed every check (ulm_inv_x4 at 0.01 ns and 40 fF, ulm_inv_x1 fall_power at 0.1 ns and 20 fF, -0.181 to -0.272 fJ at tt), because signoff arcs compares each pin's energy at one grid point only.
+     - medium
+     - Fixed. Every entry of both files is simulated again in decks of our own, and each must lie within 5% or 0.002 fJ of its fresh figure.
+     - make entries (benches/power/entries.py) and tests/test_power_entries.py, with both mutations and a cut to two thirds of every entry.
+   * - E2
+     - signoff arcs reported ulm_orp8_x1 A1 to A6 at 30.9 fJ against 18.86 fJ in Liberty, and ulm_tspc_dff_x1 Q at 6.94 fJ against 13.48 fJ, and passed both.
+     - low
+     - None needed in the Liberty files. A second simulation by their definition at the point of arcs gives 18.77 to 18.80 fJ and 13.48 fJ. arcs takes the data pin windows from the cell's own vectors, where the precharge of a falling input lies in both windows, and the CLK to Q window over the opening edge alone (6.87 fJ in our run).
+     - tests/test_power_entries.py holds every entry; pending as open:review:arcs_energy_vectors and open:review:arcs_energy_dff_q, each with a 'tool:' reason.
+   * - E3
+     - The specify delay of (A => Y) fall in verilog/ulm_inv_x1.v changed from 0.062 to 0.069 ns passed, because the liberty check asks only that it lie in the table's range and the specify tests ran the writer on made-up tables.
+     - low
+     - Fixed. Each block states its table point, and every delay, setup, hold and width of every committed model must equal the Liberty entry there.
+     - tests/test_specify_models.py, with that change and nine others on copies of the models.

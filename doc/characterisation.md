@@ -55,7 +55,11 @@ The second figure of each such state comes from a transient of the same pinned s
 
 A full char run also measures the energy per cycle per bit of every cell at 1.2 V and a 10 MHz clock, at both corners, and runs the nearest kit cell through the same bench on its `signoff extract` netlist with the same load. The load of each cell is its mean load in the routed block f10 (cells/char.toml). Energy is the charge drawn from VDD over the counted cycles times VDD, plus the charge that each input source, the clock included, delivers while it rises, times VDD. A source gives that charge back on its falling edge, so its net charge over whole cycles says nothing (design review, R4). The VDD share, the clock share, the data share and the leakage are given apart.
 
-At activity 0 the inputs are held for 4 cycles, once with the output at 0 and once at 1, each state reached with the fewest inputs at 1. At activity 0.5 each data input toggles exactly 16 times in 32 cycles, in positions drawn with a fixed seed (design review, C4), and the output rises are counted. Data move in the middle of the low clock phase, and for ulm_andp4_x1 in the middle of the high phase, as the timing convention allows. Two warm-up cycles come first. ngspice chooses its own steps up to 2 ns, and halving that limit twice moved no total by more than 0.2%. Leakage is the static power just before both clock edges of the held runs, times the period.
+At activity 0 the inputs are held for 4 cycles, once with the output at 0 and once at 1, each state reached with the fewest inputs at 1. At activity 0.5 each data input toggles exactly 16 times in 32 cycles, in positions drawn with a fixed seed (design review, C4), and the output rises are counted. Data move in the middle of the low clock phase, and for ulm_andp4_x1 in the middle of the high phase, as the timing convention allows. Two warm-up cycles come first. ngspice chooses its own steps up to 2 ns, and halving that limit twice moved no total by more than 0.2%.
+
+Leakage is the mean static power of the held states, times the period. Each held run gives two states, read just before its last rising and its last falling clock edge, or one for a cell without a clock. As for the Liberty leakage, each held inner node that cells/char.toml names is pinned to its rail by a source of its own, and a node more than a quarter of VDD from both rails fails the corner. Every other inner net starts the operating point from its level in the run (a nodeset), because ngspice alone solved the latch of sg13g2_dfrbpq_1 to the other output. The figure is the power of every source at that operating point. The outputs there must equal those of the run, and a negative figure fails the corner. tests/test_char_energy.py holds every state in build/char above zero and each leakage share equal to the mean of its states.
+
+The bench once took the mean power just before the clock edges, which read below zero in states whose nodes still moved 45 ns after an edge (ulm_orp8_x1 with output 0 and CLK high, -2.53 nW at tt and -3.61 nW at ss). The share per cycle was positive only because the other states read high (design review, row N9). The dynamic blocks now read 52% to 94% less (ulm_orp8_x1 at tt 0.00759 fJ against 0.121 fJ, char run of 2026-12-20), and the current of the moving nodes stays in the VDD share. ulm_tspc_dff_x1 reads 18% more at ss, where one of its states read -109 pW before. No settled second figure is taken, as the Liberty leakage takes for its lost states, because at tt one state of ulm_tspc_dff_x1 still moved 1.1% between its settling runs of 12.8 and 51.2 us, which fails that search, and its last run ended 0.03% from the operating point. All states of a cell are copies in one deck, because each deck that ngspice loads makes the next load slower. The operating points add about 13 s to each corner on one core (81 s against 94 s at tt and 69 s against 81 s at ss, energy bench runs of 2026-12-20).
 
 Four figures are checked a second way in tests/test_char_energy.py, each within 25% and each with a case showing that a factor of 2 falls outside.
 
@@ -64,11 +68,32 @@ Four figures are checked a second way in tests/test_char_energy.py, each within 
 | VDD share of ulm_inv_x1 at activity 0.5 | rises times (C_load + C_out) V2 over the cycles, with C_out the rise plus fall internal energy of its Liberty arc at the smallest slew and load, over V2 |
 | clock share of ulm_tspc_dff_x1 | its Liberty CLK capacitance times V2 per cycle |
 | energy of sg13g2_dfrbpq_1 at activity 0.5 | the kit's own Liberty internal_power of CLK, D and the CLK to Q arc, with C V2 of the load and of the input pins per rise |
-| CLK groups of ulm_orp8_x1 (function true) and ulm_andp4_x1 (function false) | the held run that discharges and precharges the node in every cycle, less the CLK pin capacitance times V2 |
+| each edge of the CLK groups of ulm_orp8_x1 (function true) and ulm_andp4_x1 (function false) | the held run that discharges and precharges the node in every cycle, as the VDD energy of the window after that clock edge less the static power of the state that ends it |
+
+Each window runs from one clock edge to the next, as in char's clock_power, so each edge meets its own entry, and rise_power and fall_power swapped fail (design review, row N10). The held run gives each phase 50 ns where char's Liberty run gives it about 1.45 ns at a clock slew of 0.1 ns, and the closing edge of ulm_andp4_x1 draws a long tail of current. That edge reads 0.741 fJ in the held run against 0.482 fJ in Liberty at tt (char run of 2026-12-20), so an edge also passes within 5% of the two entries of its group together. A small edge that is halved therefore passes, while the swapped pair and the halved precharge edge of the planted internal_power fault fail. The case of a factor of 2 scales both edges.
 
 char writes build/reports/energy_tt_1p20V_25C.md and energy_ss_1p20V_125C.md, named for the 1.2 V of the bench, and `make views` copies them to reports/.
 
 The internal_power groups are checked as a whole on block f10 (`make power`, benches/block/power.py). The same energy bench runs the routed netlist on the extracted cells with the SPEF wire capacitance of each net lumped to ground, at tt, 10 MHz and 16 counted cycles, each input toggling in 8 of them (32 cycles moved the total by 0.2%). OpenSTA's report_power reads the same netlist and SPEF with the tt Liberty file, activity 0.5 and duty 0.5 on every input. tests/test_f10_power.py holds the two within 25%. The run of 2026-12-20 gave 477.6 fJ per cycle in ngspice and 536.6 fJ in OpenSTA (+12.4%). The groups that named only the measured input gave 396.4 fJ (-16.8%), and groups on the function and the output together 526.1 fJ (+10.1%), so the check alone does not tell these apart (row N2). The ngspice run takes about three minutes of one core.
+
+## Second simulation of the internal_power entries
+
+`make entries` simulates every internal_power entry of both Liberty files again after char, one process per corner, and writes build/char/entries_tt.json and entries_ss.json with the fresh figure and the built figure of each entry. tests/test_power_entries.py reads the committed files in lib/ and holds each entry to its fresh figure. The bench (benches/power/entries.py) shares with char only the cell settings of cells/char.toml, the corner table, the Liberty reader and the timing definitions (START, DATA_SLEW, EDGE_GUARD, settle_time and the 20% to 80% ramp). It writes its own sources, windows, leakage sample and integrals, runs plain decks with `ngspice -b` on one thread, and reads the entries from the Liberty text rather than from char's figures, so a fault in char's measurement or in the Liberty writer shows as a difference. The decks use the netlists of build/extracted and the kit models and options of char, and they are kept in build/entries/CORNER.
+
+| Group | Index | Run and window, as char defines them |
+| --- | --- | --- |
+| combinational arcs | data slew and load | a rising and a falling input edge, each window to the next edge, the worst side state |
+| clock to output | clock slew and load | three clock cycles with the output changing at the second and third openings, the window being the open phase (dynamic blocks) or running to the data move (flip-flop) |
+| CLK, output steady | clock slew, at 2 fF | the open and the closed phase of the third cycle, for both held states |
+| data pins | none, at 40 ps and 2 fF | the clock held at each level (flip-flop), or moves on the closing edges with windows through the closed phase (dynamic blocks) |
+
+Every window takes the supply energy less the leakage of its last 0.1 ns, and less C V2 of the load where the output rises. A switched output must lie within 10% of its rail at the end of its window. The clock to output and CLK groups of a register are measured on the slowest data pin, which is found from the delays at the middle clock slew and 2 fF, as char finds it.
+
+Copies of a cell whose sources bend at the same times share a deck, each copy on its own supply, input sources and load (the eight data pins of ulm_orp8_x1, both inputs of ulm_nor2_x1 at one grid point, both held states of a CLK group at one slew). Every other copy has a deck of its own. ngspice steps a deck at the union of its copies' edges, so the 29 copies of ulm_orp8_x1 at tt took 144 s in one deck and 40 s in the decks that the bench gives them, and reading the models costs about 0.3 s per deck. Each corner runs 169 decks. The entries run of 2026-12-20 took 166 s at tt and 162 s at ss, both at once, with 165 s and 161 s of CPU.
+
+An entry passes within 5% of its fresh figure, or within 0.002 fJ where that is more. In that run the copies with a deck of their own repeated char's figures to within 0.0005%, and the shared decks differed by up to 1.8% (the data pins of ulm_andp4_x1 at ss, -0.2025 fJ against -0.1989 fJ) and by up to 0.0004 fJ on the entries below 0.1 fJ. The floor serves the entries near zero, the small difference of charge that the input couples in and takes back, which are the falling outputs of the inverters and ulm_nor2_x1 and the data pin of ulm_tspc_dff_x1 with the clock high. Every move of an entry by 0.004 fJ or more fails, and the test raises each entry of both files by half and cuts it to two thirds to show it. Three of the 808 entries, falling outputs of ulm_nor2_x1 below 0.004 fJ, can make such a move unseen. A failed or short ngspice run, a missing netlist or an unreadable line of its output fails the make step, and a missing group, table or fresh figure, or a table that does not fit its index, fails the test.
+
+signoff arcs compares each pin's rise plus fall energy at one grid point, and for the cells on their own vectors it measures another quantity. For the data pins of ulm_orp8_x1 it takes windows of its own vectors, in which one input falls as the next rises on the same closing edge, so each window holds the precharge of the node that the falling input discharged and both pins are charged with it. It reported 22.09 fJ for A0, 30.9 fJ for A1 to A6 and 27.74 fJ for A7 at tt. Runs of the bench's own copies on 2026-12-20 gave 22.10, 30.90 and 27.77 fJ for those vectors, and 18.77 to 18.80 fJ by the Liberty definition at the point of arcs (50 ps and 0.5 fF), where the Liberty files hold 18.83 to 18.87 fJ. For CLK to Q of ulm_tspc_dff_x1 it takes the opening edge alone, 6.94 fJ at 10 ps and 0.5 fF, where the Liberty window runs on over the closing edge, on which the second stage precharges after a capture (13.48 fJ, and 6.87 fJ for the opening edge alone in the same runs).
 
 ## Droop and the lowest clock rate
 
