@@ -6,8 +6,8 @@ need = $(if $(shell command -v $(1) 2>/dev/null),,$(error $(1) is not on PATH, s
 
 .PHONY: library stress-layouts test extract char entries corners block power signoff stress cases check lef views clean
 
-# Stress cases that synthesise; t_latbit and t_dffr stand in signoff/pending as misses.
-STRESS := t_buf_x8 t_dff t_inv_x4 t_keeper t_or8 t_orp8
+# Stress cases that synthesise; t_dffr stands in signoff/pending as a miss.
+STRESS := t_buf_x8 t_cambit t_dff t_inv_x4 t_keeper t_latbit t_or8 t_orp8
 
 $(BIN)/ulpmemtest: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

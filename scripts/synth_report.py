@@ -12,7 +12,7 @@ from ulpmemtest.char.reader import LibertyError
 KIT = {"ulm_inv_x1": "sg13g2_inv_1", "ulm_inv_x4": "sg13g2_inv_4", "ulm_nor2_x1": "sg13g2_nor2_1",
        "ulm_clkbuf_x8": "sg13g2_buf_8", "ulm_orp8_x1": "sg13g2_or4_1", "ulm_andp4_x1": "sg13g2_and4_1",
        "ulm_tspc_dff_x1": "sg13g2_dfrbpq_1", "ulm_fill1": "sg13g2_fill_1", "ulm_fill2": "sg13g2_fill_2",
-       "ulm_fill4": "sg13g2_fill_4"}
+       "ulm_fill4": "sg13g2_fill_4", "ulm_latbit_x1": ("sg13g2_dlhq_1", "sg13g2_ebufn_2")}
 SITE_UM = 0.48
 HEIGHT_UM = 5.04
 
@@ -42,12 +42,21 @@ def load(path):
 
 def solver_cells(row):
     if "failed" in row:
-        return "", "", f"{row['cpu_s']:.2f}"
+        return "", "", "", f"{row['cpu_s']:.2f}"
     if "placement" not in row:
-        return "", "", ""
+        return "", "", "", ""
     placement, routing = row["placement"], row["routing"]
-    return (f"{placement['checks']} / {placement['rlimit']}", f"{routing['checks']} / {routing['work']:.0f}",
-            f"{placement['cpu_s'] + routing['cpu_s']:.2f}")
+    return (f"{placement['checks']} / {placement['rlimit']}", str(placement["cuts"]),
+            f"{routing['checks']} / {routing['work']:.0f}", f"{placement['cpu_s'] + routing['cpu_s']:.2f}")
+
+
+def kit_cells(kit, name):
+    """Name and summed area of the kit cells that do the work of cell name."""
+    names = kit.get("names", {}).get(name, "none")
+    names = (names,) if isinstance(names, str) else names
+    if not all(item in kit["sizes"] for item in names):
+        return " + ".join(names), ""
+    return " + ".join(names), f"{sum(kit['sizes'][item][0] * kit['sizes'][item][1] for item in names):.2f}"
 
 
 def outcome(row, other):
@@ -59,21 +68,23 @@ def outcome(row, other):
 
 
 def table(cpsat, z3, kit):
-    lines = ["| Cell | Devices | Sites | Area (um2) | Kit cell | Kit area (um2) | Placement checks / z3 rlimit | "
+    lines = ["| Cell | Devices | Sites | Area (um2) | Kit cell | Kit area (um2) | Placement checks / z3 rlimit | Cuts | "
              "CP-SAT routing solves / conflicts | CP-SAT CPU (s) | z3 routing checks / rlimit | z3 CPU (s) | Result |",
-             "| --- | ---: | ---: | ---: | --- | ---: | ---: | ---: | ---: | ---: | ---: | --- |"]
+             "| --- | ---: | ---: | ---: | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |"]
     for name in sorted(cpsat):
         row, other = cpsat[name], z3[name]
         if "sites" in row and "sites" in other and row["sites"] != other["sites"]:
             raise SystemExit(f"{name}: the two solvers disagree on the width")
         sites = row.get("sites", other.get("sites"))
         area = f"{sites * SITE_UM * HEIGHT_UM:.2f}" if sites else ""
-        kit_name = kit.get("names", {}).get(name, "none")
-        kit_area = f"{kit['sizes'][kit_name][0] * kit['sizes'][kit_name][1]:.2f}" if kit_name in kit["sizes"] else ""
-        place_c, route_c, time_c = solver_cells(row)
-        place_z, route_z, time_z = solver_cells(other)
+        kit_name, kit_area = kit_cells(kit, name)
+        place_c, cuts_c, route_c, time_c = solver_cells(row)
+        place_z, cuts_z, route_z, time_z = solver_cells(other)
+        if cuts_c and cuts_z and cuts_c != cuts_z:
+            raise SystemExit(f"{name}: the two solvers made different cuts")
         lines.append(f"| {name} | {row.get('devices', '')} | {sites or ''} | {area} | {kit_name} | {kit_area} | "
-                     f"{place_c or place_z} | {route_c} | {time_c} | {route_z} | {time_z} | {outcome(row, other)} |")
+                     f"{place_c or place_z} | {cuts_c or cuts_z} | {route_c} | {time_c} | {route_z} | {time_z} | "
+                     f"{outcome(row, other)} |")
     return lines
 
 
@@ -142,7 +153,8 @@ def main(cpsat, z3, stress_cpsat, stress_z3, tt_liberty, ss_liberty, run):
              f"{tt_liberty} and {ss_liberty} -->",
              "# Layout synthesis figures", "",
              f"Figures of {run}. Each solve ran on one thread. Placement is always z3, so its figures are those of the "
-             "CP-SAT run (the z3 run repeats the same placement). CPU time is the process time of placement and routing "
+             "CP-SAT run (the z3 run repeats the same placement). Cuts counts the placements that routing proved "
+             "unroutable, each cut and placed again. CPU time is the process time of placement and routing "
              "together. Our cells are 5.04 um tall and the kit's 3.78 um, so areas are given beside the widths.", "",
              "## Library cells", ""]
     lines += table(load(cpsat), load(z3), kit)
@@ -151,7 +163,8 @@ def main(cpsat, z3, stress_cpsat, stress_z3, tt_liberty, ss_liberty, run):
               "These netlists in tests/cases/stress are not library cells. They size the solver effort for the "
               "flip-flop (t_dff), the eight-input N-block without and with its dip-removal device and static output "
               "(t_or8, t_orp8), an inverter at kit x4 sizes (t_inv_x4), a two-stage x8 buffer (t_buf_x8), a static "
-              "latch with a three-state read port (t_latbit), a master-slave register with asynchronous reset "
+              "latch with a three-state read port (t_latbit), that latch with the match pull-down of a CAM bit (t_cambit), "
+              "a master-slave register with asynchronous reset "
               "(t_dffr) and a matchline keeper with long gates (t_keeper). A result of 'over 30 s' misses the "
               "benchmark of 30 s of CPU per cell and solver.", ""]
     lines += table(load(stress_cpsat), load(stress_z3), {"names": {}, "sizes": {}})

@@ -93,3 +93,31 @@ def test_unknown_without_a_solution(backend, budget):
 def test_unknown_backend():
     with pytest.raises(ValueError, match="unknown solver 'nosolver'"):
         colouring(3, 2).solve("nosolver", Budget(), "case", "routing")
+
+
+# FEASIBILITY
+
+@pytest.mark.parametrize("backend", BACKENDS)
+@pytest.mark.parametrize("forbidden, expected", [([], True), ([((0, 0), (1, 0))], False)])
+def test_feasible_is_proven_both_ways(backend, forbidden, expected):
+    model = ChoiceModel()
+    a = model.add_group("a", 1)
+    b = model.add_group("b", 1)
+    for pair in forbidden:
+        model.forbid(*pair)
+    assert model.feasible(backend, Budget(), "case", "routing") is expected
+
+
+@pytest.mark.parametrize("backend, budget", [
+    ("cpsat", Budget(cpsat_deterministic_time=1e-9)),
+    ("z3", Budget(routing_rlimit=1)),
+])
+def test_undecided_feasibility_is_unknown(backend, budget):
+    with pytest.raises(SolveError) as error:
+        colouring(nodes=60, colours=4).feasible(backend, budget, "case", "routing")
+    assert error.value.outcome == "unknown"
+
+
+def test_feasible_refuses_an_unknown_backend():
+    with pytest.raises(ValueError, match="unknown solver"):
+        ChoiceModel().feasible("nosolver", Budget(), "case", "routing")

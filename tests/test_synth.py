@@ -7,7 +7,9 @@ import pytest
 
 from ulpmemtest.synth import template
 from ulpmemtest.synth.netlist import Device, NetlistError, read_cdl
-from ulpmemtest.synth.place import fingers_of, fold, least_slots, place
+from ulpmemtest.synth.place import cut_of, fingers_of, fold, least_slots, place
+from ulpmemtest.synth.recipe import load_recipe
+from ulpmemtest.synth.route import core_nets, routing_model
 from ulpmemtest.synth.solvers import Budget, SolveError
 from ulpmemtest.synth.cell import all_cells, outputs, synth_cell
 
@@ -58,13 +60,62 @@ def test_placement_limit_after_a_solution(tmp_path):
 
 
 @pytest.mark.parametrize("solver", ["cpsat", "z3"])
-@pytest.mark.parametrize("case, stage", [("nor2_narrow", "placement"), ("nor2_one_track", "routing")])
-def test_infeasible_leaves_no_layout(tmp_path, solver, case, stage):
+@pytest.mark.parametrize("case, says", [("nor2_narrow", "no solution"), ("nor2_one_track", "after 2 cuts")])
+def test_infeasible_leaves_no_layout(tmp_path, solver, case, says):
     plant_stale(case, solver, tmp_path)
     with pytest.raises(SolveError) as error:
         synth_cell(case, solver, CASES / "infeasible", tmp_path)
-    assert (error.value.outcome, error.value.stage) == ("infeasible", stage)
+    assert (error.value.outcome, error.value.stage, error.value.cell) == ("infeasible", "placement", case)
+    assert says in str(error.value)
     assert_nothing_left(case, solver, tmp_path)
+
+
+# CUTS
+# nor2_one_track has one track and five sites, so every placement is cut in turn.
+
+def one_track_placement(cuts=()):
+    subckt = read_cdl(CASES / "infeasible/cdl/nor2_one_track.cdl", "nor2_one_track")
+    return place("nor2_one_track", subckt, Budget(), 5, cuts)
+
+
+def test_cut_limit_is_a_reached_limit(tmp_path):
+    plant_stale("nor2_one_track", "cpsat", tmp_path)
+    with pytest.raises(SolveError) as error:
+        synth_cell("nor2_one_track", "cpsat", CASES / "infeasible", tmp_path, Budget(placement_cuts=1))
+    assert (error.value.outcome, error.value.stage, error.value.cell) == ("limit", "placement", "nor2_one_track")
+    assert "1 cuts made" in str(error.value)
+    assert_nothing_left("nor2_one_track", "cpsat", tmp_path)
+
+
+@pytest.mark.parametrize("solver", ["cpsat", "z3"])
+def test_both_solvers_find_the_same_core(solver):
+    placement = one_track_placement()
+    recipe = load_recipe(CASES / "infeasible/cells/nor2_one_track.py")
+    width = 5 * template.SITE_WIDTH
+    assert core_nets("nor2_one_track", placement, recipe, width, solver, Budget()) == ["B", "Y"]
+    choice, _, terminals, _ = routing_model("nor2_one_track", placement, recipe, width, ["B"])
+    assert {terminal.net for terminal in terminals} == {"B"}
+    assert choice.feasible(solver, Budget(), "nor2_one_track", "routing")
+
+
+def test_cut_names_the_fingers_of_its_nets():
+    placement = one_track_placement()
+    cut = cut_of(placement, ["B"])
+    assert cut.slots == placement.slots
+    assert sorted(name for name, _, _ in cut.fingers) == ["MN1", "MP1"]
+    assert all(flip is None for _, _, flip in cut.fingers)
+    oriented = {name: flip for name, _, flip in cut_of(placement, ["Y"]).fingers}
+    assert set(oriented) == {"MN0", "MN1", "MP1"} and None not in oriented.values()
+
+
+def test_a_cut_placement_is_not_placed_again():
+    first = one_track_placement()
+    cut = cut_of(first, ["B", "Y"])
+    second = one_track_placement([cut])
+    placed = {p.finger.name: p for p in second.placed}
+    repeated = all(placed[name].slot == slot and flip in (None, placed[name].flipped)
+                   for name, slot, flip in cut.fingers)
+    assert not (repeated and second.slots == cut.slots)
 
 
 def test_command_fails_with_the_cell_name(tmp_path):
@@ -114,10 +165,10 @@ def test_reordered_cdl_gives_the_same_layout(project, tmp_path):
     assert built("ulm_nor2_x1", "cpsat", tmp_path / "a") == built("ulm_nor2_x1", "cpsat", tmp_path / "b")
 
 
-# The two misses stand in signoff/pending. t_dffr, the 26-device register, does
-# not prove its net span within the placement count (about nine minutes of
-# CPU, too long for CI), and t_latbit does not route.
-STRESS = ["t_dff", "t_or8", "t_inv_x4", "t_buf_x8", "t_orp8", "t_keeper"]
+# The miss stands in signoff/pending. t_dffr, the 26-device register, does not
+# prove its net span within the placement count (about nine minutes of CPU, too
+# long for CI).
+STRESS = ["t_dff", "t_or8", "t_inv_x4", "t_buf_x8", "t_orp8", "t_keeper", "t_latbit", "t_cambit"]
 
 
 # make library solves every cell with both solvers and make stress-layouts every
@@ -146,12 +197,17 @@ def test_solver_comparison_fails_on_a_differing_layout(tmp_path):
         built_gds(tmp_path, "cpsat", "y")
 
 
-def test_latch_routing_is_a_listed_miss(tmp_path):
-    with pytest.raises(SolveError) as error:
-        synth_cell("t_latbit", "cpsat", CASES / "stress", tmp_path)
-    assert (error.value.outcome, error.value.stage) == ("infeasible", "routing")
-    pending = (ROOT / "signoff" / "pending").read_text()
-    assert "miss:stress:t_latbit" in pending
+def built_stats(solver):
+    path = BUILD / "stress" / f"synth_{solver}.json"
+    assert path.is_file(), f"{path}: not built (make stress-layouts)"
+    return {row["cell"]: row for row in json.loads(path.read_text())}
+
+
+@pytest.mark.parametrize("solver", ["cpsat", "z3"])
+def test_latch_routes_after_cuts(solver):
+    row = built_stats(solver)["t_latbit"]
+    assert "failed" not in row
+    assert row["placement"]["cuts"] >= 1
 
 
 # TEMPLATE

@@ -9,10 +9,10 @@ from . import template
 from .draw import draw_devices, draw_frame, merge_layers, new_layout, write_gds
 from .lef import cell_lef, site_lef
 from .netlist import read_cdl
-from .place import place
+from .place import cut_of, place
 from .recipe import check_ports, load_recipe
-from .route import route
-from .solvers import Budget
+from .route import core_nets, route, terminal_nets
+from .solvers import Budget, SolveError
 
 SOLVERS = ("cpsat", "z3")
 
@@ -33,6 +33,52 @@ def _remove(*paths):
             path.unlink()
 
 
+def place_and_route(name, subckt, recipe, solver, budget):
+    """Place, route, and on a proven unroutable placement cut it and place again.
+
+    Each cut names the fingers of a least set of nets that cannot be routed
+    (route.core_nets), so it also removes every placement that leaves those
+    terminals where they are. Placement is solved again from the start each
+    time, to a proven optimum under all cuts so far.
+    """
+    cuts = []
+    placing = {"checks": 0, "rlimit": 0, "cpu_s": 0.0}
+    routing_stats = {"checks": 0, "work": 0, "cpu_s": 0.0, "core_checks": 0}
+    while True:
+        started = time.process_time()
+        try:
+            placement = place(name, subckt, budget, recipe.sites, cuts)
+        except SolveError as error:
+            if error.outcome != "infeasible" or not cuts:
+                raise
+            raise SolveError(name, "placement", "infeasible",
+                             f"no placement is left after {len(cuts)} cuts of unroutable ones") from error
+        placing["checks"] += placement.stats.checks
+        placing["rlimit"] += placement.stats.work
+        placing["cpu_s"] = round(placing["cpu_s"] + time.process_time() - started, 3)
+        placing["slots"] = placement.slots
+        width = max(template.sites_for_slots(placement.slots), recipe.sites or 0) * template.SITE_WIDTH
+        started = time.process_time()
+        try:
+            routing = route(name, placement, recipe, width, solver, budget)
+        except SolveError as error:
+            if error.outcome != "infeasible":
+                raise
+            if len(cuts) == budget.placement_cuts:
+                raise SolveError(name, "placement", "limit",
+                                 f"{len(cuts)} cuts made and the placement still cannot be routed") from error
+            nets = core_nets(name, placement, recipe, width, solver, budget)
+            routing_stats["core_checks"] += len(terminal_nets(placement, recipe))
+            cuts.append(cut_of(placement, nets))
+            routing_stats["cpu_s"] = round(routing_stats["cpu_s"] + time.process_time() - started, 3)
+            continue
+        routing_stats["checks"] += routing.stats.checks
+        routing_stats["work"] += routing.stats.work
+        routing_stats["cpu_s"] = round(routing_stats["cpu_s"] + time.process_time() - started, 3)
+        placing["cuts"] = len(cuts)
+        return placement, routing, placing, routing_stats
+
+
 def synth_cell(name, solver, root=".", out="build", budget=None):
     root = Path(root)
     budget = budget or Budget()
@@ -46,15 +92,9 @@ def synth_cell(name, solver, root=".", out="build", budget=None):
     cell = layout.create_cell(name)
     result = {"cell": name, "solver": solver, "devices": sum(device.mult for device in subckt.devices)}
     if recipe.kind == "logic":
-        started = time.process_time()
-        placement = place(name, subckt, budget, recipe.sites)
-        result["placement"] = {"checks": placement.stats.checks, "rlimit": placement.stats.work,
-                               "cpu_s": round(time.process_time() - started, 3), "slots": placement.slots}
+        placement, routing, result["placement"], result["routing"] = place_and_route(name, subckt, recipe, solver,
+                                                                                     budget)
         sites = max(template.sites_for_slots(placement.slots), recipe.sites or 0)
-        started = time.process_time()
-        routing = route(name, placement, recipe, sites * template.SITE_WIDTH, solver, budget)
-        result["routing"] = {"checks": routing.stats.checks, "work": routing.stats.work,
-                             "cpu_s": round(time.process_time() - started, 3)}
         draw_frame(cell, layers, routing.width)
         draw_devices(cell, layers, placement, routing)
     else:

@@ -61,6 +61,31 @@ class Placement:
     stats: object
 
 
+@dataclass(frozen=True)
+class Cut:
+    """A placement no route exists for: these fingers at these slots, this many slots wide.
+
+    flip is None where the finger's orientation moves none of the nets
+    that could not be routed.
+    """
+    slots: int
+    fingers: tuple  # (name, slot, flip or None)
+
+
+def cut_of(placement, nets):
+    """The cut that names every finger with a terminal on one of nets."""
+    nets = set(nets)
+    fingers = []
+    for item in placement.placed:
+        finger = item.finger
+        sides = {finger.source, finger.drain} & nets
+        if not sides and finger.gate not in nets:
+            continue
+        flip = item.flipped if sides and finger.source != finger.drain else None
+        fingers.append((finger.name, item.slot, flip))
+    return Cut(placement.slots, tuple(sorted(fingers)))
+
+
 def fold(device, path):
     """Least count of equal fingers that fits the band, on the 5 nm grid."""
     limit = template.MAX_FINGER[device.kind]
@@ -142,7 +167,7 @@ def least_slots(fingers):
 class Model:
     """Slots, orientations and the rules that bind them, for a given width."""
 
-    def __init__(self, fingers, most):
+    def __init__(self, fingers, most, cuts=()):
         self.fingers, self.most = fingers, most
         rows = {kind: [f for f in fingers if f.kind == kind] for kind in "np"}
         context = self.context = z3.Context()
@@ -240,6 +265,18 @@ class Model:
                 for t, var in enumerate(start[second.name]):
                     solver.add(z3.Or([z3.Not(var)] + start[first.name][:t]))
 
+        # CUTS
+        # Placements that an earlier route proved unroutable, each at its
+        # own width only, since a wider cell gives its trunks other room.
+        for cut in cuts:
+            clause = [z3.Not(start[name][slot]) for name, slot, _ in cut.fingers]
+            clause += [z3.Not(flip[name]) if flipped else flip[name]
+                       for name, _, flipped in cut.fingers if flipped is not None]
+            if cut.slots < most:
+                clause.append(used[cut.slots])
+            clause.append(z3.Not(used[cut.slots - 1]))
+            solver.add(z3.Or(clause))
+
         # MIRROR
         # The mirror image of a placement is as good, and the first finger by
         # name lies in the left half of the least placement by name order.
@@ -308,7 +345,7 @@ def inside(finger, s, column):
     return 2 * s < column < 2 * (s + finger.span)
 
 
-def place(cell, subckt, budget, max_sites=None):
+def place(cell, subckt, budget, max_sites=None, cuts=()):
     fingers = fingers_of(subckt)
     # Every finger in a slot range of its own always fits, so this many
     # slots can hold any netlist.
@@ -320,7 +357,7 @@ def place(cell, subckt, budget, max_sites=None):
     # WIDTH
     # Net spans join the model only once the width is proven, so they cover
     # no more columns than the cell has.
-    model = Model(fingers, most)
+    model = Model(fingers, most, cuts)
     found, stats = z3_lex_minimize(model.solver, [("slots", model.width(), least_slots(fingers))],
                                    budget.placement_rlimit, cell, "placement")
     slots = stats.objectives["slots"]

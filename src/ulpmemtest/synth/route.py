@@ -240,13 +240,16 @@ def stub_options(terminal, tracks):
     return options
 
 
-def route(cell, placement, recipe, width, backend, budget):
+def routing_model(cell, placement, recipe, width, nets=None):
+    """The choice model of a placement; nets: route only these (the others and their terminals left out)."""
     pins = set(recipe.pins)
     terminals = terminals_of(placement, pins)
+    if nets is not None:
+        terminals = [t for t in terminals if t.net in nets]
     by_net = {}
     for terminal in terminals:
         by_net.setdefault(terminal.net, []).append(terminal)
-    nets = sorted(net for net in by_net if net not in POWER)
+    routed = sorted(net for net in by_net if net not in POWER)
 
     # FIXED SHAPES
     fixed = {net: {"M1": [t.rect for t in items]} for net, items in by_net.items()}
@@ -258,7 +261,7 @@ def route(cell, placement, recipe, width, backend, budget):
 
     # GROUPS AND OPTIONS
     groups = []  # (net, label, options)
-    for net in nets:
+    for net in routed:
         others = [fixed[other] for other in names if other != net]
         trunks = [o for o in trunk_options(by_net[net], recipe.tracks, width, net in pins)
                   if not any(clash(o.shapes, shapes) for shapes in others)]
@@ -295,6 +298,33 @@ def route(cell, placement, recipe, width, backend, budget):
                                            for i, o in enumerate(opts) if o.metal1})
     for a, (_, label, options) in enumerate(groups):
         choice.add_objective(f"order {label}", {(ids[a], i): i for i in range(1, len(options))})
+    return choice, groups, terminals, fixed
+
+
+def terminal_nets(placement, recipe):
+    return sorted({t.net for t in terminals_of(placement, set(recipe.pins))})
+
+
+def core_nets(cell, placement, recipe, width, backend, budget):
+    """A least set of nets that cannot be routed on their own, by deletion in name order.
+
+    Leaving nets out only removes constraints, so a placement that puts
+    every terminal of these nets where this one does cannot be routed
+    either. VDD and VSS are routed by the rails but their terminals take
+    room, so they are left out in the same way. The order is fixed and each
+    check is a proof, so both solvers find the same set.
+    """
+    core = terminal_nets(placement, recipe)
+    for net in list(core):
+        trial = [other for other in core if other != net]
+        choice = routing_model(cell, placement, recipe, width, trial)[0]
+        if not choice.feasible(backend, budget, cell, "routing"):
+            core = trial
+    return core
+
+
+def route(cell, placement, recipe, width, backend, budget):
+    choice, groups, terminals, fixed = routing_model(cell, placement, recipe, width)
     picks, stats = choice.solve(backend, budget, cell, "routing")
 
     shapes = {net: {"M1": list(fixed[net]["M1"])} for net in POWER if net in fixed}

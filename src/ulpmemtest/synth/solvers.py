@@ -22,6 +22,7 @@ class Budget:
     routing_rlimit: int = 200_000_000  # z3, whole lexicographic solve
     cpsat_conflicts: int = 2_000_000  # each objective
     cpsat_deterministic_time: float = 100.0  # each objective, in CP-SAT work units
+    placement_cuts: int = 32  # unroutable placements cut before placement gives up
 
 
 @dataclass
@@ -118,6 +119,14 @@ class ChoiceModel:
 
     def add_objective(self, name, coefficients):
         self.objectives.append((name, dict(coefficients)))
+
+    def feasible(self, backend, budget, cell, stage):
+        """True or False, proven; anything else is a SolveError."""
+        if backend == "cpsat":
+            return _feasible_cpsat(self, budget, cell, stage)
+        if backend == "z3":
+            return _feasible_z3(self, budget, cell, stage)
+        raise ValueError(f"unknown solver '{backend}'")
 
     def solve(self, backend, budget, cell, stage):
         if backend == "cpsat":
@@ -244,7 +253,19 @@ def _solve_z3(choice, budget, cell, stage):
     return picks, stats
 
 
-def _solve_cpsat(choice, budget, cell, stage):
+def _feasible_z3(choice, budget, cell, stage):
+    context = z3.Context()
+    solver = z3.SolverFor("QF_FD", ctx=context)
+    solver.set("random_seed", SEED)
+    _literals(choice, solver, context)
+    solver.set("rlimit", budget.routing_rlimit)
+    result = solver.check()
+    if result == z3.unknown:
+        raise SolveError(cell, stage, "unknown", f"feasibility not decided, {solver.reason_unknown()}")
+    return result == z3.sat
+
+
+def _cpsat_model(choice):
     model = cp_model.CpModel()
     literal = {}
     for group, count in enumerate(choice.groups):
@@ -256,16 +277,37 @@ def _solve_cpsat(choice, budget, cell, stage):
         model.AddBoolOr([literal[first].Not(), literal[second].Not()])
     for option, alternatives in choice.required:
         model.AddBoolOr([literal[option].Not()] + [literal[key] for key in alternatives])
+    return model, literal
+
+
+def _cpsat_solver(budget):
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = SEED
+    solver.parameters.max_number_of_conflicts = budget.cpsat_conflicts
+    solver.parameters.max_deterministic_time = budget.cpsat_deterministic_time
+    return solver
+
+
+def _feasible_cpsat(choice, budget, cell, stage):
+    model, _ = _cpsat_model(choice)
+    solver = _cpsat_solver(budget)
+    status = solver.Solve(model)
+    if status == cp_model.INFEASIBLE:
+        return False
+    if status in (cp_model.FEASIBLE, cp_model.OPTIMAL):
+        return True
+    raise SolveError(cell, stage, "unknown", f"feasibility not decided, {solver.StatusName(status)}")
+
+
+def _solve_cpsat(choice, budget, cell, stage):
+    model, literal = _cpsat_model(choice)
     stats = Stats("cpsat")
     values = None
     for index, (name, coefficients) in enumerate(choice.objectives):
         expression = sum(coefficient * literal[key] for key, coefficient in sorted(coefficients.items()))
         model.Minimize(expression)
-        solver = cp_model.CpSolver()
-        solver.parameters.num_workers = 1
-        solver.parameters.random_seed = SEED
-        solver.parameters.max_number_of_conflicts = budget.cpsat_conflicts
-        solver.parameters.max_deterministic_time = budget.cpsat_deterministic_time
+        solver = _cpsat_solver(budget)
         status = solver.Solve(model)
         stats.checks += 1
         stats.work += solver.NumConflicts()

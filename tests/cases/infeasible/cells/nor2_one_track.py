@@ -1,2 +1,3 @@
 pins = ["A", "B", "Y"]
+sites = 5
 tracks = [6]

@@ -1,0 +1,1 @@
+pins = ["D", "WE", "SL", "SLN", "ML"]

@@ -33,6 +33,18 @@ Every signal net gets one Metal1 trunk on a track between 2 and 10 (y = 0.84 to 
 
 Each trunk and each stub has a small list of candidate shapes. Two candidates that break a Metal1, Metal2 or Via1 spacing, or a stub whose track differs from its trunk, may not be chosen together, and a trunk too small for Metal1 minimum area alone needs at least one Metal1 stub. This is one solver-neutral model, handed unchanged to CP-SAT or to z3. The objectives are Metal2 length, then Metal1 length, then the index of each choice, one objective for each choice in name order, so the optimum is unique and both solvers return the same layout. A Metal2 stub grows its Metal1 piece away from the trunk up to the rail, and on towards the trunk when a 0.30 um finger next to the rail still leaves it short of the minimum area.
 
+## Placement that can be routed
+
+Placement does not see the tracks, so its optimum can leave the router nothing. The gates of RE, qb and reb in the first columns of the latch bit reach only two tracks past the other trunks there. When the router proves a placement infeasible, a least unroutable set of nets is found by deletion. Each net in name order is left out, with its terminals, and stays out when the rest is still infeasible. Leaving nets out only removes constraints, so every placement that puts each finger touching the remaining nets in the same slot, with the same orientation where that moves one of those nets, and at the same width, is unroutable too. That conjunction is added to placement as one clause (a cut), and placement is solved again from the start, through every objective, under all cuts so far. The width is part of the cut because a wider cell lets trunks grow the other way and reach other pin landings.
+
+Each step is a proof by the chosen routing solver and the deletion order is fixed, so both solvers make the same cuts and return the same layout. A feasibility check that is not decided fails the cell as unknown. After 32 cuts the cell fails as a reached limit, and when every placement is cut, placement itself is infeasible and the cell fails with the count of cuts. The cuts of each cell are in --stats and in reports/synth.md.
+
+| Case | Cuts | Least unroutable nets |
+| --- | ---: | --- |
+| t_latbit | 3 | reb, s, sb, then RE, reb, sb twice |
+| t_cambit | 0 | none |
+| nor2_one_track (one track, five sites) | 2, then infeasible | B, Y |
+
 ## Solvers
 
 Every solve is single-threaded and seeded, and each z3 solve gets a fresh context so its resource count and search do not depend on what ran before in the process. z3 places with its finite-domain solver, proving each optimum by tightening a pseudo-Boolean bound until the solver answers unsat. z3 routes with its core-guided MaxSAT engine, with one soft clause for each costed option and one priority level for each objective. Bisection on a bound did not prove the Metal1 length of t_orp8 within 200 million units, where MaxSAT took about four million. CP-SAT proves each objective in turn and fixes it before the next. A result of unknown, a limit reached before the proof (z3 resource count, CP-SAT conflicts or deterministic time) or infeasibility ends the cell with its name, and no GDS or LEF is left behind. `synth --all` goes on with the other cells, writes --stats for every cell with the failures marked, and exits non-zero when any cell failed.
@@ -48,6 +60,6 @@ Every solve is single-threaded and seeded, and each z3 solve gets a fresh contex
 | z3 placement | slot integers | one Boolean for each finger and start slot, width first | the integer model did not prove the width of an 18-device latch within 200 million resource units |
 | Gate length | 0.13 um | 0.13 um and longer, in whole slots | keepers and low-leakage devices |
 
-The stress netlists of tests/cases/stress size the solver effort beyond the library cells (reports/synth.md). The z3 layouts of the library cells pass drc, lvs and abutment in their own partial run of `signoff run signoff/ulm.toml`, and a test holds them byte for byte equal to the CP-SAT layouts. Six of the stress netlists are synthesised with both solvers and checked by `signoff run signoff/ulm_stress.toml --only drc,lvs,lef,abutment` in every CI run (`make stress`), the z3 layouts without lef. Two are misses and stand in signoff/pending. The 16-device latch t_latbit places but does not route, because the gates of RE, sb and reb in its first columns can reach only tracks 5 and 7 past the other trunks, and placement does not look at routing. The 26-device register t_dffr proves its width and its gate alignment but reaches the placement count of 200 million before its net span is proven.
+The stress netlists of tests/cases/stress size the solver effort beyond the library cells (reports/synth.md). The z3 layouts of the library cells pass drc, lvs and abutment in their own partial run of `signoff run signoff/ulm.toml`, and a test holds them byte for byte equal to the CP-SAT layouts. Eight of the stress netlists are synthesised with both solvers and checked by `signoff run signoff/ulm_stress.toml --only drc,lvs,lef,abutment` in every CI run (`make stress`), the z3 layouts without lef. The 26-device register t_dffr is a miss and stands in signoff/pending. It proves its width and its gate alignment but reaches the placement count of 200 million before its net span is proven, so its placement never reaches the router.
 
 A Metal1 piece of a pin net that joins the pin only through Metal2 is written to the LEF as an obstruction, so the router lands only on the labelled piece.
