@@ -37,11 +37,12 @@ Each trunk and each stub has a small list of candidate shapes. Two candidates th
 
 Placement does not see the tracks, so its optimum can leave the router nothing. The gates of RE, qb and reb in the first columns of the latch bit reach only two tracks past the other trunks there. When the router proves a placement infeasible, a least unroutable set of nets is found by deletion. Each net in name order is left out, with its terminals, and stays out when the rest is still infeasible. Leaving nets out only removes constraints, so every placement that puts each finger touching the remaining nets in the same slot, with the same orientation where that moves one of those nets, and at the same width, is unroutable too. That conjunction is added to placement as one clause (a cut), and placement is solved again from the start, through every objective, under all cuts so far. The width is part of the cut because a wider cell lets trunks grow the other way and reach other pin landings.
 
-Each step is a proof by the chosen routing solver and the deletion order is fixed, so both solvers make the same cuts and return the same layout. A feasibility check that is not decided fails the cell as unknown. After 32 cuts the cell fails as a reached limit, and when every placement is cut, placement itself is infeasible and the cell fails with the count of cuts. The cuts of each cell are in --stats and in reports/synth.md.
+Each step is a proof by the chosen routing solver and the deletion order is fixed, so both solvers make the same cuts and return the same layout. A feasibility check that is not decided fails the cell as unknown. After 32 cuts the cell fails as a reached limit, and when every placement is cut, placement itself is infeasible and the cell fails with the count of cuts. The cuts of each cell are in --stats and in reports/synth.md. The table comes from the runs of reports/synth.md and a run of nor2_one_track (2026-12-20).
 
 | Case | Cuts | Least unroutable nets |
 | --- | ---: | --- |
 | t_latbit | 3 | reb, s, sb, then RE, reb, sb twice |
+| ulm_latbit_x1 | 3 | q, qb, reb, then RE, qb, reb twice |
 | t_cambit | 0 | none |
 | nor2_one_track (one track, five sites) | 2, then infeasible | B, Y |
 
