@@ -27,11 +27,12 @@ test: char stress-layouts power entries
 # EXTRACTION
 # Our cells and the kit cells that the energy bench sets beside them.
 KIT_CELLS := sg13g2_inv_1 sg13g2_inv_4 sg13g2_nor2_1 sg13g2_buf_8 sg13g2_or4_1 sg13g2_and4_1 \
-  sg13g2_dfrbpq_1 sg13g2_tiehi sg13g2_tielo
+  sg13g2_dfrbpq_1 sg13g2_tiehi sg13g2_tielo sg13g2_dlhq_1 sg13g2_ebufn_2
 
 extract: library
 	$(call need,signoff)
 	signoff extract signoff/ulm.toml
+	signoff extract signoff/ulm_mem.toml
 	signoff extract signoff/ulm.toml $(KIT_CELLS)
 
 # CHARACTERISATION
@@ -81,6 +82,8 @@ signoff: block
 	signoff run signoff/ulm.toml
 	signoff run signoff/ulm.toml -D solver=z3 -D lefdir=build/lef/z3 --only drc,lvs,abutment
 	signoff run signoff/ulm_corners.toml --only spec
+	signoff run signoff/ulm_mem.toml
+	signoff run signoff/ulm_mem.toml -D solver=z3 -D lefdir=build/lef/z3 --only drc,lvs,abutment
 
 stress-layouts: $(BIN)/ulpmemtest
 	$(BIN)/ulpmemtest synth $(STRESS) --root tests/cases/stress --out build/stress --solver cpsat \

@@ -24,7 +24,7 @@ Findings on the plan
      - signoff's routed check needs a block that uses every row cell. f10 alone never uses ulm_inv_x4 or the memory cells, and fill widths appear only by chance.
      - high
      - Two configurations, logic with f10 and memory with an array block, each placing every row cell and every fill width on purpose.
-     - signoff routed on block f10 in signoff/ulm.toml, with every fill width fixed in the strap bay (reports/f10.md). The memory configuration is pending (unbuilt:config:ulm_mem).
+     - signoff routed on block f10 in signoff/ulm.toml, with every fill width fixed in the strap bay (reports/f10.md). signoff/ulm_mem.toml holds ulm_latbit_x1 with the tap and fill cells and passes every check but routed, whose block is the 8x8 latch array, pending as ulm-mem*:routed.
    * - 3
      - A latch model lets OpenSTA borrow time up to the closing edge. A complemented literal reaching a P-block 140 ps after the rising edge at a 180 ps period evaluates wrongly in ngspice while OpenSTA reports the path met.
      - high
@@ -343,8 +343,8 @@ Before the memory cells were started, the plan's arrays, sense, ROM coding, sign
    * - M4
      - Stress case t_latbit, a latch with a three-state read port, does not route with either solver, because placement ignores the tracks left for the RE gates. ulm_cambit_x1 repeats the latch and adds two gate nets.
      - high
-     - Placement bounds each column's trunk demand by the free tracks, or a failed route cuts that placement and placement is solved again. t_latbit and a cambit-shaped case must synthesise before either cell is drawn.
-     - The stress cases in signoff/ulm_stress.toml, pending as miss:stress:t_latbit.
+     - Fixed. A route proven infeasible yields a least unroutable set of nets by deletion in name order, the placement of every finger on those nets is cut at that width, and placement is solved again to a proven optimum. Both solvers make the same cuts. t_latbit routes after 3 cuts and t_cambit, the latch with a match pull-down on SL and SLN to ML, routes at once.
+     - Stress cases t_latbit and t_cambit in signoff/ulm_stress.toml with both solvers (drc, lvs, lef, abutment) and tests/test_synth.py (identical layouts of both solvers, t_latbit routed after cuts); nor2_one_track, one track and five sites, fails as placement infeasible after 2 cuts, and with one cut allowed as a reached limit. ulm_latbit_x1 routes after 3 cuts.
    * - M5
      - Char took 751 s a corner on 2 cores, 619 s of it in the three registers. Two more registers and the sense add about 600 s a corner, and a second whole sign-off and an array block follow. With the pytest stage at 5.2 min the stages add up to about 65 min against 60, and Liberty at ff, sf and fs in CI would add more than 30 min.
      - high
@@ -403,8 +403,8 @@ The characterisation note changed in its constraint search, held-state leakage, 
    * - N8
      - No method gives the read pin of ulm_latbit_x1 its capacitance with the driver off, and the energy loads come from f10, where the memory cells have no load.
      - medium
-     - Binds the memory cells, which are not built. Their benches state a driver-off capacitance and their own loads.
-     - Pending as unbuilt:cell:ulm_latbit_x1 and the other memory cells.
+     - Fixed for ulm_latbit_x1. Its RBL capacitance is the charge over swing of a source that moves RBL rail to rail with RE = 0, the larger of both stored values, and its energy load is the read bitline of an 8x8 column, 12.6 fF (the cell's sizing note). The other memory cells are not built and bind their own benches in the same way.
+     - benches/power/entries.py simulates the RBL capacitance again and tests/test_power_entries.py holds it within 5%; the other memory cells stand pending as unbuilt:cell rows.
    * - N9
      - The energy bench takes leakage as the power just before the edges of held phases, the method that read -870 pW for Liberty.
      - low

@@ -2,13 +2,14 @@ import json
 import re
 import shutil
 import tomllib
+from contextlib import contextmanager
 
 import numpy as np
 import pytest
 
 from conftest import ROOT
 from ulpmemtest.char import cells, characterise, liberty, reader, run, specify
-from ulpmemtest.char.bench import CORNERS, Result, Wave
+from ulpmemtest.char.bench import CORNERS, Result, Wave, full_ramp
 from ulpmemtest.char.characterise import CharError, Register, _arc_point, side_states
 
 
@@ -513,3 +514,336 @@ def test_held_state_leakage_against_its_settled_transient():
 @pytest.mark.parametrize("edge, expected", [(-0.05, 0.0), (0.0, 0.0), (0.1, 0.106), (0.2, 0.206), (0.3, 0.309)])
 def test_dynamic_constraint_is_floored_or_carries_the_margin(edge, expected):
     assert liberty.floored(edge) == pytest.approx(expected)
+
+
+# MEMORY CELLS
+LATCH = """[cell.ulm_latbit_x1]
+library = "mem"
+clock = "WE"
+opens = "rise"
+latch = true
+output = "RBL"
+next_state = "D"
+enable = "RE"
+held = ["q", "qb"]
+"""
+
+
+def test_latch_bit_reads_with_its_library_enable_and_drivers(tmp_path):
+    small_project(tmp_path, LATCH)
+    _, (latch,) = cells.load(tmp_path)
+    assert latch.library == "mem" and latch.latch and latch.enable == "RE"
+    assert latch.data == ["D"] and latch.inputs == ["D", "WE", "RE"]
+    assert latch.drivers == {1: "reb", 0: "RE"}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('library = "mem"', 'library = "rom"', "library must be one of mem"),
+    ('library = "mem"', "library = 1", "library must be one of mem"),
+    ('enable = "RE"', 'enable = "RX"', "enable RX is not an input"),
+    ('enable = "RE"', 'enable = "RBL"', "enable RBL is not an input"),
+    ('enable = "RE"', 'enable = "WE"', "enable and clock are both WE"),
+    ('clock = "WE"\n', "", "a latch needs clock"),
+    ("latch = true", 'latch = "yes"', "latch must be true or false"),
+    ("latch = true", "latch = true\ndynamic = true", "a latch is static"),
+    ("latch = true", "", "three-state output is handled on latches only"),
+    ('enable = "RE"', 'enable = "RE"\nlatches = true', "unknown setting latches"),
+    ('next_state = "D"', 'next_state = "D&RE"', "next_state uses"),
+    ('held = ["q", "qb"]', 'held = ["q", "qb"]\n[cell.ulm_latbit_x1.droop.q]\nwatch = "qb"\n'
+     'held_1 = [{ name = "D = 1", edges = 1, start = { D = 1 } }]', "a latch holds its state statically"),
+])
+def test_bad_latch_settings_fail(tmp_path, old, new, message):
+    small_project(tmp_path, LATCH)
+    edit(tmp_path / "cells/char.toml", old, new)
+    with pytest.raises(cells.CellError, match=message):
+        cells.load(tmp_path)
+
+
+@pytest.mark.parametrize("device, message", [
+    ("MP8 RBL web VDD VDD sg13_lv_pmos W=0.30u L=0.13u", "RBL has reb, web and RE"),
+    ("MN8 RBL web VSS VSS sg13_lv_nmos W=0.30u L=0.13u", "RBL has reb and RE, web"),
+])
+def test_three_state_output_with_a_second_driver_fails(tmp_path, device, message):
+    small_project(tmp_path, LATCH)
+    edit(tmp_path / "cdl/ulm_latbit_x1.cdl", ".ENDS", f"{device}\n.ENDS")
+    with pytest.raises(cells.CellError, match=message):
+        cells.load(tmp_path)
+
+
+def test_library_names_at_a_corner():
+    assert run.library_name(CORNERS["tt"]) == "ulm_tt_1p20V_25C"
+    assert run.library_name(CORNERS["ss"], "mem") == "ulm_mem_ss_1p08V_125C"
+
+
+def latch(bench=None):
+    """The latch bit, transparent while WE is high, on a bench that a test gives."""
+    cell = cells.Cell("ulm_latbit_x1", ["D", "WE", "RE", "RBL", "VDD", "VSS"], 1.0, inputs=["D", "WE", "RE"],
+                      clock="WE", opens="rise", output="RBL", next_state="D", latch=True, enable="RE",
+                      held=["q", "qb"], drivers={1: "reb", 0: "RE"}, library="mem")
+    found = characterise.Latch.__new__(characterise.Latch)
+    found.cell, found.vdd, found.open_level, found.closed_level, found.sides = cell, 1.2, 1, 0, {"D": {}}
+    found.grid = cells.Grid([0.04, 0.1], [0.0005, 0.002], [0.1], [0.1], [0.1], 0.225, 0.5)
+    found.bench = bench
+    return found
+
+
+class ClosingResult:
+    """A run of the latch that stores a data move on the passing side of edge (ns) of the closing edge,
+    the output following it after delay (s)."""
+
+    def __init__(self, move, closing, edge, setup, delay=0.1e-9):
+        self.move, self.closing, self.delay = move, closing, delay
+        self.stored = (closing - move if setup else move - closing) >= edge * 1e-9
+
+    def cross(self, pin, share, rising, after, before=None):
+        if pin == "D":
+            return self.move
+        if not self.stored:
+            raise characterise.measure.MeasureError("no crossing")
+        return self.move + self.delay
+
+    def holds(self, pin, value, start, end, tolerance=0.1):
+        return self.stored
+
+
+def closing_latch(edge, setup, delay=0.1e-9):
+    found = latch()
+    found.runs = []
+
+    def closing_run(closing, data, initial, clock_slew, load, stop):
+        found.runs.append(data[-1][0] - closing)
+        found.stop = stop
+        return ClosingResult(data[-1][0], closing, edge, setup, delay)
+
+    found._closing_run = closing_run
+    return found
+
+
+@pytest.mark.parametrize("hint", [None, 0.031, 0.0, -0.2, 0.3])
+@pytest.mark.parametrize("edge", [0.03, -0.05])
+def test_latch_setup_to_the_closing_edge_finds_the_edge(edge, hint):
+    found = closing_latch(edge, True).setup("D", True, 0.1, 0.1, hint)
+    assert edge - 1e-9 <= found <= edge + max(0.0011, 0.021 * abs(edge))
+
+
+@pytest.mark.parametrize("hint", [None, -0.02, 0.2])
+@pytest.mark.parametrize("edge", [0.01, -0.08])
+def test_latch_hold_to_the_closing_edge_finds_the_edge(edge, hint):
+    found = closing_latch(edge, False).hold("D", False, 0.1, 0.1, hint)
+    assert edge - 1e-9 <= found <= edge + max(0.0011, 0.021 * abs(edge))
+
+
+@pytest.mark.parametrize("late, passes", [(-0.001, True), (0.001, False)])
+def test_latch_setup_whose_output_settles_past_the_run_fails(late, passes):
+    # the output is seen settled 1.5 delays and 0.1 ns after the data move, and the last 0.1 ns of
+    # the run is kept for it, so a passing end exactly that late is the last that passes
+    probe = closing_latch(0.03, True)
+    probe.setup("D", True, 0.1, 0.1)
+    load, half, closing, stop = probe._closing_frame(0.1, 0.1)
+    move = closing - 0.45 * half
+    delay = (stop - 0.2e-9 - move + late * 1e-9) / 1.5
+    found = closing_latch(0.03, True, delay)
+    if passes:
+        # later moves settle past the run, so the edge lies at the passing end
+        assert found.setup("D", True, 0.1, 0.1) == pytest.approx(0.45 * half / 1e-9, rel=0.021)
+    else:
+        with pytest.raises(CharError, match="passing end"):
+            found.setup("D", True, 0.1, 0.1)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_latch_constraint_without_an_edge_in_range_names_the_point(kind):
+    found = closing_latch(5.0, kind == "setup")
+    with pytest.raises(CharError, match=f"ulm_latbit_x1: D {kind} rise at clock slew 0.1 ns.*passing end"):
+        getattr(found, kind)("D", True, 0.1, 0.1)
+
+
+class LeakageBench:
+    """Operating points of the latch bit: the open latch stores D, a closed one lands on landing (a
+    stored value, or None for the middle), and each state leaks 100 pW plus 200 pW with 1 stored."""
+
+    vdd = 1.2
+
+    def __init__(self, landing=0, open_off_rail=False):
+        self.landing, self.open_off_rail = landing, open_off_rail
+        self.forced = []
+
+    def operating_point(self, levels, output=None):
+        self.levels = levels
+        value = levels["D"] if levels["WE"] else self.landing
+        self.value = value
+        return (100e-12 + 200e-12 * (value or 0) + 10e-12 * levels["RE"]), None
+
+    def op_level(self, node):
+        if self.value is None or (self.open_off_rail and self.levels["WE"]):
+            return 0.6
+        return 1.2 * (self.value if node == "q" else 1 - self.value)
+
+    def forced_power(self, levels, forced, settle, steps):
+        self.forced.append((dict(levels), forced))
+        assert settle(None) is None
+        return 100e-12 + 200e-12 * (forced["q"] > 0.6) + 10e-12 * levels["RE"], None
+
+
+@pytest.mark.parametrize("landing", [0, 1, None])
+def test_latch_leakage_names_driven_states_and_averages_hidden_ones(landing):
+    bench = LeakageBench(landing)
+    states = {state["when"]: state["value"] for state in latch(bench).leakage("D")}
+    assert states == pytest.approx({
+        "!D&WE&RE&!RBL": 110, "D&WE&RE&RBL": 310,
+        "!D&!WE&RE&!RBL": 110, "!D&!WE&RE&RBL": 310, "D&!WE&RE&!RBL": 110, "D&!WE&RE&RBL": 310,
+        "!D&WE&!RE": 100, "D&WE&!RE": 300, "!D&!WE&!RE": 200, "D&!WE&!RE": 200})
+    # every closed state whose operating point lands elsewhere is pinned, and only those
+    pinned = [(levels["RE"], forced["q"]) for levels, forced in bench.forced]
+    expected = [(re, 1.2 * value) for re in (1, 0) for _ in (0, 1) for value in (0, 1) if value != landing]
+    assert pinned == expected
+
+
+def test_latch_leakage_with_an_open_state_off_the_rails_fails():
+    with pytest.raises(CharError, match=r"state !D&WE&RE&!RBL: held node q at 0.600 V is near neither rail"):
+        latch(LeakageBench(open_off_rail=True)).leakage("D")
+
+
+@pytest.mark.parametrize("charges, expected", [
+    ([(1.2e-15, -2.4e-15), (2.4e-15, -1.2e-15)], (0.002, 0.002)),
+    ([(2.4e-15, -1.2e-15), (1.2e-15, -2.4e-15)], (0.002, 0.002)),
+])
+def test_floating_capacitance_takes_the_larger_over_both_stored_values(charges, expected):
+    class ChargeBench:
+        def __init__(self):
+            self.calls = []
+
+        def output_charge(self, output, levels, slew):
+            self.calls.append((output, levels))
+            return charges[levels["D"]]
+
+    bench = ChargeBench()
+    rise, fall = latch(bench).floating_capacitance("D")
+    assert (rise, fall) == pytest.approx(expected)
+    assert [levels for _, levels in bench.calls] == [{"D": 0, "WE": 1, "RE": 0}, {"D": 1, "WE": 1, "RE": 0}]
+
+
+class EnableBench:
+    """Waves of one enable run: RE rises at 1 ns and falls at 3 ns, RBL moves to value 60 ps after
+    the rise, and the driver of value lets go 30 ps after the fall (reb rising for 1, RE falling for 0)."""
+
+    vdd = 1.2
+
+    def __init__(self, value, droop=False):
+        self.time = np.linspace(0, 4.5e-9, 45001)
+        ramp = full_ramp(0.1e-9)
+
+        def wave(at, rising, delay=0.0):
+            start = at + delay - ramp / 2
+            up = np.clip((self.time - start) / ramp, 0, 1)
+            return 1.2 * (up if rising else 1 - up)
+
+        self.re = wave(1e-9, True) * (1 - wave(3e-9, True) / 1.2)
+        out = wave(1e-9, bool(value), 60e-12) if value else 1.2 - wave(1e-9, True, 60e-12)
+        if droop:
+            out = out * np.where(self.time > 3.5e-9, 0.5, 1.0) if value else out + np.where(self.time > 3.5e-9, 0.6, 0)
+        self.rbl = out
+        self.reb = 1.2 - self.re if not value else np.maximum(1.2 - wave(1e-9, True), wave(3e-9, True, 30e-12))
+
+    def result(self):
+        result = Result.__new__(Result)
+        result.vdd, result.time = 1.2, self.time
+        result.nodes = {"RE": self.re, "RBL": self.rbl, "D": np.zeros_like(self.time),
+                        "WE": np.full_like(self.time, 1.2)}
+        result.supply = np.full_like(self.time, 1e-9)
+        result.sources = {"RE": np.zeros_like(self.time)}
+        return result
+
+    def wave(self, node):
+        return {"reb": self.reb, "RE": self.re}[node]
+
+
+ENABLE_WINDOWS = {"rise": (0.9e-9, 2.85e-9), "fall": (2.9e-9, 4.5e-9)}
+
+
+@pytest.mark.parametrize("value, disable, gate_delay", [(1, "disable_fall", 30.0), (0, "disable_rise", 0.0)])
+def test_enable_point_takes_the_output_and_the_release_of_its_driver(value, disable, gate_delay):
+    bench = EnableBench(value)
+    found = latch(bench)
+    found.enable_run = lambda pin, v, slew, load, settled=True: (bench.result(), ENABLE_WINDOWS)
+    figures = found.enable_point("D", value, 0.1, 0.002)
+    key = "rise" if value else "fall"
+    assert figures[f"enable_{key}"] == pytest.approx(0.06, abs=1e-4)
+    assert figures[f"enable_{key}_transition"] == pytest.approx(0.1, abs=1e-3)
+    assert figures[disable] == pytest.approx(gate_delay / 1000, abs=1e-4)
+    assert figures[f"{disable}_transition"] == pytest.approx(0.1, abs=1e-3)
+    assert set(figures) == {f"enable_{key}", f"enable_{key}_transition", f"enable_{key}_power", disable,
+                            f"{disable}_transition"}
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_output_that_leaves_its_level_after_the_disable_fails(value):
+    bench = EnableBench(value, droop=True)
+    found = latch(bench)
+    found.enable_run = lambda pin, v, slew, load, settled=True: (bench.result(), ENABLE_WINDOWS)
+    with pytest.raises(CharError, match=f"the output leaves {value} after the enable falls"):
+        found.enable_point("D", value, 0.1, 0.002)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_enable_pin_energy_and_capacitance_take_the_larger_stored_value(order):
+    steady = {0: {"rise": 0.001, "fall": 0.004, "charge": 3.6e-15},
+              1: {"rise": 0.003, "fall": 0.002, "charge": 2.4e-15}}
+    if order:
+        steady = {0: steady[1], 1: steady[0]}
+
+    class SteadyBench:
+        @contextmanager
+        def preset(self, volts):
+            yield self
+
+    class SteadyResult:
+        def __init__(self, value):
+            self.value = value
+
+        def source_charge(self, pin, begin, end):
+            return steady[self.value]["charge"] * (1 if begin < 1e-9 else -1)
+
+    found = latch(SteadyBench())
+    found.grid = cells.Grid([0.04], [0.0005, 0.002], [0.1], [0.1], [0.1], 0.225, 0.5)
+    keys = ("enable_rise", "enable_rise_transition", "enable_rise_power", "enable_fall", "enable_fall_transition",
+            "enable_fall_power", "disable_rise", "disable_rise_transition", "disable_fall", "disable_fall_transition")
+    found.enable_point = lambda pin, value, slew, load: {key: 0.1 for key in keys}
+    windows = {"rise": (0.5e-9, 1.5e-9), "fall": (1.6e-9, 3e-9)}
+    found.enable_run = lambda pin, value, slew, load, settled=True: (SteadyResult(value), windows)
+    found._energy = lambda result, begin, end: steady[result.value]["rise" if begin < 1e-9 else "fall"]
+    timings, power, pin_power, rise, fall = found.enable_arcs("D")
+    assert pin_power["tables"]["rise_power"]["values"] == [[0.003]]
+    assert pin_power["tables"]["fall_power"]["values"] == [[0.004]]
+    assert (rise, fall) == pytest.approx((0.003, 0.003))
+    assert [t["timing_type"] for t in timings] == ["three_state_enable", "three_state_disable"]
+    assert power["related_pin"] == "RE" and set(power["tables"]) == {"rise_power", "fall_power"}
+
+
+def test_latch_liberty_has_its_latch_group_and_three_state_output():
+    measured = _measured()
+    table = {"index_1": [0.01, 0.1], "index_2": [0.0005, 0.002], "values": [[0.02, 0.03], [0.04, 0.05]]}
+    delay = {k: table for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    entry = {"name": "ulm_latbit_x1", "area": 45.9648, "physical": False, "ff": None,
+             "latch": {"enable": "WE", "data_in": "D"}, "cell_leakage": 80.0,
+             "leakage": [{"when": "!D&WE&!RE", "value": 80.0}],
+             "pins": [{"name": "RBL", "direction": "output", "function": "IQ", "three_state": "!RE",
+                       "max_capacitance": 0.02, "capacitance": 0.0012, "rise_capacitance": 0.0011,
+                       "fall_capacitance": 0.0013, "clock": False,
+                       "timings": [{"related_pin": "RE", "timing_sense": "positive_unate",
+                                    "timing_type": "three_state_enable", "template": None, "tables": delay},
+                                   {"related_pin": "RE", "timing_sense": "negative_unate",
+                                    "timing_type": "three_state_disable", "template": None, "tables": delay}],
+                       "powers": []}]}
+    text = liberty.render("ulm_mem_tt_1p20V_25C", CORNERS["tt"], _grid(), [entry])
+    bit = reader.parse(text).find("cell", "ulm_latbit_x1")[0]
+    assert bit.find("latch")[0].names == ["IQ", "IQN"]
+    assert bit.find("latch")[0].attributes == {"enable": "WE", "data_in": "D"}
+    pin = bit.find("pin", "RBL")[0]
+    assert pin.attributes["three_state"] == "!RE" and pin.attributes["capacitance"] == "0.0012"
+    assert "max_transition" not in pin.attributes
+    model = "module ulm_latbit_x1 (input D, input WE, input RE, output RBL);\nendmodule\n"
+    assert "(RE => RBL) = (0.050, 0.050, 0.050, 0.050, 0.050, 0.050);" in specify.rewrite(model, bit, "lib")
+    # a logic cell renders as before, with no three-state lines
+    logic = liberty.render("ulm_tt_1p20V_25C", CORNERS["tt"], _grid(), measured)
+    assert "three_state" not in logic and "latch (" not in logic

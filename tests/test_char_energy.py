@@ -213,6 +213,83 @@ def test_kit_cells_with_other_outputs_than_the_cell_fail(tmp_path):
         energy.kit_subject(["sg13g2_tiehi"], cell, own, kits, tmp_path)
 
 
+# WIRED KIT CELLS
+LATCH_KITS = {"sg13g2_dlhq_1": {"clock": "GATE", "opens": "rise", "output": "Q", "next_state": "D"},
+              "sg13g2_ebufn_2": {"outputs": {"Z": "A"}, "tied": {"TE_B": 0}, "wired": {"A": "sg13g2_dlhq_1.Q"}}}
+
+
+def latch_kit_project(tmp_path):
+    (tmp_path / "build/extracted").mkdir(parents=True)
+    for name, ports in (("sg13g2_dlhq_1", "Q D GATE VDD VSS"), ("sg13g2_ebufn_2", "Z A TE_B VDD VSS"),
+                        ("ulm_latbit_x1", "D WE RE RBL VDD VSS")):
+        (tmp_path / f"build/extracted/{name}.spice").write_text(f".subckt {name} {ports}\n.ends\n")
+    return tmp_path
+
+
+def latch_cell():
+    from ulpmemtest.char.cells import Cell
+    return Cell("ulm_latbit_x1", ["D", "WE", "RE", "RBL", "VDD", "VSS"], 1.0, inputs=["D", "WE", "RE"], clock="WE",
+                opens="rise", output="RBL", next_state="D", latch=True, enable="RE", held=["q", "qb"],
+                energy_load={"RBL": 0.01}, kit=["sg13g2_dlhq_1", "sg13g2_ebufn_2"])
+
+
+def test_latch_bit_drives_its_enable_high_and_the_kit_latch_drives_the_kit_driver(tmp_path):
+    root = latch_kit_project(tmp_path)
+    own = energy.own_subject(latch_cell(), root)
+    kit = energy.kit_subject(latch_cell().kit, latch_cell(), own, LATCH_KITS, root)
+
+    assert own.inputs == ["D", "WE"] and own.data == ["D"] and own.parts[0].tied == {"RE": 1}
+    assert kit.inputs == ["D", "GATE"] and kit.outputs == ["Z"] and kit.loads == {"Z": 0.01}
+    assert kit.clock == "GATE" and kit.function == "D"
+    bench = energy.EnergyBench.__new__(energy.EnergyBench)
+    bench.subject, bench.settings = kit, SETTINGS
+    lines = bench.circuit()
+    assert lines[:2] == ["xdut0 q d gate vdd 0 sg13g2_dlhq_1", "xdut1 z q 0 vdd 0 sg13g2_ebufn_2"]
+    assert [line for line in lines if line.startswith("cload")] == ["cloadz z 0 1e-14"]
+    own_bench = energy.EnergyBench.__new__(energy.EnergyBench)
+    own_bench.subject, own_bench.settings = own, SETTINGS
+    assert own_bench.circuit()[0] == "xdut0 d we vdd rbl vdd 0 ulm_latbit_x1"
+
+
+@pytest.mark.parametrize("wired, message", [
+    ({"A": "sg13g2_dfrbpq_1.Q"}, "no output of a kit cell before it"),
+    ({"A": "sg13g2_dlhq_1.D"}, "no output of a kit cell before it"),
+    ({"TE_B": "sg13g2_dlhq_1.Q"}, "wired port TE_B is tied or an output"),
+    ({"Z": "sg13g2_dlhq_1.Q"}, "wired port Z is tied or an output"),
+    ({"B": "sg13g2_dlhq_1.Q"}, "B not among the ports"),
+])
+def test_kit_cell_wired_to_no_earlier_output_fails(tmp_path, wired, message):
+    root = latch_kit_project(tmp_path)
+    kits = {**LATCH_KITS, "sg13g2_ebufn_2": dict(LATCH_KITS["sg13g2_ebufn_2"], wired=wired)}
+    own = energy.own_subject(latch_cell(), root)
+    with pytest.raises(energy.EnergyError, match=message):
+        energy.kit_subject(latch_cell().kit, latch_cell(), own, kits, root)
+
+
+def test_kit_cell_wired_to_a_later_one_fails(tmp_path):
+    root = latch_kit_project(tmp_path)
+    own = energy.own_subject(latch_cell(), root)
+    with pytest.raises(energy.EnergyError, match="no output of a kit cell before it in sg13g2_ebufn_2, sg13g2_dlhq_1"):
+        energy.kit_subject(["sg13g2_ebufn_2", "sg13g2_dlhq_1"], latch_cell(), own, LATCH_KITS, root)
+
+
+@pytest.mark.parametrize("wired", ['"sg13g2_dlhq_1.Q"', '{ A = "Q" }', '{ A = "sg13g2_dlhq_1." }',
+                                   '{ A = "a.b.c" }', "{ A = 1 }"])
+def test_garbled_wiring_fails(tmp_path, wired):
+    text = (ROOT / "cells/char.toml").read_text()
+    old = 'wired = { A = "sg13g2_dlhq_1.Q" }'
+    assert old in text
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/char.toml").write_text(text.replace(old, f"wired = {wired}"))
+    with pytest.raises(energy.EnergyError, match="wired must map input ports to PART.OUTPUT"):
+        energy.read_settings(tmp_path)
+
+
+def test_settings_of_the_library_wire_the_kit_latch_to_its_driver():
+    _, kits = energy.read_settings(ROOT)
+    assert kits["sg13g2_ebufn_2"]["wired"] == {"A": "sg13g2_dlhq_1.Q"}
+
+
 # RESULTS
 
 class FakeSession:
@@ -548,7 +625,7 @@ def measured():
     path = ROOT / "build/char/energy_tt.json"
     assert path.is_file(), f"{path}: not built (make char)"
     rows = {item["cell"]: item for item in json.loads(path.read_text())}
-    for cell in ("ulm_inv_x1", "ulm_tspc_dff_x1", "sg13g2_dfrbpq_1", "ulm_orp8_x1", "ulm_andp4_x1"):
+    for cell in ("ulm_inv_x1", "ulm_tspc_dff_x1", "sg13g2_dfrbpq_1", "ulm_orp8_x1", "ulm_andp4_x1", "ulm_latbit_x1"):
         assert cell in rows, f"{path}: no row of {cell}"
     return rows
 
@@ -611,6 +688,19 @@ def test_flop_clock_check_would_catch_both_clock_edges_counted(measured):
 
     assert not within(2 * share, clock_hand_value())
     assert not within(share / 2, clock_hand_value())
+
+
+def latch_clock_hand_value():
+    cell = parse((ROOT / "lib/ulm_mem_tt_1p20V_25C.lib").read_text()).find("cell", "ulm_latbit_x1")[0]
+    return float(cell.find("pin", "WE")[0].attributes["capacitance"]) * 1e3 * VDD ** 2
+
+
+def test_latch_bit_clock_share_against_its_write_enable_capacitance(measured):
+    share = measured["ulm_latbit_x1"]["clock"]
+
+    assert within(share, latch_clock_hand_value())
+    assert not within(2 * share, latch_clock_hand_value())
+    assert not within(share / 2, latch_clock_hand_value())
 
 
 # The held run of a dynamic block with its function true (ulm_orp8_x1) or false (ulm_andp4_x1)

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "benches/power"))
 import entries  # noqa: E402
 
 LIBRARIES = {"tt": "ulm_tt_1p20V_25C", "ss": "ulm_ss_1p08V_125C"}
+MEMORY = {"tt": "ulm_mem_tt_1p20V_25C", "ss": "ulm_mem_ss_1p08V_125C"}
 RELATIVE, FLOOR = entries.RELATIVE, entries.FLOOR
 
 SMALL = """\
@@ -337,20 +338,42 @@ def test_failed_or_short_run_fails(tmp_path, monkeypatch, code, log, stop, messa
 # make entries writes build/char/entries_CORNER.json, which is judged against the committed
 # Liberty files here and on copies of them with one entry moved.
 
+def library_cells(library):
+    _, found = entries.cell_table.load(ROOT)
+    return {cell.name for cell in found if cell.library == library}
+
+
+def built(key, library):
+    """Fresh entries and three-state figures of a corner for the cells of one library."""
+    path = entries.entries_path(ROOT / "build", key)
+    assert path.is_file(), f"{path}: not built (make entries)"
+    fresh, _ = entries.read(path)
+    figures = entries.read_figures(path)
+    names = library_cells(library)
+    return ({name: value for name, value in fresh.items() if name in names},
+            {name: value for name, value in figures.items() if name in names})
+
+
 @pytest.fixture(scope="module", params=sorted(LIBRARIES))
 def corner(request):
-    path = entries.entries_path(ROOT / "build", request.param)
-    assert path.is_file(), f"{path}: not built (make entries)"
-    fresh, found = entries.read(path)
+    fresh, _ = built(request.param, "")
     text = (ROOT / "lib" / f"{LIBRARIES[request.param]}.lib").read_text()
     return request.param, fresh, text
 
 
+@pytest.fixture(scope="module", params=sorted(MEMORY))
+def memory(request):
+    fresh, figures = built(request.param, "mem")
+    text = (ROOT / "lib" / f"{MEMORY[request.param]}.lib").read_text()
+    return request.param, fresh, figures, text
+
+
 def set_entry(text, cell, pin, label, table, row, column, scale):
-    """The Liberty text with one entry scaled, its group found by the line label."""
+    """The Liberty text with one entry scaled, its group found by the line label, or by labels in turn."""
     lines = text.splitlines(keepends=True)
     at = lines.index(f"  cell ({cell}) {{\n")
-    for start in (f"pin ({pin}) {{", label, f"{table} (", "values ("):
+    labels = (label,) if isinstance(label, str) else label
+    for start in (f"pin ({pin}) {{", *labels, f"{table} (", "values ("):
         at = next(k for k in range(at, len(lines)) if lines[k].strip().startswith(start))
     if not lines[at].strip().startswith('values ("'):
         at += 1 + row
@@ -423,3 +446,217 @@ def test_fresh_figures_name_their_corner():
     for key, library in LIBRARIES.items():
         found = json.loads(entries.entries_path(ROOT / "build", key).read_text())
         assert f"ulm_{found['corner']}" == library
+
+
+# MEMORY LIBRARY
+
+def test_memory_liberty_against_fresh_simulation(memory):
+    _, fresh, figures, text = memory
+    # 50 entries from D and 50 from RE to RBL, 30 from WE, and 12 of WE, 4 of D and 2 of RE alone
+    assert set(fresh) == {"ulm_latbit_x1"} and len(fresh["ulm_latbit_x1"]) == 148
+    assert entries.compare(text, fresh) == []
+
+
+def test_every_memory_entry_raised_by_half_or_cut_to_two_thirds_fails(memory):
+    _, fresh, _, text = memory
+    moved = 0
+    for cell, liberty in entries.liberty_entries(text).items():
+        for key, value in liberty.items():
+            for factor in (1.5, 2 / 3):
+                if abs(value * factor - value) >= 2 * FLOOR:
+                    assert not entries.within(value * factor, fresh[cell][key]), (cell, key, factor)
+                    moved += 1
+    assert moved > 140
+
+
+@pytest.mark.parametrize("pin, label, table, row, column, name", [
+    # timing groups come first and name the same related pins, so the search starts at the power groups
+    ("RBL", ("internal_power", 'related_pin : "RE";'), "fall_power", 2, 1, "RBL from RE fall_power at 0.1, 0.002"),
+    ("RBL", ("internal_power", 'related_pin : "D";'), "rise_power", 4, 4, "RBL from D rise_power at 0.5, 0.02"),
+    ("RBL", ("internal_power", 'related_pin : "WE";'), "rise_power", 1, 3, "RBL from WE rise_power at 0.1, 0.01"),
+    ("WE", 'when : "D&RBL";', "fall_power", 0, 2, "WE when D&RBL fall_power at 0.225"),
+    ("D", 'when : "WE&!RE";', "fall_power", 0, 0, "D when WE&!RE fall_power"),
+    ("RE", "internal_power () {", "fall_power", 0, 0, "RE fall_power"),
+])
+def test_memory_entry_cut_to_two_thirds_fails(memory, pin, label, table, row, column, name):
+    _, fresh, _, text = memory
+    failures = entries.compare(set_entry(text, "ulm_latbit_x1", pin, label, table, row, column, 2 / 3), fresh)
+    assert len(failures) == 1 and failures[0].startswith(f"ulm_latbit_x1: {name}:")
+
+
+def test_three_state_figures_against_fresh_simulation(memory):
+    _, _, figures, text = memory
+    assert len(figures["ulm_latbit_x1"]) == 2 + 4 * 25
+    assert entries.compare_figures(text, figures) == []
+
+
+def test_disable_delays_swapped_or_doubled_fail(memory):
+    _, _, figures, text = memory
+    fresh = figures["ulm_latbit_x1"]
+    liberty = entries.liberty_figures(text)["ulm_latbit_x1"]
+    one = ("RBL", "RE", "three_state_disable", "cell_fall", 0.1, 0.002)
+    zero = ("RBL", "RE", "three_state_disable", "cell_rise", 0.1, 0.002)
+    assert not entries.figure_within(one, liberty[zero], fresh[one])
+    for key in (one, ("RBL", "RE", "three_state_disable", "fall_transition", 0.1, 0.002)):
+        assert not entries.figure_within(key, 2 * liberty[key], fresh[key])
+        assert not entries.figure_within(key, liberty[key] / 2, fresh[key])
+
+
+@pytest.mark.parametrize("table", ["rise_capacitance", "fall_capacitance"])
+def test_floating_capacitance_doubled_or_halved_fails(memory, table):
+    _, _, figures, text = memory
+    key = ("RBL", None, "capacitance", table, None, None)
+    liberty = entries.liberty_figures(text)["ulm_latbit_x1"][key]
+    fresh = figures["ulm_latbit_x1"][key]
+    assert entries.figure_within(key, liberty, fresh)
+    assert not entries.figure_within(key, 2 * liberty, fresh)
+    assert not entries.figure_within(key, liberty / 2, fresh)
+
+
+THREE_STATE = """\
+library (small) {
+  cell (bit) {
+    pin (RBL) {
+      direction : output;
+      three_state : "!RE";
+      rise_capacitance : 0.0012;
+      fall_capacitance : 0.0013;
+      timing () {
+        related_pin : "RE";
+        timing_type : three_state_disable;
+        cell_rise (delay) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.01");
+          values ( \\
+            "0, 0", \\
+            "0, 0" \\
+          );
+        }
+        cell_fall (delay) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.01");
+          values ( \\
+            "0.05, 0.05", \\
+            "0.08, 0.08" \\
+          );
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def small_figures():
+    fresh = {("RBL", None, "capacitance", "rise_capacitance", None, None): 0.0012,
+             ("RBL", None, "capacitance", "fall_capacitance", None, None): 0.0013}
+    for (x, y), rise, fall in zip([(0.01, 0.001), (0.01, 0.01), (0.1, 0.001), (0.1, 0.01)],
+                                  [0, 0, 0, 0], [0.05, 0.05, 0.08, 0.08]):
+        fresh[("RBL", "RE", "three_state_disable", "cell_rise", x, y)] = rise
+        fresh[("RBL", "RE", "three_state_disable", "cell_fall", x, y)] = fall
+    return {"bit": fresh}
+
+
+def test_small_three_state_library_against_its_own_figures_passes():
+    assert entries.compare_figures(THREE_STATE, small_figures()) == []
+
+
+@pytest.mark.parametrize("old, new, failed", [
+    ('"0.08, 0.08"', '"0.08, 0.0841"', "bit: RBL from RE three_state_disable cell_fall at 0.1, 0.01: Liberty"),
+    ('"0.08, 0.08"', '"0.08, 0.0759"', "bit: RBL from RE three_state_disable cell_fall at 0.1, 0.01: Liberty"),
+    ('"0, 0", \\\n            "0, 0"', '"0, 0", \\\n            "0, 0.0021"',
+     "bit: RBL from RE three_state_disable cell_rise at 0.1, 0.01: Liberty"),
+    ("rise_capacitance : 0.0012;", "rise_capacitance : 0.001261;", "bit: RBL capacitance rise_capacitance: Liberty"),
+    ("timing_type : three_state_disable;", "timing_type : three_state_enable;", "no Liberty figure"),
+])
+def test_three_state_figure_just_past_its_bound_or_missing_fails(old, new, failed):
+    assert old in THREE_STATE
+    failures = entries.compare_figures(THREE_STATE.replace(old, new), small_figures())
+    assert failures and all(failed in failure for failure in failures)
+
+
+@pytest.mark.parametrize("old, new", [('"0.08, 0.08"', '"0.08, 0.0839"'), ('"0.08, 0.08"', '"0.08, 0.0761"'),
+                                      ('"0, 0", \\\n            "0, 0"', '"0, 0", \\\n            "0, 0.0019"'),
+                                      ("rise_capacitance : 0.0012;", "rise_capacitance : 0.001259;")])
+def test_three_state_figure_just_inside_its_bound_passes(old, new):
+    assert entries.compare_figures(THREE_STATE.replace(old, new), small_figures()) == []
+
+
+def test_missing_fresh_three_state_figure_fails():
+    fresh = small_figures()
+    del fresh["bit"][("RBL", None, "capacitance", "fall_capacitance", None, None)]
+    assert entries.compare_figures(THREE_STATE, fresh) == ["bit: RBL capacitance fall_capacitance: no fresh figure"]
+
+
+@pytest.mark.parametrize("old, new", [("rise_capacitance : 0.0012;", ""),
+                                      ("rise_capacitance : 0.0012;", "rise_capacitance : x;"),
+                                      ('"0.05, 0.05", \\', '"0.05", \\'), ('"0.05, 0.05", \\', '"0.05, zz", \\')])
+def test_garbled_three_state_library_fails(old, new):
+    assert old in THREE_STATE
+    with pytest.raises(entries.EntriesError):
+        entries.compare_figures(THREE_STATE.replace(old, new), small_figures())
+
+
+@pytest.mark.parametrize("row", [None, {"kind": "three_state_enable"}, {"fresh": None}, {"fresh": float("nan")}])
+def test_missing_or_garbled_three_state_figures_fail(tmp_path, row):
+    path = tmp_path / "entries_tt.json"
+    good = {"cell": "bit", "pin": "RBL", "related_pin": None, "kind": "capacitance", "table": "rise_capacitance",
+            "index_1": None, "index_2": None, "fresh": 0.0012}
+    path.write_text(json.dumps({"entries": []} if row is None else {"figures": [dict(good, **row)]}))
+    with pytest.raises(entries.EntriesError):
+        entries.read_figures(path)
+
+
+def latch_settings():
+    grid, found = entries.cell_table.load(ROOT)
+    return grid, next(cell for cell in found if cell.name == "ulm_latbit_x1")
+
+
+@pytest.mark.parametrize("value, table, delay", [(1, "cell_fall", 30e-12), (0, "cell_rise", 0.0)])
+def test_disable_runs_from_the_enable_to_the_gate_of_the_driver_it_lets_go(value, table, delay):
+    grid, settings = latch_settings()
+    cell = entries.Cell(settings, grid, 1.2)
+    copy = next(c for c in cell.enable_copies("D") if c.release and c.release[0] == value)
+    _, fall_at, slew, load = copy.release
+    time = np.linspace(0, copy.stop, 200001)
+    ramp = entries.full_ramp(slew) * 1e-9
+
+    def falling(at):
+        return 1.2 * np.clip((at + ramp / 2 - time) / ramp, 0, 1)
+
+    enable = falling(fall_at)
+    gate = enable if value == 0 else 1.2 - falling(fall_at + delay)
+    waves = {"time": time, "v(re_0)": enable, "v(x0.reb)": gate}
+    figures = entries.three_state_figures(cell, [copy], waves)
+    key = ("RBL", "RE", "three_state_disable", table, slew, load)
+    assert figures[key] == [pytest.approx(delay / 1e-9, abs=1e-4)]
+    transition = key[:3] + (("fall" if value else "rise") + "_transition",) + key[4:]
+    assert figures[transition] == [pytest.approx(slew, rel=1e-3)]
+
+
+def test_floating_capacitance_is_the_charge_of_the_output_source_over_its_swing():
+    grid, settings = latch_settings()
+    cell = entries.Cell(settings, grid, 1.2)
+    copies = cell.floating_copies("D")
+    time = np.linspace(0, copies[0].stop, 20001)
+    ramp = entries.full_ramp(entries.DATA_SLEW) * 1e-9
+    current = np.zeros_like(time)
+    for at, sign in zip(copies[0].openings, (1, -1)):
+        current += sign * np.where(np.abs(time - at) < ramp / 2, 2e-15 * 1.2 / ramp, 0.0)
+    waves = {"time": time, "i(vdriverbl_0)": -current, "i(vdriverbl_1)": -2 * current}
+    figures = entries.three_state_figures(cell, copies, waves)
+    rise, fall = (figures[("RBL", None, "capacitance", table, None, None)]
+                  for table in ("rise_capacitance", "fall_capacitance"))
+    assert rise == pytest.approx([0.002, 0.004], rel=3e-3)
+    assert entries.worst_of(fall) == pytest.approx(0.004, rel=3e-3)
+
+
+def test_enable_copies_start_the_output_at_the_other_rail():
+    grid, settings = latch_settings()
+    cell = entries.Cell(settings, grid, 1.2)
+    switched = [c for c in cell.enable_copies("D") if c.release]
+    assert len(switched) == 2 * len(grid.slew) * len(grid.load)
+    assert {(c.release[0], c.ic["RBL"]) for c in switched} == {(1, 0.0), (0, 1.2)}
+    netlist = ROOT / "build/extracted/ulm_latbit_x1.spice"
+    text, vectors = entries.deck_text(cell, entries.CORNERS["tt"], switched[:1], netlist, "out.txt", 5e-12)
+    assert ".ic v(rbl_0)=0" in text and "v(x0.reb)" in vectors and "v(re_0)" in vectors

@@ -1,4 +1,5 @@
-"""Every internal_power entry of a corner's Liberty file simulated again in plain ngspice decks."""
+"""Every internal_power entry of a corner's Liberty file simulated again in plain ngspice decks, with the
+figures of three-state outputs that signoff arcs does not simulate (disable arcs, floating capacitance)."""
 
 import argparse
 import itertools
@@ -19,7 +20,7 @@ sys.path.insert(0, str(ROOT / "src"))
 
 from ulpmemtest.char import cells as cell_table  # noqa: E402
 from ulpmemtest.char import functions, reader  # noqa: E402
-from ulpmemtest.char.bench import CORNERS, full_ramp  # noqa: E402
+from ulpmemtest.char.bench import CORNERS, LOWER, UPPER, full_ramp  # noqa: E402
 from ulpmemtest.char.characterise import DATA_SLEW, EDGE_GUARD, START, settle_time  # noqa: E402
 from ulpmemtest.char.run import library_name  # noqa: E402
 
@@ -39,6 +40,9 @@ TIMEOUT = 1800          # s for one deck
 # fails.
 RELATIVE = 0.05
 FLOOR = 2e-6
+# Disable delays and transitions pass within 5% or 2 ps, and the floating capacitance within 5%.
+FIGURE_RELATIVE = 0.05
+FIGURE_FLOOR = {"three_state_disable": 0.002, "capacitance": 0.0}
 
 BUILT = ROOT / "build/lib"
 EXTRACTED = ROOT / "build/extracted"
@@ -109,6 +113,10 @@ class Copy:
     watch: list = field(default_factory=list)      # pins whose voltage is written besides the supply
     openings: list = field(default_factory=list)   # clock arcs: opening times
     values: list = field(default_factory=list)     # clock arcs: output after the second and third openings
+    ic: dict = field(default_factory=dict)         # output pin: volts it starts from, as .ic sets it
+    inner: list = field(default_factory=list)      # inner nodes whose voltage is written
+    release: tuple = ()                            # enable copies: (stored value, fall time, slew, load)
+    driven: dict = field(default_factory=dict)     # output pin: (start level, edges) of a source on it
 
 
 class Cell:
@@ -181,6 +189,8 @@ class Cell:
         for when, pin, value, slew in sorted(data):
             waves[pin][1].append((when, vdd * value, slew))
         waves[settings.clock] = (closed, clock)
+        if settings.enable:
+            waves[settings.enable] = (vdd, [])
         return Copy(name, waves, {settings.output: load}, stop)
 
     def clock_arc(self, pin, slew, load, name):
@@ -281,6 +291,107 @@ class Cell:
                 copies.append(copy)
         return copies
 
+    # LATCHES
+    def stored(self, pin, value):
+        """Data levels that store value."""
+        return next(self.state(pin, v) for v in (0, 1) if self.out(self.state(pin, v)) == value)
+
+    def transparent_copies(self):
+        """Data to output through the open latch with the output driven, on the data grid."""
+        settings = self.settings
+        copies = []
+        for pin in settings.data:
+            side, positive = side_states(settings.next_state, pin, settings.data)[0]
+            side = {**side, settings.clock: self.open_level, settings.enable: 1}
+            for (i, slew), (j, load) in itertools.product(enumerate(self.grid.slew), enumerate(self.loads)):
+                copies.append(self._arc(settings.output, pin, side, positive, slew, load, f"through_{pin}_{i}_{j}"))
+        return copies
+
+    def latch_data_copies(self):
+        """Data moves with the latch closed on each stored value, and with it open and the output
+        floating. Every copy starts open, so that its operating point stores the data."""
+        settings, vdd = self.settings, self.vdd
+        load = self.grid.load[1]
+        ramp = full_ramp(DATA_SLEW) * NS
+        settle = settle_time(load, DATA_SLEW)
+        first = START + 0.5 * NS
+        second = first + settle
+        stop = second + settle
+        opened = settings.clock if self.open_level else f"!{settings.clock}"
+        closed = f"!{settings.clock}" if self.open_level else settings.clock
+        copies = []
+        for pin in settings.data:
+            cases = [(1 - self.open_level, 1, stored, closed) for stored in (0, 1)]
+            cases.append((self.open_level, 0, 0, f"{opened}&!{settings.enable}"))
+            for clock_level, enable, stored, when in cases:
+                waves = {p: (vdd * v, []) for p, v in self.sides[pin].items()}
+                waves[pin] = (vdd * stored, [(first, vdd * (1 - stored), DATA_SLEW), (second, vdd * stored, DATA_SLEW)])
+                clock = [] if clock_level == self.open_level else [(START, vdd * clock_level, DATA_SLEW)]
+                waves[settings.clock] = (vdd * self.open_level, clock)
+                waves[settings.enable] = (vdd * enable, [])
+                copy = Copy(f"data_{pin}_{clock_level}{stored}", waves, {settings.output: load}, stop)
+                for begin, end, rising in ((first - ramp / 2, second - ramp / 2, not stored),
+                                           (second - ramp / 2, stop, bool(stored))):
+                    table = "rise_power" if rising else "fall_power"
+                    copy.windows.append(Window((pin, None, when, table, None, None), begin, end))
+                copies.append(copy)
+        return copies
+
+    def _enable(self, pin, value, start, slew, load, name):
+        """The enable rising and falling again, the latch open on data that store value and the
+        output starting at start volts."""
+        settings, vdd = self.settings, self.vdd
+        ramp = full_ramp(slew) * NS
+        rise_at = START + ramp
+        fall_at = rise_at + settle_time(load, slew)
+        stop = fall_at + settle_time(0.0, slew)
+        waves = {p: (vdd * v, []) for p, v in self.stored(pin, value).items()}
+        waves[settings.clock] = (vdd * self.open_level, [])
+        waves[settings.enable] = (0.0, [(rise_at, vdd, slew), (fall_at, 0.0, slew)])
+        copy = Copy(name, waves, {settings.output: load}, stop, ic={settings.output: start})
+        return copy, (rise_at - ramp / 2, fall_at - ramp / 2 - EDGE_GUARD), (fall_at - ramp / 2, stop), fall_at
+
+    def enable_copies(self, pin):
+        """The output leaving the other rail at each grid point, whose copies also time the release
+        of the driver, and the enable moving with the output steady, for the enable pin's group."""
+        settings = self.settings
+        output, enable = settings.output, settings.enable
+        copies = []
+        for start, value in ((0.0, 1), (self.vdd, 0)):
+            table = "rise_power" if value else "fall_power"
+            gate = settings.drivers[value]
+            for (i, slew), (j, load) in itertools.product(enumerate(self.grid.slew), enumerate(self.loads)):
+                copy, on, off, fall_at = self._enable(pin, value, start, slew, load, f"enable{value}_{i}_{j}")
+                copy.windows.append(Window((output, enable, None, table, slew, load), *on, load if value else 0.0,
+                                           (output, value)))
+                copy.watch = [enable] + ([gate] if gate in settings.inputs else [])
+                copy.inner = [] if gate in settings.inputs else [gate]
+                copy.release = (value, fall_at, slew, load)
+                copies.append(copy)
+            copy, on, off, _ = self._enable(pin, 1 - value, start, DATA_SLEW, self.grid.load[1], f"steady{value}")
+            copy.windows += [Window((enable, None, None, "rise_power", None, None), *on, 0.0, (output, 1 - value)),
+                             Window((enable, None, None, "fall_power", None, None), *off, 0.0, (output, 1 - value))]
+            copies.append(copy)
+        return copies
+
+    def floating_copies(self, pin):
+        """A source ramping the output up and down with the enable low, for each stored value."""
+        settings, vdd = self.settings, self.vdd
+        ramp = full_ramp(DATA_SLEW) * NS
+        rise_at = START + ramp
+        fall_at = rise_at + ramp + 1 * NS
+        stop = fall_at + ramp + 1 * NS
+        copies = []
+        for value in (0, 1):
+            waves = {p: (vdd * v, []) for p, v in self.stored(pin, value).items()}
+            waves[settings.clock] = (vdd * self.open_level, [])
+            waves[settings.enable] = (0.0, [])
+            copy = Copy(f"floating{value}", waves, {}, stop)
+            copy.driven = {settings.output: (0.0, [(rise_at, vdd, DATA_SLEW), (fall_at, 0.0, DATA_SLEW)])}
+            copy.openings = [rise_at, fall_at]
+            copies.append(copy)
+        return copies
+
 
 # NGSPICE
 
@@ -326,10 +437,18 @@ def deck_text(cell, corner, copies, netlist, data, step):
             text = " ".join(f"{round(t * 1e13) / 1e13:.10g} {v:.6g}" for t, v in pwl(level, edges))
             lines.append(f"v{pin.lower()}_{k} {nodes[pin]} 0 pwl({text})")
         for pin in outputs:
-            lines.append(f"c{pin.lower()}_{k} {nodes[pin]} 0 {copy.loads.get(pin, 1e-6) * PF:.6g}")
+            if pin in copy.driven:
+                level, edges = copy.driven[pin]
+                text = " ".join(f"{round(t * 1e13) / 1e13:.10g} {v:.6g}" for t, v in pwl(level, edges))
+                lines.append(f"vdrive{pin.lower()}_{k} {nodes[pin]} 0 pwl({text})")
+                vectors.append(f"i(vdrive{pin.lower()}_{k})")
+            else:
+                lines.append(f"c{pin.lower()}_{k} {nodes[pin]} 0 {copy.loads.get(pin, 1e-6) * PF:.6g}")
+        lines += [f".ic v({nodes[pin]})={volts:.6g}" for pin, volts in copy.ic.items()]
         vectors.append(f"i(vvdd_{k})")
         vectors += [f"v({nodes[pin]})" for pin in dict.fromkeys(copy.watch + [w.expect[0] for w in copy.windows
                                                                               if w.expect])]
+        vectors += [f"v(x{k}.{node.lower()})" for node in copy.inner]
     end_ps = math.ceil((max(copy.stop for copy in copies) + 5e-12) / 10e-12) * 10
     lines += [".control",
               f"pre_osdi {models()}/osdi/psp103.osdi",
@@ -463,6 +582,35 @@ def copy_figures(cell, copies, waves):
     return figures
 
 
+def three_state_figures(cell, copies, waves):
+    """Disable delay and transition of each enable copy, from the enable's middle to that of the
+    gate of the driver it lets go, and the rise and fall capacitance of each copy with a source on
+    its floating output, as charge over swing."""
+    settings, vdd, time = cell.settings, cell.vdd, waves["time"]
+    figures = {}
+    for k, copy in enumerate(copies):
+        if copy.release:
+            value, fall_at, slew, load = copy.release
+            gate = settings.drivers[value]
+            wave = waves[f"v({gate.lower()}_{k})" if gate in settings.inputs else f"v(x{k}.{gate.lower()})"]
+            begin = fall_at - full_ramp(slew) * NS / 2
+            t_off = crossing(time, waves[f"v({settings.enable.lower()}_{k})"], vdd / 2, False, begin - 1e-12)
+            rising = bool(value)
+            first = crossing(time, wave, (LOWER if rising else UPPER) * vdd, rising, begin)
+            last = crossing(time, wave, (UPPER if rising else LOWER) * vdd, rising, first)
+            key = "fall" if value else "rise"
+            place = (settings.output, settings.enable, "three_state_disable")
+            figures[place + (f"cell_{key}", slew, load)] = [(crossing(time, wave, vdd / 2, rising, begin) - t_off) / NS]
+            figures[place + (f"{key}_transition", slew, load)] = [(last - first) / NS]
+        for pin in copy.driven:
+            current = -waves[f"i(vdrive{pin.lower()}_{k})"]
+            ramp = full_ramp(DATA_SLEW) * NS
+            for at, table in zip(copy.openings, ("rise_capacitance", "fall_capacitance")):
+                charge = integral(time, current, at - ramp / 2, at + ramp / 2 + 0.2 * NS)
+                figures.setdefault((pin, None, "capacitance", table, None, None), []).append(abs(charge) / vdd / PF)
+    return figures
+
+
 def clock_delays(cell, copies, waves):
     """Largest clock to output delay of each copy, by the 50% points."""
     settings, vdd = cell.settings, cell.vdd
@@ -480,7 +628,8 @@ def clock_delays(cell, copies, waves):
 
 def timing(copy):
     """Times at which a copy's sources bend, and its stop."""
-    corners = {round(t * 1e13) for level, edges in copy.waves.values() for t, _ in pwl(level, edges)}
+    corners = {round(t * 1e13) for level, edges in [*copy.waves.values(), *copy.driven.values()]
+               for t, _ in pwl(level, edges)}
     return round(copy.stop * 1e13), tuple(sorted(corners))
 
 
@@ -494,20 +643,22 @@ def run_copies(cell, corner, copies, workdir):
     decks = {}
     for copy in copies:
         decks.setdefault(timing(copy), []).append(copy)
-    figures = {}
+    figures, others = {}, {}
     for group in decks.values():
         waves = simulate(cell, corner, group, workdir, f"{cell.name}_{group[0].name}")
         for key, values in copy_figures(cell, group, waves).items():
             figures.setdefault(key, []).extend(values)
-    return figures
+        for key, values in three_state_figures(cell, group, waves).items():
+            others.setdefault(key, []).extend(values)
+    return figures, others
 
 
 def measure_cell(settings, grid, corner, workdir):
-    """Fresh figures of every entry of one cell in pJ, and for a register the data pin of its
-    clock arcs with the delay of each data pin (ns) that chose it."""
+    """Fresh figures of every entry of one cell in pJ, those of its three-state output, and for a
+    register the data pin of its clock arcs with the delay of each data pin (ns) that chose it."""
     cell = Cell(settings, grid, corner.vdd)
     if not settings.sequential:
-        return run_copies(cell, corner, cell.arc_copies(), workdir), None
+        return (*run_copies(cell, corner, cell.arc_copies(), workdir), None)
 
     # each probe has a deck of its own, as in char, because the data pins of a dynamic block
     # differ by well under a femtosecond and the shared deck's steps would choose among them
@@ -519,8 +670,13 @@ def measure_cell(settings, grid, corner, workdir):
             waves = simulate(cell, corner, [probe], workdir, f"{cell.name}_slowest_{pin}")
             delays[pin] = clock_delays(cell, [probe], waves)[0] / NS
     pin = slowest(delays) if delays else settings.data[0]
-    copies = cell.clock_arc_copies(pin) + cell.clock_power_copies(pin) + cell.data_power_copies()
-    return run_copies(cell, corner, copies, workdir), {"pin": pin, "delays_ns": delays}
+    copies = cell.clock_arc_copies(pin) + cell.clock_power_copies(pin)
+    if settings.latch:
+        copies += (cell.latch_data_copies() + cell.transparent_copies() + cell.enable_copies(pin)
+                   + cell.floating_copies(pin))
+    else:
+        copies += cell.data_power_copies()
+    return (*run_copies(cell, corner, copies, workdir), {"pin": pin, "delays_ns": delays})
 
 
 # LIBERTY
@@ -581,6 +737,67 @@ def liberty_entries(text):
     return found
 
 
+def liberty_figures(text):
+    """The disable arcs and the rise and fall capacitance of every three-state output of a Liberty
+    text by cell and key, in ns and pF."""
+    try:
+        library = reader.parse(text)
+    except reader.LibertyError as error:
+        raise EntriesError(f"Liberty unreadable: {error}") from error
+    found = {}
+    for cell in library.find("cell"):
+        for pin in cell.find("pin"):
+            if "three_state" not in pin.attributes:
+                continue
+            name, entries = pin.names[0], found.setdefault(cell.names[0], {})
+            for table in ("rise_capacitance", "fall_capacitance"):
+                try:
+                    entries[(name, None, "capacitance", table, None, None)] = float(pin.attributes[table])
+                except (KeyError, ValueError) as error:
+                    raise EntriesError(f"{cell.names[0]} {name}: no readable {table}") from error
+            for timing in pin.find("timing"):
+                if timing.attributes.get("timing_type") != "three_state_disable":
+                    continue
+                related = timing.attributes.get("related_pin")
+                for table in timing.groups:
+                    try:
+                        points = table_points(*reader.table(table))
+                    except (reader.LibertyError, IndexError) as error:
+                        raise EntriesError(f"{cell.names[0]} {name} {table.kind}: {error}") from error
+                    if points is None:
+                        raise EntriesError(f"{cell.names[0]} {name} {table.kind}: values do not fit the indexes")
+                    for x, y, value in points:
+                        entries[(name, related, "three_state_disable", table.kind, x, y)] = value
+    return found
+
+
+def figure_within(key, liberty, fresh):
+    return abs(liberty - fresh) <= max(FIGURE_RELATIVE * abs(fresh), FIGURE_FLOOR[key[2]])
+
+
+def compare_figures(text, fresh):
+    """Every three-state figure out of bound or missing on either side, of the cells that fresh names."""
+    liberty = liberty_figures(text)
+    failures = []
+    for name, figures in fresh.items():
+        for key, value in figures.items():
+            found = liberty.get(name, {}).get(key)
+            if found is None:
+                failures.append(f"{name}: {figure_text(key)}: no Liberty figure")
+            elif not figure_within(key, found, value):
+                failures.append(f"{name}: {figure_text(key)}: Liberty {found:.4g}, fresh {value:.4g}")
+        for key in liberty.get(name, {}):
+            if key not in figures:
+                failures.append(f"{name}: {figure_text(key)}: no fresh figure")
+    return failures
+
+
+def figure_text(key):
+    pin, related, kind, table, index_1, index_2 = key
+    place = "" if index_1 is None else f" at {index_1:g}, {index_2:g}"
+    return f"{pin}" + (f" from {related}" if related else "") + f" {kind} {table}{place}"
+
+
 def within(liberty, fresh):
     return abs(liberty - fresh) <= max(RELATIVE * abs(fresh), FLOOR)
 
@@ -624,7 +841,7 @@ def entries_path(out, key):
     return Path(out) / "char" / f"entries_{key}.json"
 
 
-def write(path, corner, fresh, liberty, slowest_pins, seconds):
+def write(path, corner, fresh, liberty, slowest_pins, seconds, others=None, figures=None):
     rows = []
     for name, entries in fresh.items():
         for key, value in entries.items():
@@ -632,9 +849,17 @@ def write(path, corner, fresh, liberty, slowest_pins, seconds):
             rows.append({"cell": name, "pin": pin, "related_pin": related, "when": when, "table": table,
                          "index_1": index_1, "index_2": index_2, "fresh": value,
                          "liberty": liberty.get(name, {}).get(key)})
+    other_rows = []
+    for name, entries in (others or {}).items():
+        for key, value in entries.items():
+            pin, related, kind, table, index_1, index_2 = key
+            other_rows.append({"cell": name, "pin": pin, "related_pin": related, "kind": kind, "table": table,
+                               "index_1": index_1, "index_2": index_2, "fresh": value,
+                               "liberty": (figures or {}).get(name, {}).get(key)})
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"corner": corner.name, "relative": RELATIVE, "floor": FLOOR,
-                                "slowest": slowest_pins, "seconds": seconds, "entries": rows}, indent=1))
+                                "slowest": slowest_pins, "seconds": seconds, "entries": rows,
+                                "figures": other_rows}, indent=1))
 
 
 def read(path):
@@ -652,6 +877,23 @@ def read(path):
     if not fresh:
         raise EntriesError(f"{path}: no entries")
     return fresh, found
+
+
+def read_figures(path):
+    """Fresh three-state figures of a written file by cell and key."""
+    try:
+        found = json.loads(Path(path).read_text())
+        fresh = {}
+        for row in found["figures"]:
+            key = (row["pin"], row["related_pin"], row["kind"], row["table"], row["index_1"], row["index_2"])
+            if row["kind"] not in FIGURE_FLOOR:
+                raise EntriesError(f"{path}: {row['cell']}: unknown figure {row['kind']}")
+            if not isinstance(row["fresh"], (int, float)) or not math.isfinite(row["fresh"]):
+                raise EntriesError(f"{path}: {row['cell']} {figure_text(key)}: fresh figure {row['fresh']!r}")
+            fresh.setdefault(row["cell"], {})[key] = float(row["fresh"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise EntriesError(f"{path}: {error}") from error
+    return fresh
 
 
 def summary(fresh, liberty):
@@ -677,30 +919,37 @@ def corner_run(key, out, decks):
         grid, settings = cell_table.load(ROOT)
     except cell_table.CellError as error:
         raise EntriesError(str(error)) from error
-    fresh, pins, cells = {}, {}, {}
+    fresh, others, pins, cells = {}, {}, {}, {}
     for cell in settings:
         if cell.physical or cell.constant:
             continue
         begun = time.time()
-        figures, pin = measure_cell(cell, grid, corner, Path(decks) / key)
+        figures, extra, pin = measure_cell(cell, grid, corner, Path(decks) / key)
         fresh[cell.name] = {entry: worst_of(values) for entry, values in figures.items()}
+        if extra:
+            others[cell.name] = {entry: worst_of(values) for entry, values in extra.items()}
         if pin:
             pins[cell.name] = pin
         cells[cell.name] = time.time() - begun
         print(f"entries {key}: {cell.name:16} {cells[cell.name]:6.1f} s", flush=True)
 
-    built = BUILT / f"{library_name(corner)}.lib"
-    try:
-        liberty = liberty_entries(built.read_text())
-    except OSError as error:
-        raise EntriesError(f"{built}: {error}") from error
+    liberty, built_figures = {}, {}
+    for library in dict.fromkeys(cell.library for cell in settings if not cell.physical):
+        built = BUILT / f"{library_name(corner, library)}.lib"
+        try:
+            text = built.read_text()
+        except OSError as error:
+            raise EntriesError(f"{built}: {error}") from error
+        liberty.update(liberty_entries(text))
+        built_figures.update(liberty_figures(text))
     ended = os.times()
     seconds = {"wall": time.time() - started, "cells": cells,
                "cpu": time.process_time() - cpu + ended.children_user - children.children_user
                + ended.children_system - children.children_system}
     path = entries_path(out, key)
-    write(path, corner, fresh, liberty, pins, seconds)
-    lines = [f"entries {key}: wrote {path}, {sum(map(len, fresh.values()))} entries in "
+    write(path, corner, fresh, liberty, pins, seconds, others, built_figures)
+    lines = [f"entries {key}: wrote {path}, {sum(map(len, fresh.values()))} entries and "
+             f"{sum(map(len, others.values()))} three-state figures in "
              f"{seconds['wall']:.0f} s, {seconds['cpu']:.0f} s of CPU"]
     return "\n".join(lines + [f"  {line}" for line in summary(fresh, liberty)])
 

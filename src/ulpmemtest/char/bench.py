@@ -1,6 +1,7 @@
 """A cell in one ngspice circuit, driven by piecewise-linear sources and loaded by capacitors."""
 
 import math
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -88,6 +89,7 @@ class Bench:
         self.outputs = outputs
         self.runs = 0
         self.deck = "\n".join(lines)
+        self.loaded = self.deck
         session.load(self.deck)
 
     def _set(self, waves, loads):
@@ -107,7 +109,7 @@ class Bench:
         end_ps = math.ceil((stop + 5e-12) / 10e-12) * 10
         for attempt, (step, extra) in enumerate(((max_step, 0), (max_step / 2, 0), (max_step / 2, 10))):
             if attempt:
-                self.session.load(self.deck)
+                self.session.load(self.loaded)
             self._set(waves, loads)
             try:
                 self.session.run(f"tran 1p {end_ps + extra}p 0 {step:g}")
@@ -132,6 +134,27 @@ class Bench:
             level = int(float(self.session.vector(output.lower())[0]) > self.vdd / 2)
         return power, level
 
+    @contextmanager
+    def preset(self, volts):
+        """The circuit with nodes held at volts through the operating point of each run and let go
+        in its transient, as .ic lines hold them."""
+        held = " ".join(f"v({node.lower()})={level:.6g}" for node, level in volts.items())
+        self.loaded = "\n".join(self.deck.splitlines()[:-1] + [f".ic {held}", ".end"])
+        self.session.load(self.loaded)
+        try:
+            yield self
+        finally:
+            self.loaded = self.deck
+            self.session.load(self.deck)
+
+    def wave(self, node):
+        """Volts of a port or an inner node of the cell over the last run."""
+        name = node.lower() if node in self.cell.ports else f"xdut.{node.lower()}"
+        return self.session.vector(name)
+
+    def op_level(self, node):
+        """Volts on an inner node of the cell at the last operating point."""
+        return float(self.session.vector(f"xdut.{node.lower()}")[0])
 
     def inner_level(self, node, at):
         """Volts on an inner node of the cell at a time of the last run."""
@@ -160,6 +183,33 @@ class Bench:
                         measure.mean(time, drawn, 0.8 * stop, 0.9 * stop))
 
             return power, settle(run)
+        finally:
+            self.session.load(self.deck)
+
+    def output_charge(self, output, levels, slew):
+        """Charge in C that a source on a floating output delivers over a rising and over a falling
+        ramp (slew in s), the inputs held at levels, in a circuit of its own."""
+        ramp = full_ramp(slew)
+        rise_at = 0.3e-9 + ramp
+        fall_at = rise_at + ramp + 1e-9
+        stop = fall_at + ramp + 1e-9
+        wave = Wave(0.0).edge(rise_at, self.vdd, slew).edge(fall_at, 0.0, slew)
+        node = output.lower()
+        lines = [line for line in self.deck.splitlines()[:-1] if not line.startswith(f"cload{node} ")]
+        lines.append(f"vout_{node} {node} 0 pwl({wave.text()})")
+        self.session.load("\n".join(lines + [".end"]))
+        try:
+            for pin in self.cell.inputs:
+                level = self.vdd if levels.get(pin) else 0.0
+                self.session.command(f"alter v{pin.lower()} pwl = [ 0 {level:.6g} 1 {level:.6g} ]")
+            end_ps = math.ceil((stop + 5e-12) / 10e-12) * 10
+            self.session.run(f"tran 1p {end_ps}p 0 {MAX_STEP:g}")
+            time = self.session.vector("time")
+            if time[-1] < stop * 0.999:
+                raise SimulationError(f"run stopped at {time[-1]:.4g} s of {stop:.4g} s")
+            current = -self.session.vector(f"vout_{node}#branch")
+            return tuple(measure.integral(time, current, at - ramp / 2, at + ramp / 2 + 0.2e-9)
+                         for at in (rise_at, fall_at))
         finally:
             self.session.load(self.deck)
 

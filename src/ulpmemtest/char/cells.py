@@ -61,6 +61,10 @@ class Cell:
     kit: list = field(default_factory=list)
     held: list = field(default_factory=list)   # inner nodes that hold the state
     droop: tuple = ()                           # held levels of those nodes and their leakage states
+    library: str = ""                           # "" for the logic library, or a name of LIBRARIES
+    latch: bool = False                         # transparent while the clock is at its open level
+    enable: str = ""                            # input that drives the three-state output while 1
+    drivers: dict = field(default_factory=dict)  # gate net of the output's pull-up (1) and pull-down (0)
 
     @property
     def sequential(self):
@@ -73,11 +77,12 @@ class Cell:
 
     @property
     def data(self):
-        return [pin for pin in self.inputs if pin != self.clock]
+        return [pin for pin in self.inputs if pin not in (self.clock, self.enable)]
 
 
 KEYS = {"outputs", "clock", "opens", "output", "next_state", "dynamic", "physical", "load", "energy_load", "kit",
-        "held", "droop"}
+        "held", "droop", "library", "latch", "enable"}
+LIBRARIES = ("mem",)
 GRID_KEYS = {"slew", "load", "clock_slew", "constraint_slew", "constraint_data_slew", "clock_max_transition",
              "data_max_transition"}
 DROOP_KEYS = {"watch", "check", "held_1", "held_0"}
@@ -151,6 +156,8 @@ def load(root="."):
         except functions.FunctionError as error:
             raise CellError(f"{path}: {name}: {error}") from error
         cell.droop = _droop(cell, subckt, entry.get("droop", {}), f"{path}: {name}")
+        if cell.enable:
+            cell.drivers = _drivers(cell, subckt, f"{path}: {name}")
         cells.append(cell)
     if not cells:
         raise CellError(f"{path}: no cells")
@@ -171,6 +178,21 @@ def _outputs(entry):
 
 def _check(cell, path):
     where = f"{path}: {cell.name}"
+    if cell.library != "" and cell.library not in LIBRARIES:
+        raise CellError(f"{where}: library must be one of {', '.join(LIBRARIES)}, or left out for the logic library")
+    if not isinstance(cell.latch, bool):
+        raise CellError(f"{where}: latch must be true or false")
+    if cell.latch and not cell.clock:
+        raise CellError(f"{where}: a latch needs clock, the pin that makes it transparent")
+    if cell.latch and cell.dynamic:
+        raise CellError(f"{where}: a latch is static, so it cannot be dynamic")
+    if cell.enable:
+        if not isinstance(cell.enable, str) or cell.enable not in cell.inputs:
+            raise CellError(f"{where}: enable {cell.enable} is not an input")
+        if not cell.latch:
+            raise CellError(f"{where}: a three-state output is handled on latches only")
+        if cell.enable == cell.clock:
+            raise CellError(f"{where}: enable and clock are both {cell.clock}")
     if cell.physical:
         if cell.inputs or cell.outputs or cell.clock:
             raise CellError(f"{where}: a physical cell has only VDD and VSS")
@@ -218,16 +240,31 @@ def _check(cell, path):
         raise CellError(f"{where}: a tie cell has no timing, so no load grid")
 
 
+def _drivers(cell, subckt, where):
+    """Gate net of the one pull-up and the one pull-down transistor on a three-state output."""
+    gates = {"p": set(), "n": set()}
+    for device in subckt.devices:
+        if cell.output in (device.drain, device.source):
+            gates[device.kind].add(device.gate)
+    if any(len(found) != 1 for found in gates.values()):
+        raise CellError(f"{where}: a three-state output needs one pull-up and one pull-down gate, "
+                        f"{cell.output} has {', '.join(sorted(gates['p'])) or 'none'} and "
+                        f"{', '.join(sorted(gates['n'])) or 'none'}")
+    return {1: gates["p"].pop(), 0: gates["n"].pop()}
+
+
 # DROOP
 def _droop(cell, subckt, table, where):
     if not isinstance(table, dict):
         raise CellError(f"{where}: droop must hold one table per held node")
     if table and not cell.sequential:
         raise CellError(f"{where}: droop is for clocked cells only")
+    if table and cell.latch:
+        raise CellError(f"{where}: droop is for dynamic nodes, and a latch holds its state statically")
     for node in table:
         if node not in cell.held:
             raise CellError(f"{where}: droop.{node}: {node} is not a held node ({', '.join(cell.held)})")
-    for node in cell.held:
+    for node in [] if cell.latch else cell.held:
         if node not in table:
             raise CellError(f"{where}: no droop.{node} for held node {node}")
 

@@ -4,7 +4,7 @@ import itertools
 import math
 
 from . import functions, measure
-from .bench import COARSE_STEP, MAX_STEP, Wave, full_ramp
+from .bench import COARSE_STEP, LOWER, MAX_STEP, UPPER, Wave, full_ramp
 
 NS, PF = 1e-9, 1e-12
 PUSHOUT = 1.1           # a constraint holds while the delay grows by at most 10%
@@ -246,6 +246,8 @@ class Register:
         for when, pin, value, slew in sorted(data):
             waves[pin].edge(when, vdd * value, slew * NS)
         waves[cell.clock] = clock
+        if cell.enable:
+            waves[cell.enable] = Wave(vdd)
         return self.bench.run(waves, {cell.output: load * PF}, stop, max_step)
 
     def clock_cross(self, result, near, opening=True):
@@ -623,3 +625,294 @@ class Register:
     def held_rails(self, name, at):
         """Rail (volts) of each held inner node at a time of the last run, a node off both rails failing."""
         return rails(name, {node: self.bench.inner_level(node, at) for node in self.cell.held}, self.vdd)
+
+
+# LATCHES
+
+class Latch(Register):
+    """A static latch, transparent while its clock is at the open level, whose output is driven
+    while its enable is 1 and floats while it is 0. Every run but those of the enable holds it at 1."""
+
+    def __init__(self, bench, cell, grid):
+        super().__init__(bench, cell, grid)
+        self.closed_level = 1 - self.open_level
+
+    def clock_name(self, level):
+        return self.cell.clock if level else f"!{self.cell.clock}"
+
+    # THROUGH THE OPEN LATCH
+    def transparent_arcs(self):
+        cell, grid = self.cell, self.grid
+        timings, powers, capacitance = [], [], {}
+        for pin in cell.data:
+            states = side_states(cell.next_state, pin, cell.data)
+            side, sense = states[0]
+            side = {**side, cell.clock: self.open_level, cell.enable: 1}
+            points = {(i, j): _arc_point(self.bench, pin, cell.output, side, sense, slew, load)
+                      for i, slew in enumerate(grid.slew) for j, load in enumerate(grid.load)}
+            middle = points[len(grid.slew) // 2, 0]
+            capacitance[pin] = (middle["rise_capacitance"], middle["fall_capacitance"])
+
+            def table(key):
+                return _table(grid.slew, grid.load, [[points[i, j][key] for j in range(len(grid.load))]
+                                                     for i in range(len(grid.slew))], 1.0)
+
+            timings.append({"related_pin": pin, "timing_sense": sense, "timing_type": "combinational",
+                            "tables": {key: table(key) for key in
+                                       ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}})
+            powers.append({"related_pin": pin, "template": "power",
+                           "tables": {"rise_power": table("rise_power"), "fall_power": table("fall_power")}})
+        return timings, powers, capacitance
+
+    # CONSTRAINTS TO THE CLOSING EDGE
+    def _closing_frame(self, clock_slew, data_slew):
+        """Load, settle time, closing edge and stop of a constraint run."""
+        load = self.grid.load[1]
+        half = settle_time(load, max(clock_slew, data_slew))
+        closing = START + full_ramp(max(clock_slew, data_slew)) * NS + 0.5 * half
+        return load, half, closing, closing + half
+
+    def _closing_run(self, closing, data, initial, clock_slew, load, stop):
+        """A run that starts with the latch open, so the operating point stores the data, and closes it once."""
+        vdd, cell = self.vdd, self.cell
+        waves = {pin: Wave(vdd * initial.get(pin, 0)) for pin in cell.data}
+        for when, pin, value, slew in sorted(data):
+            waves[pin].edge(when, vdd * value, slew * NS)
+        waves[cell.clock] = Wave(vdd * self.open_level).edge(closing, vdd * self.closed_level, clock_slew * NS)
+        waves[cell.enable] = Wave(vdd)
+        return self.bench.run(waves, {cell.output: load * PF}, stop, COARSE_STEP)
+
+    def setup(self, pin, rising, clock_slew, data_slew, hint=None, step=None):
+        """Least time before the closing edge at which data may move and still be stored, the
+        output following it within PUSHOUT of its delay from a move far from the edge."""
+        cell = self.cell
+        load, half, closing, stop = self._closing_frame(clock_slew, data_slew)
+        new = 1 if rising else 0
+        expected = self.out(self.state(pin, new))
+        if expected == self.out(self.state(pin, 1 - new)):
+            raise CharError(f"{cell.name}: {pin} does not move the output")
+        reference = [None]
+
+        def passes(setup_time):
+            moved = closing - setup_time
+            result = self._closing_run(closing, [(moved, pin, new, data_slew)], self.state(pin, 1 - new),
+                                       clock_slew, load, stop)
+            try:
+                t_data = result.cross(pin, 0.5, rising, moved - full_ramp(data_slew) * NS)
+                delay = result.cross(cell.output, 0.5, bool(expected), t_data - 0.2 * NS) - t_data
+            except measure.MeasureError:
+                return False
+            settled = t_data + 1.5 * delay + 0.1 * NS
+            if settled > stop - 0.1 * NS or (reference[0] is not None and delay > PUSHOUT * reference[0]):
+                return False
+            ok = result.holds(cell.output, expected, settled, stop)
+            if reference[0] is None and ok:
+                reference[0] = delay
+            return ok
+
+        where = _where(pin, "setup", rising, clock_slew, data_slew)
+        return self._search(passes, 0.45 * half, -0.4 * half, hint, step, where) / NS
+
+    def hold(self, pin, rising, clock_slew, data_slew, hint=None, step=None):
+        """Least time after the closing edge at which data may move with the stored output held
+        within 10% of its rail to the end of the run."""
+        cell = self.cell
+        load, half, closing, stop = self._closing_frame(clock_slew, data_slew)
+        moved = 1 if rising else 0
+        kept = 1 - moved
+        expected = self.out(self.state(pin, kept))
+
+        def passes(hold_time):
+            move = closing + hold_time
+            result = self._closing_run(closing, [(move, pin, moved, data_slew)], self.state(pin, kept),
+                                       clock_slew, load, stop)
+            return result.holds(cell.output, expected, min(closing, move - full_ramp(data_slew) * NS / 2), stop)
+
+        where = _where(pin, "hold", rising, clock_slew, data_slew)
+        return self._search(passes, 0.45 * half, -0.4 * half, hint, step, where) / NS
+
+    # DATA PINS
+    def data_power(self, pin):
+        """Energy of data moves while the latch is closed, the larger over both stored values, and
+        while it is open with the output floating. A move through the open latch onto a driven output
+        is its arc's.
+
+        Each run starts with the latch open, so the operating point stores the data, and a closed run
+        shuts it before the data move, because a closed latch at an operating point may store either."""
+        vdd, cell = self.vdd, self.cell
+        load = self.grid.load[1]
+        ramp = full_ramp(DATA_SLEW) * NS
+        settle = settle_time(load, DATA_SLEW)
+        first = START + 0.5 * NS
+        second = first + settle
+        stop = second + settle
+        cases = [(self.closed_level, 1, value, self.clock_name(self.closed_level)) for value in (0, 1)]
+        cases.append((self.open_level, 0, 0, f"{self.clock_name(self.open_level)}&!{cell.enable}"))
+        energy, rise_caps, fall_caps = {}, [], []
+        for clock_level, enable, stored, when in cases:
+            waves = {p: Wave(vdd * v) for p, v in self.sides[pin].items()}
+            waves[pin] = Wave(vdd * stored).edge(first, vdd * (1 - stored), DATA_SLEW * NS).edge(
+                second, vdd * stored, DATA_SLEW * NS)
+            waves[cell.clock] = Wave(vdd * self.open_level)
+            if clock_level != self.open_level:
+                waves[cell.clock].edge(START, vdd * clock_level, DATA_SLEW * NS)
+            waves[cell.enable] = Wave(vdd * enable)
+            result = self.bench.run(waves, {cell.output: load * PF}, stop, COARSE_STEP)
+            for at, end, rising in ((first, second - ramp / 2, not stored), (second, stop, bool(stored))):
+                begin = at - ramp / 2
+                key = "rise" if rising else "fall"
+                energy.setdefault(when, {}).setdefault(key, []).append(self._energy(result, begin, end))
+                charge = abs(result.source_charge(pin, begin, end)) / vdd / PF
+                (rise_caps if rising else fall_caps).append(charge)
+        powers = [{"when": when, "template": None, "tables": {
+            "rise_power": {"values": [[max(found["rise"])]]}, "fall_power": {"values": [[max(found["fall"])]]}}}
+            for when, found in energy.items()]
+        return powers, max(rise_caps), max(fall_caps)
+
+    # ENABLE
+    def _stored(self, pin, value):
+        """Data levels that store value."""
+        return next(self.state(pin, v) for v in (0, 1) if self.out(self.state(pin, v)) == value)
+
+    def enable_run(self, pin, value, slew, load, settled=True):
+        """The enable rising and falling again with the latch open on data that store value. Run
+        within bench.preset, which sets where the floating output starts.
+
+        Returns the result and the windows of both edges, each to the start of the next. The
+        falling edge's window settles for its energy, or, where only the driver's release is
+        timed (settled false), ends 0.5 ns after the ramp."""
+        vdd, cell = self.vdd, self.cell
+        ramp = full_ramp(slew) * NS
+        rise_at = START + ramp
+        fall_at = rise_at + settle_time(load, slew)
+        stop = fall_at + (settle_time(0.0, slew) if settled else ramp / 2 + 0.5 * NS)
+        waves = {p: Wave(vdd * v) for p, v in self._stored(pin, value).items()}
+        waves[cell.clock] = Wave(vdd * self.open_level)
+        waves[cell.enable] = Wave(0.0).edge(rise_at, vdd, slew * NS).edge(fall_at, 0.0, slew * NS)
+        result = self.bench.run(waves, {cell.output: load * PF}, stop)
+        windows = {"rise": (rise_at - ramp / 2, fall_at - ramp / 2 - EDGE_GUARD), "fall": (fall_at - ramp / 2, stop)}
+        return result, windows
+
+    def _energy(self, result, begin, end):
+        leak = result.supply_current(end - 0.1 * NS, end)
+        return self.vdd * (result.supply_charge(begin, end) - leak * (end - begin)) / PF
+
+    def enable_point(self, pin, value, slew, load):
+        """Delay, transition and energy of the output leaving the other rail for value as the enable
+        rises, and the release of its driver as the enable falls again."""
+        cell, vdd = self.cell, self.vdd
+        result, windows = self.enable_run(pin, value, slew, load, settled=False)
+        where = f"{cell.name}: {cell.enable} at slew {slew:g} ns, load {load:g} pF, {value} stored"
+        begin, end = windows["rise"]
+        t_on = result.cross(cell.enable, 0.5, True, begin - 1e-12)
+        energy = self._energy(result, begin, end)
+        if value:
+            energy -= load * vdd * vdd
+        key = "rise" if value else "fall"
+        figures = {f"enable_{key}": (result.cross(cell.output, 0.5, bool(value), begin) - t_on) / NS,
+                   f"enable_{key}_transition": result.slew(cell.output, bool(value), begin) / NS,
+                   f"enable_{key}_power": energy}
+
+        # the released output keeps its level, so the delay and transition are those of the
+        # driver's own gate turning it off
+        begin, end = windows["fall"]
+        if not result.holds(cell.output, value, end - 0.1 * NS, end):
+            raise CharError(f"{where}: the output leaves {value} after the enable falls")
+        t_off = result.cross(cell.enable, 0.5, False, begin - 1e-12)
+        gate = self.bench.wave(cell.drivers[value])
+        key = "fall" if value else "rise"
+        figures[f"disable_{key}"] = (measure.crossing(result.time, gate, 0.5 * vdd, bool(value), begin) - t_off) / NS
+        figures[f"disable_{key}_transition"] = measure.transition(result.time, gate, LOWER * vdd, UPPER * vdd,
+                                                                   bool(value), begin) / NS
+        return figures
+
+    def enable_arcs(self, pin):
+        """Enable and disable arcs and their energy on the grid, and the enable pin's own energy with
+        the output steady and its capacitance, the larger over both stored values."""
+        cell, grid, vdd = self.cell, self.grid, self.vdd
+        points = {(i, j): {} for i in range(len(grid.slew)) for j in range(len(grid.load))}
+        steady = {"rise": [], "fall": [], "rise_capacitance": [], "fall_capacitance": []}
+        ramp = full_ramp(DATA_SLEW) * NS
+        for start, value in ((0.0, 1), (vdd, 0)):
+            with self.bench.preset({cell.output: start}):
+                for (i, slew), (j, load) in itertools.product(enumerate(grid.slew), enumerate(grid.load)):
+                    points[i, j].update(self.enable_point(pin, value, slew, load))
+                result, windows = self.enable_run(pin, 1 - value, DATA_SLEW, grid.load[1])
+            for key, (begin, end) in windows.items():
+                steady[key].append(self._energy(result, begin, end))
+                charge = result.source_charge(cell.enable, begin, begin + ramp + 0.2 * NS)
+                steady[f"{key}_capacitance"].append(abs(charge) / vdd / PF)
+
+        def table(key):
+            return _table(grid.slew, grid.load, [[points[i, j][key] for j in range(len(grid.load))]
+                                                 for i in range(len(grid.slew))], 1.0)
+
+        timings = [
+            {"related_pin": cell.enable, "timing_sense": "positive_unate", "timing_type": "three_state_enable",
+             "tables": {"cell_rise": table("enable_rise"), "rise_transition": table("enable_rise_transition"),
+                        "cell_fall": table("enable_fall"), "fall_transition": table("enable_fall_transition")}},
+            {"related_pin": cell.enable, "timing_sense": "negative_unate", "timing_type": "three_state_disable",
+             "tables": {"cell_rise": table("disable_rise"), "rise_transition": table("disable_rise_transition"),
+                        "cell_fall": table("disable_fall"), "fall_transition": table("disable_fall_transition")}},
+        ]
+        power = {"related_pin": cell.enable, "template": "power",
+                 "tables": {"rise_power": table("enable_rise_power"), "fall_power": table("enable_fall_power")}}
+        pin_power = {"when": None, "template": None, "tables": {
+            "rise_power": {"values": [[max(steady["rise"])]]}, "fall_power": {"values": [[max(steady["fall"])]]}}}
+        return timings, power, pin_power, max(steady["rise_capacitance"]), max(steady["fall_capacitance"])
+
+    def floating_capacitance(self, pin):
+        """Rise and fall capacitance of the output with its driver off, as charge over swing, the
+        larger over both stored values."""
+        cell = self.cell
+        charges = []
+        for value in (0, 1):
+            levels = {**self._stored(pin, value), cell.clock: self.open_level, cell.enable: 0}
+            charges.append(self.bench.output_charge(cell.output, levels, DATA_SLEW * NS))
+        return tuple(max(abs(c[k]) for c in charges) / self.vdd / PF for k in (0, 1))
+
+    # LEAKAGE
+    def leakage(self, pin):
+        """Static power at the operating point of each state. With the output driven, the state names
+        it. With the output floating and the latch closed, the stored value shows on no pin, so the
+        state's figure is the mean over both stored values.
+
+        The open states come first, and their operating points give the rail of each held node
+        for each stored value. A closed state whose operating point lands elsewhere has its held
+        nodes pinned to those rails by sources of their own. The latch is static, so the pinned
+        operating point is the settled state and needs no second figure.
+        """
+        cell = self.cell
+        self.held_rails_of = {}
+        states = []
+        for enable in (1, 0):
+            for clock_level in (self.open_level, self.closed_level):
+                for data_value in (0, 1):
+                    levels = {**self.state(pin, data_value), cell.clock: clock_level, cell.enable: enable}
+                    pins = cell.inputs + ([cell.output] if enable else [])
+                    stored = (self.out(levels),) if clock_level == self.open_level else (0, 1)
+                    powers = {}
+                    for value in stored:
+                        named = {**levels, cell.output: value}
+                        when = functions.minterm({p: named[p] for p in pins})
+                        name = f"{cell.name}: state {when}" + ("" if enable else f", {value} stored")
+                        powers[when] = powers.get(when, []) + [picowatts(name, self.stored_power(name, levels, value))]
+                    states += [{"when": when, "value": sum(values) / len(values)} for when, values in powers.items()]
+        return states
+
+    def stored_power(self, name, levels, value):
+        """Static power in W of the input levels with value stored."""
+        bench, cell, vdd = self.bench, self.cell, self.vdd
+        power, _ = bench.operating_point(levels)
+        volts = {node: bench.op_level(node) for node in cell.held}
+        if levels[cell.clock] == self.open_level:
+            self.held_rails_of[value] = rails(name, volts, vdd)
+            return power
+        if value not in self.held_rails_of:
+            raise CharError(f"{name}: no open state gave the held rails of {value}")
+        wanted = self.held_rails_of[value]
+        on_rails = all(min(abs(v), abs(v - vdd)) <= RAIL_SHARE * vdd for v in volts.values())
+        if on_rails and rails(name, volts, vdd) == wanted:
+            return power
+        power, _ = bench.forced_power(levels, wanted, lambda run: None, SETTLE_STEPS)
+        return power

@@ -22,7 +22,7 @@ FJ = 1e-15
 
 SETTINGS = {"vdd", "period", "clock_slew", "data_slew", "warmup", "held_cycles", "cycles", "seed",
             "max_step", "settle", "quiet"}
-KIT_KEYS = {"outputs", "clock", "opens", "output", "next_state", "tied"}
+KIT_KEYS = {"outputs", "clock", "opens", "output", "next_state", "tied", "wired"}
 
 # Each cycle starts an eighth of a period after a multiple of it, where nothing moves, so the
 # data move in the middle of the low clock phase at 0.875 and of the high phase at 0.375.
@@ -55,6 +55,7 @@ class Part:
     netlist: Path
     ports: list
     tied: dict = field(default_factory=dict)
+    wired: dict = field(default_factory=dict)   # input port to the net of another part's output
 
 
 @dataclass
@@ -112,6 +113,11 @@ def read_settings(root="."):
         unknown = set(entry) - KIT_KEYS
         if unknown:
             raise EnergyError(f"{path}: kit cell {name}: unknown setting {', '.join(sorted(unknown))}")
+        wired = entry.get("wired", {})
+        if not isinstance(wired, dict) or any(
+                not isinstance(source, str) or len(source.split(".")) != 2 or not all(source.split("."))
+                for source in wired.values()):
+            raise EnergyError(f"{path}: kit cell {name}: wired must map input ports to PART.OUTPUT")
     return settings, kits
 
 
@@ -192,14 +198,20 @@ def own_subject(cell, root):
     if missing or set(cell.energy_load) - set(outputs):
         raise EnergyError(f"{cell.name}: energy_load must name exactly the outputs {', '.join(outputs)}")
     function = cell.next_state if cell.sequential else next(iter(cell.outputs.values()))
-    return Subject(cell.name, [Part(cell.name, netlist, ports)], list(cell.inputs), outputs,
+    # the bench reads a three-state output, so its enable is tied on
+    tied = {cell.enable: 1} if cell.enable else {}
+    inputs = [pin for pin in cell.inputs if pin not in tied]
+    return Subject(cell.name, [Part(cell.name, netlist, ports, tied)], inputs, outputs,
                    {pin: cell.energy_load[pin] for pin in outputs}, cell.clock, function, _move(cell),
                    held=list(cell.held))
 
 
 def kit_subject(names, cell, own, kits, root):
-    """The kit cells beside cell in one bench, outputs loaded in the order of the cell's outputs."""
+    """The kit cells beside cell in one bench, outputs loaded in the order of the cell's outputs.
+
+    An output that a later part is wired to is a net inside the bench, loaded by that input only."""
     parts, inputs, outputs, clock, function = [], [], [], "", ""
+    driven = set()
     for name in names:
         if name not in kits:
             raise EnergyError(f"{cell.name}: kit cell {name} has no [energy.kit.{name}] entry")
@@ -207,13 +219,27 @@ def kit_subject(names, cell, own, kits, root):
         netlist = Path(root) / "build/extracted" / f"{name}.spice"
         ports = subckt_ports(netlist, name)
         tied = entry.get("tied", {})
+        wired = entry.get("wired", {})
         part_outputs = _outputs(entry)
-        unknown = (set(part_outputs) | set(tied)) - set(ports)
+        unknown = (set(part_outputs) | set(tied) | set(wired)) - set(ports)
         if unknown:
             raise EnergyError(f"{name}: {', '.join(sorted(unknown))} not among the ports {ports}")
-        parts.append(Part(name, netlist, ports, dict(tied)))
+        nets = {}
+        for port, source in wired.items():
+            if port in tied or port in part_outputs:
+                raise EnergyError(f"{name}: wired port {port} is tied or an output, not an input")
+            part, pin = source.split(".")
+            if (part, pin) not in driven:
+                raise EnergyError(f"{name}: wired {port} = {source}, which is no output of a kit cell "
+                                  f"before it in {', '.join(names)}")
+            nets[port] = pin
+            if pin in outputs:
+                outputs.remove(pin)
+        parts.append(Part(name, netlist, ports, dict(tied), nets))
+        driven |= {(name, pin) for pin in part_outputs}
         outputs += part_outputs
-        inputs += [p for p in ports if p not in ("VDD", "VSS") and p not in part_outputs and p not in tied]
+        inputs += [p for p in ports if p not in ("VDD", "VSS") and p not in part_outputs and p not in tied
+                   and p not in wired]
         clock = clock or entry.get("clock", "")
         function = function or _function(entry)
     if len(outputs) != len(own.outputs):
@@ -356,7 +382,7 @@ class EnergyBench:
         subject = self.subject
         lines = []
         for index, part in enumerate(subject.parts):
-            nodes = [self._node(port, part.tied, copy) for port in part.ports]
+            nodes = [self._node(part.wired.get(port, port), part.tied, copy) for port in part.ports]
             lines.append(f"x{copy}dut{index} {' '.join(nodes)} {part.name}")
         lines.append(f"v{copy}vdd {copy}vdd 0 {self.settings.vdd}")
         lines += [f"c{copy}load{pin.lower()} {copy}{pin.lower()} 0 {subject.loads[pin] * PF:.6g}"

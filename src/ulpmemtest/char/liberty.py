@@ -5,7 +5,7 @@ from pathlib import Path
 
 import jinja2
 
-from .characterise import Register, combinational, combinational_leakage
+from .characterise import Latch, Register, combinational, combinational_leakage
 
 TEMPLATES = Path(__file__).parent / "templates"
 PULSE_MARGIN, PULSE_MARGIN_NS = 0.03, 0.006
@@ -84,7 +84,8 @@ def pulse_widths(register, pin, open_phase, clock_slews):
 
 def measure_cell(bench, cell, grid, log=None):
     """Everything the Liberty file holds of one cell."""
-    entry = {"name": cell.name, "area": cell.area, "physical": cell.physical, "ff": None, "pins": []}
+    entry = {"name": cell.name, "area": cell.area, "physical": cell.physical, "ff": None, "latch": None,
+             "pins": []}
     if cell.physical:
         return entry
     if cell.constant:
@@ -96,9 +97,12 @@ def measure_cell(bench, cell, grid, log=None):
             grid = replace(grid, load=cell.load)
         entry["pins"] = combinational(bench, cell, grid)
         entry["leakage"] = combinational_leakage(bench, cell)
+    elif cell.latch:
+        entry.update(_latch(bench, cell, grid))
     else:
         entry.update(_register(bench, cell, grid))
     for pin in entry["pins"]:
+        pin.setdefault("three_state", None)
         pin.setdefault("timings", [])
         pin.setdefault("powers", [])
         pin.setdefault("clock", False)
@@ -183,3 +187,62 @@ def _register(bench, cell, grid):
     return {"ff": {"clocked_on": clocked_on, "next_state": cell.next_state},
             "pins": [output, clock] + data, "leakage": register.leakage(slowest),
             "slowest": slowest}
+
+
+def _latch(bench, cell, grid):
+    latch = Latch(bench, cell, grid)
+    middle_slew = grid.clock_slew[len(grid.clock_slew) // 2]
+    slowest = latch.slowest_pin(middle_slew, grid.load[1])
+
+    # output
+    through, through_powers, through_caps = latch.transparent_arcs()
+    clock_timing, clock_power = latch.clock_arcs(slowest)
+    enable_timings, enable_power, enable_pin_power, enable_rise, enable_fall = latch.enable_arcs(slowest)
+    rise, fall = latch.floating_capacitance(slowest)
+    output = {"name": cell.output, "direction": "output", "function": "IQ", "three_state": f"!{cell.enable}",
+              "max_capacitance": grid.load[-1], "capacitance": (rise + fall) / 2, "rise_capacitance": rise,
+              "fall_capacitance": fall, "timings": through + [clock_timing] + enable_timings,
+              "powers": through_powers + [clock_power, enable_power]}
+
+    # clock pin, whose closed level has no width to keep
+    clock_powers, clock_rise, clock_fall = latch.clock_power(slowest)
+    open_width = [margin(w) for w in pulse_widths(latch, slowest, True, grid.clock_slew)]
+    key = "rise_constraint" if cell.opens == "rise" else "fall_constraint"
+    clock = {"name": cell.clock, "direction": "input", "clock": True,
+             "capacitance": (clock_rise + clock_fall) / 2, "rise_capacitance": clock_rise,
+             "fall_capacitance": clock_fall, "max_transition": grid.clock_max_transition,
+             "timings": [{"related_pin": cell.clock, "timing_type": "min_pulse_width", "template": "pulse_width",
+                          "tables": {key: {"index_1": list(grid.clock_slew), "values": [open_width]}}}],
+             "powers": clock_powers}
+
+    # constraints to the closing edge, on the slowest data pin
+    closing = "falling" if cell.opens == "rise" else "rising"
+
+    def table(measure, rising):
+        rows = []
+        for i, data_slew in enumerate(grid.constraint_data_slew):
+            rows.append([])
+            for j, clock_slew in enumerate(grid.constraint_slew):
+                hint, step = predicted(rows, i, j)
+                rows[i].append(measure(slowest, rising, clock_slew, data_slew, hint, step))
+        return {"index_1": list(grid.constraint_data_slew), "index_2": list(grid.constraint_slew), "values": rows}
+
+    constraints = [_constraint(cell.clock, f"{kind}_{closing}",
+                               {"rise_constraint": table(measure, True), "fall_constraint": table(measure, False)})
+                   for kind, measure in (("setup", latch.setup), ("hold", latch.hold))]
+
+    data = []
+    for pin in cell.data:
+        powers, rise, fall = latch.data_power(pin)
+        rise, fall = max(rise, through_caps[pin][0]), max(fall, through_caps[pin][1])
+        data.append({"name": pin, "direction": "input", "capacitance": (rise + fall) / 2,
+                     "rise_capacitance": rise, "fall_capacitance": fall,
+                     "max_transition": grid.data_max_transition,
+                     "timings": [dict(t) for t in constraints], "powers": powers})
+
+    enable = {"name": cell.enable, "direction": "input", "capacitance": (enable_rise + enable_fall) / 2,
+              "rise_capacitance": enable_rise, "fall_capacitance": enable_fall,
+              "max_transition": grid.data_max_transition, "powers": [enable_pin_power]}
+    return {"latch": {"enable": cell.clock if cell.opens == "rise" else f"!{cell.clock}",
+                      "data_in": cell.next_state},
+            "pins": [output, clock] + data + [enable], "leakage": latch.leakage(slowest), "slowest": slowest}

@@ -20,8 +20,9 @@ FAILURES = (CharError, MeasureError, SimulationError, cell_table.CellError, droo
             energy.EnergyError, ValueError)
 
 
-def library_name(corner):
-    return f"ulm_{corner.name}"
+def library_name(corner, library=""):
+    """Name of the Liberty file of a library at a corner, the logic library's without a library name."""
+    return f"ulm_{library}_{corner.name}" if library else f"ulm_{corner.name}"
 
 
 def characterise_corner(key, root, out, only=None):
@@ -40,10 +41,16 @@ def characterise_corner(key, root, out, only=None):
             bench = Bench(session, cell, corner, root / "build/extracted" / f"{cell.name}.spice")
         measured.append(measure_cell(bench, cell, grid))
         print(f"char {key}: {cell.name:16} {time.process_time() - started:6.1f} s", flush=True)
-    # a run over some cells only writes beside the library, never over it
-    lib = out / ("char/partial" if only else "lib") / f"{library_name(corner)}.lib"
-    lib.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_text(render(library_name(corner), corner, grid, measured))
+    # a run over some cells only writes beside the libraries, never over them
+    libraries = {}
+    for cell, entry in zip(cells, measured):
+        libraries.setdefault(cell.library, []).append(entry)
+    written = []
+    for library, entries in libraries.items():
+        lib = out / ("char/partial" if only else "lib") / f"{library_name(corner, library)}.lib"
+        lib.parent.mkdir(parents=True, exist_ok=True)
+        lib.write_text(render(library_name(corner, library), corner, grid, entries))
+        written.append(str(lib))
     figures = out / "char" / f"{corner.name}.json"
     figures.parent.mkdir(parents=True, exist_ok=True)
     figures.write_text(json.dumps(measured, indent=1))
@@ -63,7 +70,7 @@ def characterise_corner(key, root, out, only=None):
             check = droop.integral_check(session, droop.CORNERS[key], root)
         (out / "char" / f"droop_{key}.json").write_text(json.dumps({"rows": rows, "integral": check}, indent=1))
         print(f"char {key}: {'droop':16} {time.process_time() - started:6.1f} s", flush=True)
-    return str(lib)
+    return ", ".join(written)
 
 
 def _worker(key, root, out, only, queue):
@@ -107,12 +114,14 @@ def char(corners, root=".", out="build", only=None):
     if failed:
         return 1
     if "tt" in corners and not only:
-        typical = library_name(CORNERS["tt"])
         try:
             grid, cells = cell_table.load(root)
-            names = [cell.name for cell in cells if not cell.physical and (not only or cell.name in only)]
-            written = write_models(Path(out) / "lib" / f"{typical}.lib", Path(root) / "verilog",
-                                   Path(out) / "verilog", names, f"lib/{typical}.lib")
+            written = []
+            for library in dict.fromkeys(cell.library for cell in cells if not cell.physical):
+                typical = library_name(CORNERS["tt"], library)
+                names = [cell.name for cell in cells if not cell.physical and cell.library == library]
+                written += write_models(Path(out) / "lib" / f"{typical}.lib", Path(root) / "verilog",
+                                        Path(out) / "verilog", names, f"lib/{typical}.lib")
         except (SpecifyError, cell_table.CellError, OSError) as error:
             print(f"ulpmemtest char: specify: {error}", file=sys.stderr)
             return 1

@@ -41,6 +41,32 @@ def _ps(value):
     return f"{value:.3f}"
 
 
+def _three_state(pin):
+    """One path of six delays (01, 10, 0z, z1, 1z, z0) from the enable of a three-state output.
+
+    The enable never moves the output from one rail to the other, so 01 and 10 repeat z1 and z0.
+    """
+    arcs = {timing.attributes.get("timing_type"): timing for timing in pin.find("timing")
+            if timing.attributes.get("timing_type", "").startswith("three_state_")}
+    if not arcs:
+        return []
+    name = pin.names[0]
+    if set(arcs) != {"three_state_enable", "three_state_disable"}:
+        raise SpecifyError(f"{name}: three-state arcs {', '.join(sorted(arcs))}, not one enable and one disable")
+    enable, disable = arcs["three_state_enable"], arcs["three_state_disable"]
+    related = enable.attributes["related_pin"]
+    if disable.attributes["related_pin"] != related:
+        raise SpecifyError(f"{name}: enabled by {related}, disabled by {disable.attributes['related_pin']}")
+    delays = {}
+    for key, timing, table in (("z1", enable, "cell_rise"), ("z0", enable, "cell_fall"),
+                               ("0z", disable, "cell_rise"), ("1z", disable, "cell_fall")):
+        if not timing.find(table):
+            raise SpecifyError(f"{name}: {timing.attributes['timing_type']} from {related} lacks {table}")
+        delays[key] = _ps(_at(timing.find(table)[0], load=LOAD))
+    order = ("z1", "z0", "0z", "z1", "1z", "z0")
+    return [f"    ({related} => {name}) = ({', '.join(delays[key] for key in order)});"]
+
+
 def block(cell):
     lines = []
     clock = next((p for p in cell.find("pin") if p.attributes.get("clock") == "true"), None)
@@ -68,8 +94,10 @@ def block(cell):
                     lines.append(f"    $hold({edge} {related}, {data}, {_ps(value)});")
             elif kind == "min_pulse_width":
                 for key, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
-                    value = _at(timing.find(key)[0], slew=SLEW)
-                    lines.append(f"    $width({edge} {related}, {_ps(value)});")
+                    if timing.find(key):
+                        value = _at(timing.find(key)[0], slew=SLEW)
+                        lines.append(f"    $width({edge} {related}, {_ps(value)});")
+        lines += _three_state(pin)
     if clock is None and any("$" in line for line in lines):
         raise SpecifyError(f"{cell.names[0]}: constraints but no clock pin")
     return lines

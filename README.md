@@ -9,7 +9,7 @@ Both commands do the whole set-up on a fresh machine (a Python virtual environme
 | Command | What it does |
 | --- | --- |
 | `make library` | builds every cell with both solvers into build/ (GDS and LEF) |
-| `make check` | builds and characterises the library, routes block f10 and measures its energy, runs the tests on what was built, runs the sign-off, the stress cases and the block cases, then prints signoff/pending |
+| `make check` | builds and characterises the library, routes block f10 and measures its energy, runs the tests on what was built, runs the sign-off of the logic and the memory configurations, the stress cases and the block cases, then prints signoff/pending |
 | `make corners` | Liberty, energy and droop at ff_1p32V_m40C, sf_1p20V_25C and fs_1p20V_25C into build/corners (not part of `make check`) |
 
 .ci/run installs the Debian packages first and then runs `make check`. After a change to a layout, `make lef` copies the rebuilt abstracts into lef/ for commit, and after a change to a cell, `make views` copies the rebuilt Liberty files and Verilog models into lib/ and verilog/.
@@ -41,13 +41,13 @@ Only a last line of SIGNOFF PASS from `signoff run` means the library is signed 
 
 ## Layout synthesis
 
-`ulpmemtest synth CELL --solver cpsat` (or `--all`, or `--solver z3`) reads cdl/CELL.cdl and the recipe cells/CELL.py and writes build/gds/SOLVER/CELL.gds and the LEF (build/lef/CELL.lef for CP-SAT, build/lef/z3/CELL.lef for z3). Devices wider than a band are folded into the least count of equal fingers on the 5 nm grid, and gates longer than 0.36 um take whole extra slots. z3 gives each finger a start slot and an orientation so that neighbours share diffusion, and minimises in order the width, the P and N gates of one net that do not line up, the sum of net spans, and finally the slot order by name. The router gives each net a Metal1 trunk on one of tracks 2 to 10 and each terminal a stub on Metal1 or, where a trunk is in the way, on Metal2. It minimises Metal2 length, then Metal1 length, then the option order by net name, so the optimum is unique and both solvers return the same layout. doc/synthesis.md gives the models.
+`ulpmemtest synth CELL --solver cpsat` (or `--all`, or `--solver z3`) reads cdl/CELL.cdl and the recipe cells/CELL.py and writes build/gds/SOLVER/CELL.gds and the LEF (build/lef/CELL.lef for CP-SAT, build/lef/z3/CELL.lef for z3). Devices wider than a band are folded into the least count of equal fingers on the 5 nm grid, and gates longer than 0.36 um take whole extra slots. z3 gives each finger a start slot and an orientation so that neighbours share diffusion, and minimises in order the width, the P and N gates of one net that do not line up, the sum of net spans, and finally the slot order by name. The router gives each net a Metal1 trunk on one of tracks 2 to 10 and each terminal a stub on Metal1 or, where a trunk is in the way, on Metal2. It minimises Metal2 length, then Metal1 length, then the option order by net name, so the optimum is unique and both solvers return the same layout. A placement can leave the router no solution (a latch with a three-state read port does). When routing is proven infeasible, the nets are dropped one at a time in name order while the rest stay unroutable, and the placement of every finger that touches the nets that remain is cut at that width. Placement is then solved again from the start under all cuts, to a proven optimum. Each step of this is a proof, so both solvers make the same cuts and reach the same layout. After 32 cuts the cell fails as a reached limit, and a cell whose every placement is cut fails as infeasible. doc/synthesis.md gives the models.
 
 Every solve is single-threaded, seeded and bounded by a count (z3 resource limit, CP-SAT conflicts and deterministic time). An unknown result, a reached limit or infeasibility fails the cell with its name and leaves no GDS or LEF behind. `--all` goes on with the other cells, marks the failures in --stats and exits non-zero if any cell failed.
 
 ## Characterisation
 
-`make char` runs `signoff extract` and then `ulpmemtest char --corner tt --corner ss`, which measures every cell of cells/char.toml on its extracted netlist in one ngspice session per corner, both corners at once, and prints each cell as it finishes. It writes build/lib/ulm_tt_1p20V_25C.lib and build/lib/ulm_ss_1p08V_125C.lib and the Verilog models with their specify blocks in build/verilog. A failed simulation or measurement fails the corner with the cell named, and no file of that corner is written. A full run also writes the energy per cycle of every cell beside its kit cell at 1.2 V and 10 MHz (build/reports/energy_tt_1p20V_25C.md and energy_ss_1p20V_125C.md) and the lowest clock rate from dynamic-node droop at 125 C (build/reports/droop.md), which `make views` copies to reports/. `make corners` runs the same command at ff, sf and fs into build/corners. CI never makes Liberty at those corners, and runs only their spec rows (signoff/ulm_corners.toml). `--cell NAME` measures some cells only and writes their Liberty into build/char/partial, never over the library, and leaves energy and droop out. doc/characterisation.md gives the measurements.
+`make char` runs `signoff extract` and then `ulpmemtest char --corner tt --corner ss`, which measures every cell of cells/char.toml on its extracted netlist in one ngspice session per corner, both corners at once, and prints each cell as it finishes. It writes build/lib/ulm_tt_1p20V_25C.lib and build/lib/ulm_ss_1p08V_125C.lib for the logic cells, build/lib/ulm_mem_tt_1p20V_25C.lib and build/lib/ulm_mem_ss_1p08V_125C.lib for the memory cells, and the Verilog models with their specify blocks in build/verilog. A failed simulation or measurement fails the corner with the cell named, and no file of that corner is written. A full run also writes the energy per cycle of every cell beside its kit cell at 1.2 V and 10 MHz (build/reports/energy_tt_1p20V_25C.md and energy_ss_1p20V_125C.md) and the lowest clock rate from dynamic-node droop at 125 C (build/reports/droop.md), which `make views` copies to reports/. `make corners` runs the same command at ff, sf and fs into build/corners. CI never makes Liberty at those corners, and runs only their spec rows (signoff/ulm_corners.toml). `--cell NAME` measures some cells only and writes their Liberty into build/char/partial, never over the library, and leaves energy and droop out. doc/characterisation.md gives the measurements.
 
 `make entries` then simulates every internal_power entry of both Liberty files again in plain ngspice decks (`benches/power/entries.py tt ss`, one process per corner) and writes build/char/entries_tt.json and entries_ss.json, and tests/test_power_entries.py holds the committed Liberty files to those figures.
 
@@ -67,9 +67,9 @@ Every solve is single-threaded, seeded and bounded by a count (z3 resource limit
 | cells/ | recipes (pins, tracks, fixed width of tap and fill cells) |
 | src/ulpmemtest/ | the command line, with one sub-package for each command: synth (layout synthesis), char (characterisation, energy and droop) and block (cover, netlist, launch-edge rule, OpenROAD, stream and Icarus) |
 | lef/ | committed LEF, held equal to the rebuilt one |
-| lib/ | Liberty at tt_1p20V_25C and ss_1p08V_125C from `ulpmemtest char`, held equal to the rebuilt files within 1% |
+| lib/ | Liberty at tt_1p20V_25C and ss_1p08V_125C from `ulpmemtest char`, the logic cells in ulm_CORNER.lib and the memory cells in ulm_mem_CORNER.lib, held equal to the rebuilt files within 1% |
 | verilog/ | Verilog models, each cell with arcs carrying a specify block generated from the typical Liberty file |
-| signoff/ | sign-off configurations (ulm.toml for the library, ulm_corners.toml for the fast-corner bench rows, ulm_stress.toml for the stress cases, ulm_blocks.toml for the block cases, ulm_design.toml for the design benches, which `signoff sim` runs and no CI run judges), locked limits and the pending list |
+| signoff/ | sign-off configurations (ulm.toml for the logic cells, ulm_mem.toml for the memory cells, ulm_corners.toml for the fast-corner bench rows, ulm_stress.toml for the stress cases, ulm_blocks.toml for the block cases, ulm_design.toml for the design benches, which `signoff sim` runs and no CI run judges), locked limits and the pending list |
 | tests/ | unit tests, with their inputs in tests/cases/ (tests/cases/stress holds the synthesis stress netlists, signed off by signoff/ulm_stress.toml, and tests/cases/block the block cases). Some tests judge what the build wrote (both solvers' layouts, the energy and droop figures of char, the second simulation of the internal_power entries), so they run after `make char`, `make entries` and `make stress-layouts` |
 | blocks/, flow/ | block definitions, and the OpenROAD and KLayout scripts of the block command |
 | benches/ | SPICE decks: sizing (schematic), dynamic (the dynamic cells, schematic and extracted, their constraints and late inputs), flop (the flip-flop and its clock slew limit, with chains.py, which writes the chain sweep decks), clock (ulm_clkbuf_x8 on the f10 clock net), tie (ulm_tie after a supply ramp), block (the clock period and the energy per cycle of a routed block), power (every internal_power entry simulated again), review. No deck names its corner: the design decks are benches of signoff/ulm_design.toml, and `signoff sim` supplies models, temperature, supply and cells (reports/benches.md) |

@@ -51,9 +51,28 @@ Leakage of a register is the static power at the DC operating point of each cloc
 
 The second figure of each such state comes from a transient of the same pinned state started from zero node voltages. The run is made four times longer from 200 ns until the mean power over its last tenth lies within 1% of that of the run before (at most 51.2 us, after which the corner fails with the cell and state named), and that last tenth is the figure. Two tenths of one short run can agree while a slow node is still far from its end (row N6). The pinned circuit is loaded once for the operating point and all its settling runs. High-impedance nodes between off transistors settle there with time constants of about a microsecond, so the settled run approaches the operating point from above or below and stops within a few percent of it. tests/test_char.py holds the two figures of every such state in build/char within 25%. The two share the sum of source powers, so the check catches an operating point that ngspice solves to another state, not a wrong sum.
 
+## Latch bit
+
+ulm_latbit_x1 is a latch group on WE with data_in D, transparent while WE = 1, and its output RBL carries the function of the latch state with three_state "!RE". Its Liberty goes into lib/ulm_mem_tt_1p20V_25C.lib and lib/ulm_mem_ss_1p08V_125C.lib, which the same char run writes for every cell that cells/char.toml marks with library = "mem", because signoff judges every cell of a configuration's Liberty files and the memory cells are signed off in signoff/ulm_mem.toml. RE is held at 1 in every run but those of the enable.
+
+| Figure | Run | Pass or measure |
+| --- | --- | --- |
+| D to RBL | D moves with the latch open | 50% to 50%, on the data slew and load grid |
+| WE to RBL | WE rises onto data that store the other value | as the register's opening edge |
+| setup_falling | D moves a time s before WE falls, the run starting open | RBL follows within 1.1 times its delay and holds to the end |
+| hold_falling | D moves a time h after WE falls | RBL stays within 10% of the stored rail to the end |
+| min_pulse_width, WE high | as the register's open level | the new value is stored |
+| three_state_enable | RE rises with RBL starting at the other rail, as signoff starts it | 50% of RE to 50% of RBL |
+| three_state_disable | RE falls and RBL keeps its level | 50% of RE to 50% of the gate that turns the driver off |
+| RBL capacitance | RE = 0, a source moves RBL rail to rail | charge over swing, the larger of both stored values |
+
+A released output does not move, so the disable delay is that of the driver's own gate. A driven 1 is released when reb rises through the inverter of RE, and a driven 0 when RE itself turns MN7 off, which gives a 0 to Z delay of zero at every point, as for a kit cell whose enable drives the output device directly. signoff arcs does not simulate three_state_disable or the RE pin's energy, and does not compare an output's capacitance, so benches/power/entries.py simulates every disable entry and the RBL capacitance again beside the internal_power entries, and tests/test_power_entries.py holds them within 5% or 2 ps. With RE = 0 and WE = 0 the stored bit shows on no pin, so each such leakage state is the mean over both stored values.
+
 ## Energy per cycle
 
 A full char run also measures the energy per cycle per bit of every cell at 1.2 V and a 10 MHz clock, at both corners, and runs the nearest kit cell through the same bench on its `signoff extract` netlist with the same load. The load of each cell is its mean load in the routed block f10 (cells/char.toml). Energy is the charge drawn from VDD over the counted cycles times VDD, plus the charge that each input source, the clock included, delivers while it rises, times VDD. A source gives that charge back on its falling edge, so its net charge over whole cycles says nothing (design review, R4). The VDD share, the clock share, the data share and the leakage are given apart.
+
+ulm_latbit_x1 runs as a register clocked by WE, with RE tied to 1 so that RBL is driven, and RBL carries the load of a read bitline. The kit has no latch with a three-state output, so sg13g2_dlhq_1 (clocked by GATE) drives the A input of sg13g2_ebufn_2, whose TE_B is tied low, and the net between them is loaded by that input alone (wired in cells/char.toml).
 
 At activity 0 the inputs are held for 4 cycles, once with the output at 0 and once at 1, each state reached with the fewest inputs at 1. At activity 0.5 each data input toggles exactly 16 times in 32 cycles, in positions drawn with a fixed seed (design review, C4), and the output rises are counted. Data move in the middle of the low clock phase, and for ulm_andp4_x1 in the middle of the high phase, as the timing convention allows. Two warm-up cycles come first. ngspice chooses its own steps up to 2 ns, and halving that limit twice moved no total by more than 0.2%.
 

@@ -1,7 +1,7 @@
 <!-- Written by ulpmemtest char from build/extracted; do not edit -->
 # Energy per cycle
 
-Each figure is the energy per cycle per bit at 1.2 V and a clock period of 100 ns, from VDD and from each input source while it rises. Activity 0 runs 4 cycles with the inputs held, activity 0.5 runs 32 cycles in which each data input toggles exactly 16 times, and the shares are those of activity 0.5. Leakage is the mean static power of the held states, each held inner node pinned to its rail, times the period. Each kit cell carries the load of the cell above it. The figures come from `ulpmemtest char` of 2026-12-20 on the netlists of `signoff extract`, ours and the kit's.
+Each figure is the energy per cycle per bit at 1.2 V and a clock period of 100 ns, from VDD and from each input source while it rises. Activity 0 runs 4 cycles with the inputs held, activity 0.5 runs 32 cycles in which each data input toggles exactly 16 times, and the shares are those of activity 0.5. Leakage is the mean static power of the held states, each held inner node pinned to its rail, times the period. Each kit cell carries the load of the cell above it. The figures come from `ulpmemtest char` of 2026-12-21 on the netlists of `signoff extract`, ours and the kit's.
 
 ## mos_ss at 125 C
 
@@ -23,5 +23,7 @@ Each figure is the energy per cycle per bit at 1.2 V and a clock period of 100 n
 | sg13g2_or4_1 | 0.102 | 0.124 | 4.42 | 1.76 | 0 | 2.66 | 0.113 | 2 |  |
 | ulm_andp4_x1 | 17.2 | 5.11 | 18.6 | 10.8 | 6.87 | 0.932 | 0.0613 | 2 | 4.31 |
 | sg13g2_and4_1 | 0.0622 | 0.189 | 4.31 | 1.63 | 0 | 2.68 | 0.127 | 2 |  |
+| ulm_latbit_x1 | 9.09 | 8.45 | 18.2 | 13 | 4.48 | 0.662 | 0.061 | 8 | 0.42 |
+| sg13g2_dlhq_1 + sg13g2_ebufn_2 | 23.2 | 23 | 43.8 | 38.8 | 4.06 | 0.938 | 0.326 | 8 |  |
 
 The ratio ours / kit runs from 0.09 (ulm_tie) to 6.66 (ulm_orp8_x1).

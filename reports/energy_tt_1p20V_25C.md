@@ -1,7 +1,7 @@
 <!-- Written by ulpmemtest char from build/extracted; do not edit -->
 # Energy per cycle
 
-Each figure is the energy per cycle per bit at 1.2 V and a clock period of 100 ns, from VDD and from each input source while it rises. Activity 0 runs 4 cycles with the inputs held, activity 0.5 runs 32 cycles in which each data input toggles exactly 16 times, and the shares are those of activity 0.5. Leakage is the mean static power of the held states, each held inner node pinned to its rail, times the period. Each kit cell carries the load of the cell above it. The figures come from `ulpmemtest char` of 2026-12-20 on the netlists of `signoff extract`, ours and the kit's.
+Each figure is the energy per cycle per bit at 1.2 V and a clock period of 100 ns, from VDD and from each input source while it rises. Activity 0 runs 4 cycles with the inputs held, activity 0.5 runs 32 cycles in which each data input toggles exactly 16 times, and the shares are those of activity 0.5. Leakage is the mean static power of the held states, each held inner node pinned to its rail, times the period. Each kit cell carries the load of the cell above it. The figures come from `ulpmemtest char` of 2026-12-21 on the netlists of `signoff extract`, ours and the kit's.
 
 ## mos_tt at 25 C
 
@@ -23,5 +23,7 @@ Each figure is the energy per cycle per bit at 1.2 V and a clock period of 100 n
 | sg13g2_or4_1 | 0.0195 | 0.00775 | 4.4 | 1.67 | 0 | 2.73 | 0.0145 | 2 |  |
 | ulm_andp4_x1 | 16.9 | 4.9 | 18.3 | 10.4 | 6.92 | 0.941 | 0.00784 | 2 | 4.27 |
 | sg13g2_and4_1 | 0.0133 | 0.0209 | 4.28 | 1.53 | 0 | 2.75 | 0.0212 | 2 |  |
+| ulm_latbit_x1 | 9.05 | 8.44 | 18.1 | 12.9 | 4.56 | 0.65 | 0.00982 | 8 | 0.41 |
+| sg13g2_dlhq_1 + sg13g2_ebufn_2 | 23.1 | 22.9 | 43.7 | 38.6 | 4.18 | 0.965 | 0.0612 | 8 |  |
 
 The ratio ours / kit runs from 0.09 (ulm_tie) to 6.58 (ulm_orp8_x1).
