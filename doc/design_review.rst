@@ -349,7 +349,7 @@ Before the memory cells were started, the plan's arrays, sense, ROM coding, sign
      - Char took 751 s a corner on 2 cores, 619 s of it in the three registers. Two more registers and the sense add about 600 s a corner, and a second whole sign-off and an array block follow. With the pytest stage at 5.2 min the stages add up to about 65 min against 60, and Liberty at ff, sf and fs in CI would add more than 30 min.
      - high
      - Fixed for the logic part. pytest judges what the build wrote, a register's constraint search starts from the neighbouring grid point and stops at 1 ps or 2% of the edge, and Liberty at ff, sf and fs comes from `make corners` only.
-     - The clean-clone .ci/run of commit 372d3ed on 2 cores (reports/char.md): 24.5 min in all, char 373 s with every register under 100 s a corner, pytest 26 s, which leaves about 35 min for the memory configuration.
+     - The clean-clone .ci/run of commit 372d3ed on 2 cores: 24.5 min in all, char 373 s with every register under 100 s a corner, pytest 26 s, which left about 35 min for the memory configuration. The clean-clone run of faf1d31 with the latch bit and signoff/ulm_mem.toml took 42.5 min on 2 cores of a shared machine, with synthesis at 8.2 min against its 4 min and char at 650 s (reports/char.md).
 
 Review of the changed characterisation note
 -------------------------------------------
@@ -445,3 +445,45 @@ Two random mutation draws on copies of the project (one of them with seed 202612
      - low
      - Fixed. Each block states its table point, and every delay, setup, hold and width of every committed model must equal the Liberty entry there.
      - tests/test_specify_models.py, with that change and nine others on copies of the models.
+
+Review of the latch bit
+-----------------------
+
+ulm_latbit_x1 went to one fresh reviewer with the specification, the plan and the cell's sizing note and schematic, before any array exists. The reviewer worked a column of eight bits in schematic ngspice with its own stand-ins for the word line drivers and the capture register, and reproduced the note's read edges at ss within 7 ps. Row L1 was then checked against the extracted cell through its ss Liberty file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The rising RBL edge, from RE and from D through the open latch, meets the 0.5 ns data max_transition at ss by 25 ps (475 ps) only with schematic read pins of 0.549 fF. The reviewer's column reached 496 ps with 0.1 fF more on each pin and 524 ps with 0.2 fF. The extracted pin is 1.261 fF at ss (Liberty), so the column is 6.82 fF of wire, 1.90 fF of register and 8.83 fF of seven bits, 17.55 fF in all, where the ss Liberty gives a rise transition of 0.662 ns.
+     - high
+     - Open. The driver is resized on the extracted column, or the column gets a buffer before the capture register, with the latch array, whose routed column gives the real load. The reviewer found MP7 at 0.42 um and MP6 at 0.84 um at 436 ps with 0.2 fF more on each pin, short of the 0.7 fF that extraction adds. The falling edge is 0.457 ns by the same Liberty reading.
+     - Pending as open:review:latbit_rbl_rise. The array bench of the latch array at ss carries the fix.
+   * - L2
+     - Nothing bounds a WE pulse that must not write. With ideal 40 ps edges at the pin, 61 ps (stored 1) and 70 ps (stored 0) overwrite the bit at ss, and 33 ps and 34 ps at ff and -40 C. A glitch of a clock-gated decode on an unselected word is such a pulse.
+     - medium
+     - Binds the latch array. Its write word line is a decode gated by one clock level with the decode settled before that level opens, so no runt reaches WE, and the array bench at ff checks every unselected word. Liberty gives min_pulse_width high on WE at tt and ss.
+     - The array bench of the latch array, pending as unbuilt:chip:latch_array_8x8.
+   * - L3
+     - The sizing benches load WE and RE with four bits and 2 fF, where a word line carries eight bits and its wire. With eight bits and 6 fF the RE edge goes from 168 ps to 351 ps and the RBL fall from 338 ps to 372 ps at ss in the reviewer's runs. The rise does not change.
+     - low
+     - None needed for the cell, because the fall keeps its margin. The latch array drives its word lines from its own drivers with the routed load.
+     - The array bench of the latch array.
+   * - L4
+     - The note's ss energy column is at the Liberty supply of 1.08 V, while the library reports energy at 1.2 V at every corner.
+     - low
+     - Fixed in the note, which labels the column. The energy row of the library runs at 1.2 V (reports/energy_ss_1p20V_125C.md).
+     - The note.
+   * - L5
+     - The note's idle leakage of 175 pA at tt could not be reproduced. The reviewer's operating points give 53 to 88 pA over the eight states of q, D and RBL, and the tt Liberty gives 91.9 pW (68.6 to 128.0 pW a state), about 77 pA at 1.2 V.
+     - low
+     - Fixed in the note. Its figure is the supply current of the cell at the end of an idle cycle of its energy bench, with the array's drivers and neighbours attached, and not an operating point of the cell alone. The note gives the Liberty figure beside it, and the leakage of the library is that of Liberty and of the energy bench, both taken at operating points.
+     - Liberty leakage states of ulm_latbit_x1, compared by signoff arcs within 1.35.
+
+Found sound by the same reading: the driver-off RBL capacitance in schematic (0.548 fF for either stored value), the kit's Metal2 figures and the column sums, the read energy at tt (20.95 fJ against 21.42 fJ for a read of a 1), the skewed corners (no read edge worse than at ss), the hold of D to the falling edge of WE at ff (-34 to -126 ps), and the feedback inverter, which fights a write of 1 only during the delay of the web inverter. Not reached: the extracted layout, the capture register's own hold against an RE launched at ff, and mismatch.
