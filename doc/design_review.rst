@@ -463,7 +463,7 @@ ulm_latbit_x1 went to one fresh reviewer with the specification, the plan and th
    * - L1
      - The rising RBL edge, from RE and from D through the open latch, meets the 0.5 ns data max_transition at ss by 25 ps (475 ps) only with schematic read pins of 0.549 fF. The reviewer's column reached 496 ps with 0.1 fF more on each pin and 524 ps with 0.2 fF. The extracted pin is 1.261 fF at ss (Liberty), so the column is 6.82 fF of wire, 1.90 fF of register and 8.83 fF of seven bits, 17.55 fF in all, where the ss Liberty gives a rise transition of 0.662 ns.
      - high
-     - Open. The driver is resized on the extracted column, or the column gets a buffer before the capture register, with the latch array, whose routed column gives the real load. The reviewer found MP7 at 0.42 um and MP6 at 0.84 um at 436 ps with 0.2 fF more on each pin, short of the 0.7 fF that extraction adds. The falling edge is 0.457 ns by the same Liberty reading.
+     - Open. The driver is resized on the extracted column, or the column gets a buffer before the capture register, with the latch array, whose routed column gives the real load. The reviewer found MP7 at 0.42 um and MP6 at 0.84 um at 436 ps with 0.2 fF more on each pin, short of the 0.7 fF that extraction adds. A schematic run with 0.712 fF added to every pin at ss (671 ps for the cell as sized, against 662 ps by Liberty) gave 500 ps for MP6 at 0.84 um with MP7 at 0.42 um and 450 ps for MP6 at 1.20 um with MP7 at 0.42 um, which a wider MP7 then loads further once extracted. The falling edge is 0.457 ns by the same Liberty reading.
      - Pending as open:review:latbit_rbl_rise. The array bench of the latch array at ss carries the fix.
    * - L2
      - Nothing bounds a WE pulse that must not write. With ideal 40 ps edges at the pin, 61 ps (stored 1) and 70 ps (stored 0) overwrite the bit at ss, and 33 ps and 34 ps at ff and -40 C. A glitch of a clock-gated decode on an unselected word is such a pulse.

@@ -139,7 +139,7 @@ RBL is taken at the register end of the column. The stored values of the six qui
 | 600 | 606 | written | written |
 | 1000 | 1006 | written | written |
 
-The shortest WE pulse that writes both values at ss is 187 ps at the pin, from a 215 ps pulse at the driver input, and 179 ps fails to write 0. A write of 1 still succeeds at 164 ps and fails at 134 ps. WE rises in 183 ps and falls in 127 ps at the pin at ss (20% to 80%), and the array's word line drivers must give a WE pulse of at least 0.19 ns with edges no slower than these.
+The shortest WE pulse that writes both values at ss is 187 ps at the pin, from a 215 ps pulse at the driver input, and 179 ps fails to write 0. A write of 1 still succeeds at 164 ps and fails at 134 ps. WE rises in 183 ps and falls in 127 ps at the pin at ss (20% to 80%), and the array's word line drivers must give a WE pulse of at least 0.19 ns with edges no slower than these. At tt both values are written from a 128 ps pulse at the pin (140 ps at the driver input), and 98 ps fails to write 0, with WE edges of 121 ps and 80 ps.
 
 ### Hold at ff
 
@@ -189,7 +189,7 @@ A read of a 1 costs five times a read of a 0, because the bit that raises RBL pa
 
 ## Runs
 
-Every figure in this note comes from ngspice 45, with the cells from cdl/ (MP6 at 0.60 um), on a shared machine with at most two ngspice processes at a time, each on one thread.
+Every simulated figure in this note comes from ngspice 45, with the cells from cdl/ (MP6 at 0.60 um), on a shared machine with at most two ngspice processes at a time, each on one thread. The extracted pin capacitances, the extracted rise transition and the cell leakage are read from the committed memory Liberty files.
 
 | Command | Date | Figures |
 | --- | --- | --- |
