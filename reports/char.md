@@ -64,4 +64,4 @@ The plan budgets 54 minutes on 2 cores with the memory configuration included, a
 
 Synthesis is over its budget in this run. It is the one stage in which the cut-and-place loop and z3 routing of the latch cells add CPU time that a later cell with cuts will add again.
 
-Other work on the machine moves these figures. The run of cba5cfc on a quiet machine took 1686 s before the latch bit, the run of 711bb0d took 1621 s without the entries check, the run of 372d3ed took 1469 s with 468 s for the sign-off of signoff/ulm.toml, and a run of commit 5a2efd5, while char runs and sign-off runs of the working tree went on on the other six cores, took 1860 s, of which that sign-off took 641 s.
+Other work on the machine moves these figures. A clean-clone run of d906605, which adds only the latch bit's sizing note, its schematic benches and review rows to faf1d31, passed .ci/run held to two cores with HOME empty in 2245 s (37.4 min) later on 2026-12-21, while the sizing runs ended partway through it. The run of cba5cfc on a quiet machine took 1686 s before the latch bit, the run of 711bb0d took 1621 s without the entries check, the run of 372d3ed took 1469 s with 468 s for the sign-off of signoff/ulm.toml, and a run of commit 5a2efd5, while char runs and sign-off runs of the working tree went on on the other six cores, took 1860 s, of which that sign-off took 641 s.
