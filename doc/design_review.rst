@@ -446,6 +446,26 @@ Two random mutation draws on copies of the project (one of them with seed 202612
      - Fixed. Each block states its table point, and every delay, setup, hold and width of every committed model must equal the Liberty entry there.
      - tests/test_specify_models.py, with that change and nine others on copies of the models.
 
+Hold of the flip-flop at 10 MHz
+-------------------------------
+
+A bench with the 10 MHz clock found this row, not a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - D falling at any hold_rising entry of ulm_tspc_dff_x1 lost the captured 1 within a 50 ns high level (18 of 18 entries).
+     - high
+     - Fixed. Setup and hold runs hold 50 ns clock levels.
+     - Spec row dff_hold_fall_10mhz.
+
 Review of the latch bit
 -----------------------
 

@@ -409,6 +409,85 @@ def test_grid_point_with_no_edge_in_range_names_cell_pin_and_point(dynamic, edge
         reg.setup("D", True, 0.1, 0.1, 0.02)
 
 
+# CLOCK LEVEL OF THE FLIP-FLOP
+def test_flip_flop_runs_its_constraints_at_the_10_mhz_level(char_project):
+    _, described = cells.load(char_project)
+    levels = {cell.name: cell.clock_level for cell in described if cell.clock_level}
+    assert levels == {"ulm_tspc_dff_x1": 50.0}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("clock_level = 50.0", "clock_level = -0.001", "clock_level must be a time"),
+    ("clock_level = 50.0", 'clock_level = "50"', "clock_level must be a time"),
+    ("clock_level = 50.0", "clock_level = true", "clock_level must be a time"),
+    ("[cell.ulm_inv_x1]", "[cell.ulm_inv_x1]\nclock_level = 50.0", "ulm_inv_x1: clock_level is for flip-flops only"),
+    ('next_state = "A0|A1|A2|A3|A4|A5|A6|A7"', 'next_state = "A0|A1|A2|A3|A4|A5|A6|A7"\nclock_level = 50.0',
+     "ulm_orp8_x1: clock_level is for flip-flops only"),
+    ('enable = "RE"', 'enable = "RE"\nclock_level = 50.0', "ulm_latbit_x1: clock_level is for flip-flops only"),
+])
+def test_bad_clock_level_fails(char_project, old, new, message):
+    edit(char_project / "cells/char.toml", old, new)
+    with pytest.raises(cells.CellError, match=message):
+        cells.load(char_project)
+
+
+def test_zero_clock_level_is_the_settle_time(char_project):
+    edit(char_project / "cells/char.toml", "clock_level = 50.0", "clock_level = 0")
+    _, described = cells.load(char_project)
+    assert all(not cell.clock_level for cell in described)
+
+
+@pytest.mark.parametrize("level", [0.0, 50.0])
+@pytest.mark.parametrize("held", [False, True])
+def test_frame_holds_the_clock_level_from_the_capturing_edge_of_a_hold_run(level, held):
+    reg = register(False, 0.03)
+    reg.cell.clock_level = level
+    load, half, first, openings, widths, stop = reg._frame(0.1, 0.04, held)
+    ramp = 0.1 / 0.6 * 1e-9
+    assert half == pytest.approx(characterise.settle_time(0.002, 0.1))
+    assert openings == [first, pytest.approx(first + 2 * half)]
+    kept = level * 1e-9 if level and held else half
+    assert widths == [half, pytest.approx(kept)]
+    # the run stops where the next opening would start
+    assert stop == pytest.approx(openings[1] + 2 * kept - ramp)
+
+
+def recorded_runs(kind, level):
+    """Widths, stop and step limit of every run of one search, and the edge found."""
+    reg = register(False, 0.03)
+    reg.cell.clock_level = level
+    seen = []
+    simulate = reg.simulate
+
+    def recording(openings, widths, data, initial, clock_slew, load, stop, max_step=characterise.COARSE_STEP):
+        seen.append((widths, stop, max_step))
+        return simulate(openings, widths, data, initial, clock_slew, load, stop)
+
+    reg.simulate = recording
+    if kind == "hold":
+        # data that moves at least 30 ps before the edge is too early
+        reg._judge = lambda result, t_open, value, reference, hold_until: (result["setup"] <= 0.03e-9, 1e-10)
+    found = getattr(reg, kind)("D", False, 0.1, 0.1, 0.031)
+    return reg, seen, found
+
+
+def test_hold_runs_judge_the_output_to_the_next_rising_edge_at_the_clock_level():
+    reg, seen, found = recorded_runs("hold", 50.0)
+    assert found == pytest.approx(-0.03, abs=0.0011)
+    _, half, _, openings, _, stop = reg._frame(0.1, 0.1, held=True)
+    assert stop > openings[1] + 99e-9
+    assert seen and all(run == ([half, pytest.approx(50e-9)], stop, characterise.LEVEL_STEP) for run in seen)
+
+
+@pytest.mark.parametrize("kind, level", [("setup", 50.0), ("hold", 0.0)])
+def test_other_constraint_runs_keep_settle_time_levels(kind, level):
+    reg, seen, found = recorded_runs(kind, level)
+    assert found == pytest.approx(0.03 if kind == "setup" else -0.03, abs=0.0011)
+    _, half, _, openings, _, stop = reg._frame(0.1, 0.1)
+    assert stop == pytest.approx(openings[1] + 2 * half - 0.1 / 0.6 * 1e-9)
+    assert seen and all(run == ([half, half], stop, characterise.COARSE_STEP) for run in seen)
+
+
 def test_predicted_start_from_the_neighbours():
     rows = [[1.0, 2.0], [4.0]]
     assert liberty.predicted(rows, 0, 0) == (0.0, liberty.FAR_STEP)

@@ -31,7 +31,7 @@ LOAD = 2e-15
 PUSHOUT = 1.1
 RAIL = 0.1          # share of VDD
 THRESHOLDS = 0.6    # share of a rail-to-rail ramp between 20% and 80%
-STEP = "20p"        # step limit, as in the constraint runs of ulpmemtest char
+STEP = "20p"        # step limit of the runs
 
 
 class BenchError(Exception):

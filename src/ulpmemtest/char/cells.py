@@ -65,6 +65,7 @@ class Cell:
     latch: bool = False                         # transparent while the clock is at its open level
     enable: str = ""                            # input that drives the three-state output while 1
     drivers: dict = field(default_factory=dict)  # gate net of the output's pull-up (1) and pull-down (0)
+    clock_level: float = 0.0                    # ns, flip-flop hold run clock levels; 0 is the settle time
 
     @property
     def sequential(self):
@@ -81,7 +82,7 @@ class Cell:
 
 
 KEYS = {"outputs", "clock", "opens", "output", "next_state", "dynamic", "physical", "load", "energy_load", "kit",
-        "held", "droop", "library", "latch", "enable"}
+        "held", "droop", "library", "latch", "enable", "clock_level"}
 LIBRARIES = ("mem",)
 GRID_KEYS = {"slew", "load", "clock_slew", "constraint_slew", "constraint_data_slew", "clock_max_transition",
              "data_max_transition"}
@@ -193,6 +194,11 @@ def _check(cell, path):
             raise CellError(f"{where}: a three-state output is handled on latches only")
         if cell.enable == cell.clock:
             raise CellError(f"{where}: enable and clock are both {cell.clock}")
+    if cell.clock_level:
+        if isinstance(cell.clock_level, bool) or not isinstance(cell.clock_level, (int, float)) or cell.clock_level < 0:
+            raise CellError(f"{where}: clock_level must be a time of zero or more in ns")
+        if not cell.sequential or cell.dynamic or cell.latch:
+            raise CellError(f"{where}: clock_level is for flip-flops only")
     if cell.physical:
         if cell.inputs or cell.outputs or cell.clock:
             raise CellError(f"{where}: a physical cell has only VDD and VSS")

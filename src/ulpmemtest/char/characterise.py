@@ -23,6 +23,7 @@ SETTLED = 0.01         # the last tenths of two settled runs agree within this s
 SETTLED_FLOOR = 1e-14  # or within this many watts
 HINT_STEP = 4e-12       # first step out from a neighbouring grid point's edge, unless given
 EDGE_GUARD = 0.05e-9
+LEVEL_STEP = 100e-12    # step limit of hold runs at a cell's clock_level
 
 
 class CharError(Exception):
@@ -462,16 +463,31 @@ class Register:
         t_settled = t_open + 1.5 * delay + 0.1 * NS
         return result.holds(self.cell.output, value, t_settled, hold_until), delay
 
-    def _frame(self, clock_slew, data_slew):
-        """Load, clock level, first opening, both openings and stop of a constraint run."""
+    def level(self, half):
+        """Clock level from the capturing edge on, in s: the cell's clock_level, else half."""
+        return self.cell.clock_level * NS if self.cell.clock_level else half
+
+    def hold_step(self):
+        """Step limit of a hold run."""
+        return LEVEL_STEP if self.cell.clock_level else COARSE_STEP
+
+    def _frame(self, clock_slew, data_slew, held=False):
+        """Load, settle time, first opening, both openings, clock levels and stop of a constraint run.
+
+        The first cycle sets the state with levels of the settle time. From the second opening
+        on the clock holds level where held (hold runs), else the settle time, and the run stops
+        where the next opening would start.
+        """
         load = self.grid.load[1]
         half = settle_time(load, max(clock_slew, data_slew))
         ramp = full_ramp(max(clock_slew, data_slew)) * NS
         first = START + ramp
-        return load, half, first, [first, first + 2 * half], first + 4 * half - ramp
+        level = self.level(half) if held else half
+        openings = [first, first + 2 * half]
+        return load, half, first, openings, [half, level], openings[1] + 2 * level - ramp
 
     def setup(self, pin, rising, clock_slew, data_slew, hint=None, step=None):
-        load, half, first, openings, stop = self._frame(clock_slew, data_slew)
+        load, half, first, openings, widths, stop = self._frame(clock_slew, data_slew)
         new = 1 if rising else 0
         expected = self.out(self.state(pin, new))
         if expected == self.out(self.state(pin, 1 - new)):
@@ -480,7 +496,7 @@ class Register:
 
         def passes(setup_time):
             data = [(openings[1] - setup_time, pin, new, data_slew)]
-            result = self.simulate(openings, [half] * 2, data, self.state(pin, 1 - new), clock_slew, load, stop)
+            result = self.simulate(openings, widths, data, self.state(pin, 1 - new), clock_slew, load, stop)
             ok, delay = self._judge(result, openings[1], expected, reference[0], stop)
             if reference[0] is None and ok:
                 reference[0] = delay
@@ -491,7 +507,7 @@ class Register:
 
     def hold(self, pin, rising, clock_slew, data_slew, hint=None, step=None):
         """Least time after the edge (the closing edge for a dynamic cell) at which data may move."""
-        load, half, first, openings, stop = self._frame(clock_slew, data_slew)
+        load, half, first, openings, widths, stop = self._frame(clock_slew, data_slew, held=True)
         moved = 1 if rising else 0
         kept = 1 - moved
         expected = self.out(self.state(pin, kept))
@@ -500,7 +516,8 @@ class Register:
 
         def passes(hold_time):
             data = [(first + 1.2 * half, pin, kept, DATA_SLEW), (edge + hold_time, pin, moved, data_slew)]
-            result = self.simulate(openings, [half] * 2, data, self.state(pin, moved), clock_slew, load, stop)
+            result = self.simulate(openings, widths, data, self.state(pin, moved), clock_slew, load, stop,
+                                   self.hold_step())
             ok, delay = self._judge(result, openings[1], expected, reference[0], stop)
             if reference[0] is None and ok:
                 reference[0] = delay

@@ -9,7 +9,7 @@
 
 ## Conventions
 
-Every input is a straight ramp. Slews are 20% to 80% times, so a slew s is a rail-to-rail ramp of s / 0.6, and delays run from 50% to 50%. The output load is a capacitor to ground. Times are in ns, capacitances in pF, energies in pJ and leakage in pW. The transient runs use gear integration with a truncation tolerance of 0.15, as signoff's own decks do, and a step limit of 5 ps for the tables and 20 ps for constraints, energy and leakage. The trapezoidal rule with a step limit of 1 to 2 ps stopped on "timestep too small" at source corners. A run that still stops that way is repeated once on a reloaded circuit with half the step limit, and then fails the corner.
+Every input is a straight ramp. Slews are 20% to 80% times, so a slew s is a rail-to-rail ramp of s / 0.6, and delays run from 50% to 50%. The output load is a capacitor to ground. Times are in ns, capacitances in pF, energies in pJ and leakage in pW. The transient runs use gear integration with a truncation tolerance of 0.15, as signoff's own decks do, and a step limit of 5 ps for the tables, 20 ps for constraints, energy and leakage, and 100 ps for the hold runs of the flip-flop, whose clock levels last 50 ns. The trapezoidal rule with a step limit of 1 to 2 ps stopped on "timestep too small" at source corners. A run that still stops that way is repeated once on a reloaded circuit with half the step limit, and then fails the corner.
 
 | Grid | Points | Reason |
 | --- | --- | --- |
@@ -30,16 +30,18 @@ ulm_tie has no inputs, so its HI and LO pins carry only their direction and thei
 
 ## Registers and dynamic blocks
 
-ulm_tspc_dff_x1, ulm_orp8_x1 and ulm_andp4_x1 are all ff groups on their opening edge, as the timing convention of the pipeline sets out. The clock runs three cycles, and the data move so that the output changes at the second and third opening edges. Each grid point takes one run. The inputs of a dynamic block move on its closing edge, the earliest move that the pipeline allows, and the measured input is the slowest one, found at the middle grid point. The flip-flop's data move halfway through the closed phase.
+ulm_tspc_dff_x1, ulm_orp8_x1 and ulm_andp4_x1 are all ff groups on their opening edge, as the timing convention of the pipeline sets out. The clock runs three cycles, and the data move so that the output changes at the second and third opening edges. Each clock level of these runs lasts the settle time of its slews and load, 1 ns plus twice the rail-to-rail ramp plus 60 ns per pF (1.15 ns at the smallest slews and 2 fF). Each grid point takes one run. The inputs of a dynamic block move on its closing edge, the earliest move that the pipeline allows, and the measured input is the slowest one, found at the middle grid point. The flip-flop's data move halfway through the closed phase.
 
 | Figure | Run | Pass |
 | --- | --- | --- |
-| setup | data moves a time s before the opening edge | output correct, delay at most 1.1 times that with s = half a clock phase |
-| hold, ulm_tspc_dff_x1 | data moves a time h after the opening edge | the captured value reaches the output within 1.1 times the delay and stays until the next edge |
+| setup | data moves a time s before the opening edge | output correct, delay at most 1.1 times that with s = 0.45 times the settle time |
+| hold, ulm_tspc_dff_x1 | data moves a time h after the opening edge, the clock then 50 ns high and 50 ns low | the captured value reaches the output within 1.1 times the delay and stays until the next rising edge |
 | hold, dynamic blocks | the discharging move (rise for the N-block, fall for the P-block) a time h after the closing edge | output stays within 10% of its rail through the closed phase |
 | min_pulse_width | open or closed clock level of width w, every legal data move | the next output is correct, within 1.1 times the delay |
 
-Each figure is found on its passing side to 1 ps, or to 2% of its value where that is more, which stays inside the 5% or 2 ps to which signoff arcs holds a table and leaves 30% short of every edge clearly outside it. The first point of a table is bisected over its whole range, which runs from half a clock phase before the edge to half a phase after it. Every later point starts from its neighbours. A point with four known corners of a square starts at their bilinear prediction with a first step of 4 ps, and a point with one known neighbour starts there with a first step of 16 ps. The step doubles away from the start until the edge is held, and bisection follows. Each search first runs the passing end of the range, which gives the reference delay and fails the grid point, named with its cell, pin and slews, when no edge lies in range. A pulse width starts from the width at the next smaller clock slew, and a data move that passes at the worst width found so far needs no search of its own. At tt the 36 constraint points of ulm_tspc_dff_x1 took 274 runs this way, against 381 when every point was bisected within 50 ps of its neighbour's edge (profile runs of 2026-12-20), and every entry of the Liberty files stayed within 7 ps and 5% of the earlier files.
+The hold runs of ulm_tspc_dff_x1 set the state in a first cycle of settle-time levels and then hold the clock 50 ns high and 50 ns low from the capturing edge, as the 10 MHz clock of the library does (clock_level in cells/char.toml), with a step limit of 100 ps. Each run ends where the next rising edge would start. A D that falls just before the rising edge charges x1 partly through MP0 and MP1 before MP1 turns off. While CLK = 1 only MN0 can move x1, and D = 0 holds it off, so x1 floats at that level and MN1 drains x2 until MP3 raises qb and Q falls, late in the high level. The hold of a falling D therefore grows with the high level, and its table holds for high levels of up to 50 ns. Row dff_hold_fall_10mhz of signoff/ulm.toml runs every entry of that table at tt and ss in plain ngspice decks with the 10 MHz clock (benches/flop/hold_fall.py). The setup runs and the pulse width runs keep settle-time levels. Runs of 2026-12-21 tried 50 ns levels on all of them. The setup tables and the hold of a rising D came out the same as with settle-time levels. At step limits of 100 ps and 250 ps all four setup and hold tables came out as at 20 ps, but for one setup entry at ss, 1 ps lower. Every pulse width came within 2.2 ps of the Liberty files at tt and ss.
+
+Each figure is found on its passing side to 1 ps, or to 2% of its value where that is more, which stays inside the 5% or 2 ps to which signoff arcs holds a table and leaves 30% short of every edge clearly outside it. The first point of a table is bisected over its whole range, which runs from 0.45 times the settle time before the edge to 0.4 times it after the edge. Every later point starts from its neighbours. A point with four known corners of a square starts at their bilinear prediction with a first step of 4 ps, and a point with one known neighbour starts there with a first step of 16 ps. The step doubles away from the start until the edge is held, and bisection follows. Each search first runs the passing end of the range, which gives the reference delay and fails the grid point, named with its cell, pin and slews, when no edge lies in range. A pulse width starts from the width at the next smaller clock slew, and a data move that passes at the worst width found so far needs no search of its own. At tt the 36 constraint points of ulm_tspc_dff_x1 took 274 runs this way, against 381 when every point was bisected within 50 ps of its neighbour's edge, and every entry of the Liberty files stayed within 7 ps and 5% of the earlier files (profile runs of 2026-12-20, with settle-time levels in every run).
 
 A pulse width that still passes at the narrowest full-swing pulse (the clock ramp plus 2 ps) is given as that width, which is then a bound and not an edge, so 30% short of it is a triangle that a working cell may pass. Pulse widths carry 3% or 6 ps over the bisected edge, whichever is more, because the second bench below, in another simulator setting, failed a closed level of ulm_orp8_x1 at the bare edge and passed it 5 ps wider. Setup and hold of the dynamic blocks are floored at zero, because their inputs must be settled before the block opens and may make the discharging move only after it closes. A run at zero that passes therefore ends the search, and the edge below zero is not measured. An edge above zero carries the same margin as the pulse widths, because the second bench below failed the setup of ulm_orp8_x1 at the bare edge (data slew 0.5 ns, clock slew 0.01 ns, delay 1.1005 times its reference at tt). The flip-flop's setup and hold stay at the bare edge, because signoff arcs runs them 30% short as well, which a margin of 6 ps on a setup of 4 ps would keep from disturbing the cell. They are measured on the slowest input and given to every input.
 
