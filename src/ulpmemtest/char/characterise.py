@@ -463,10 +463,6 @@ class Register:
         t_settled = t_open + 1.5 * delay + 0.1 * NS
         return result.holds(self.cell.output, value, t_settled, hold_until), delay
 
-    def level(self, half):
-        """Clock level from the capturing edge on, in s: the cell's clock_level, else half."""
-        return self.cell.clock_level * NS if self.cell.clock_level else half
-
     def hold_step(self):
         """Step limit of a hold run."""
         return LEVEL_STEP if self.cell.clock_level else COARSE_STEP
@@ -482,7 +478,7 @@ class Register:
         half = settle_time(load, max(clock_slew, data_slew))
         ramp = full_ramp(max(clock_slew, data_slew)) * NS
         first = START + ramp
-        level = self.level(half) if held else half
+        level = self.cell.clock_level * NS if held and self.cell.clock_level else half
         openings = [first, first + 2 * half]
         return load, half, first, openings, [half, level], openings[1] + 2 * level - ramp
 
